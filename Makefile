@@ -1,5 +1,7 @@
 # dowlq: make qbpf is the main job, make test the tests. Each step is a target with real files.
-# Spiral geometry of the tank: the one `dowlq ind` rated and wrote into models/spiral.lib.
+# The tank spiral's geometry, picked by rating candidates (docs/spiral-choice.md). One place:
+# the model file, the layout and the schematic's sizes follow it, and tests hold them to it.
+SPIRAL   := --dout 258u --w 26u --s 2u --turns 4
 PYTHON   ?= python3
 VENV     := .venv
 PY       := $(VENV)/bin/python
@@ -18,7 +20,27 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 test: venv
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -rxX
+
+# Developers: rewrites the committed model after a change of SPIRAL or of the model.
+models: venv
+	$(DOWLQ) ind $(SPIRAL) --model models/spiral.lib
+
+build/spiral.json: Makefile | $(VENV)/.done
+	mkdir -p build
+	$(DOWLQ) ind $(SPIRAL) --json $@ > /dev/null
+
+spiral-layout: build/gds/spiral.gds
+build/gds/spiral.gds: build/spiral.json dowlq/layout/spiral.py dowlq/inductor/geometry.py | $(VENV)/.done
+	$(PY) -m dowlq.layout.spiral build/spiral.json $@
+
+extract: build/extracted/spiral.spice
+build/extracted/spiral.spice: build/gds/spiral.gds cells/spiral.spice dowlq/extract.py | $(VENV)/.done
+	$(PY) -m dowlq.extract build/gds/spiral.gds spiral cells/spiral.spice $@
+
+# SIGNOFF OPEN exits 0 only when everything that failed is in signoff/pending.
+signoff: build/gds/spiral.gds build/extracted/spiral.spice models/spiral.lib
+	signoff run signoff/spiral.toml
 
 # Developers only: copies the specification's lock in. CI never calls it.
 lock:

@@ -205,3 +205,18 @@ def via_count(w, rules=None):
     enc = max(r["TV2.c"], r["TV2.d"])
     n = int(math.floor((w - 2 * enc + b) / (a + b) + 1e-9))
     return max(n, 0) ** 2
+
+
+def lvs_sizes(sp):
+    """w, s, d and nr_r as the kit's LVS deck measures this drawing (the LVS record of the spiral,
+    docs/lvs-spiral.md): w and s the narrowest TopMetal2 width and space inside IND; nr_r the count
+    of TopMetal2 pieces inside IND (the turns with the LA lead, and the underpass's pad with the LB
+    lead); d the extent of the metal along the side that both ports cross, less
+    2 (nr_r - 1) s + 2 nr_r w. Only whole turns bring LB out on LA's side; with the ports on two
+    sides the deck reads d = 0, which sign-off refuses in a schematic."""
+    nr_r = 2
+    lay = walk(sp)
+    if lay.exit_dir != (-1, 0):
+        return {"w": sp.w, "s": sp.s, "d": 0.0, "nr_r": nr_r}
+    d = sp.dout - 2 * (nr_r - 1) * sp.s - 2 * nr_r * sp.w
+    return {"w": sp.w, "s": sp.s, "d": snap(max(d, 0.0)), "nr_r": nr_r}

@@ -1,0 +1,139 @@
+"""dowlq's command line (the plan, section 1). `dowlq ind` rates one given spiral.
+
+Exit 0 on success; exit 2 on bad input with one line naming the argument, and then nothing is
+written: every output is staged whole before any is renamed into place.
+"""
+import argparse
+import json
+import shlex
+import sys
+from pathlib import Path
+
+from dowlq import atomic, corners, kit, units
+from dowlq.inductor import geometry, pimodel, spice
+
+
+class BadInput(Exception):
+    """One line for stderr; exit 2."""
+
+
+class _Parser(argparse.ArgumentParser):
+    # argparse prints its usage over several lines; the project's rule is one line.
+    def error(self, message):
+        raise BadInput(f"{self.prog}: {message}")
+
+
+def _number(text):
+    try:
+        return units.parse(text)
+    except ValueError as e:
+        raise argparse.ArgumentTypeError(str(e)) from None
+
+
+def _parser():
+    p = _Parser(prog="dowlq", description="Sizing of inductor-based RF filters on IHP SG13G2.")
+    sub = p.add_subparsers(dest="command", required=True, metavar="command")
+    ind = sub.add_parser("ind", help="rate a rectangular spiral inductor",
+                         description="Rate one rectangular spiral on TopMetal2 at three corners.")
+    ind.add_argument("--dout", type=_number, required=True, help="outer size, e.g. 300u")
+    ind.add_argument("--w", type=_number, required=True, help="turn width, e.g. 25u")
+    ind.add_argument("--s", type=_number, required=True, help="space between turns, e.g. 2u")
+    ind.add_argument("--turns", type=_number, required=True, help="turns in quarter steps, e.g. 2.5")
+    ind.add_argument("--f", type=_number, default=units.parse("2.4G"), help="rating frequency (2.4G)")
+    ind.add_argument("--model", help="write the pi model as .subckt inductor2 to this file")
+    ind.add_argument("--json", help="write the geometry and figures to this file")
+    return p
+
+
+# Which argument a geometry.check refusal names, by the message's first word.
+_GEOMETRY_ARG = {"w": "--w", "s": "--s", "dout": "--dout", "turns": "--turns", "inner": "--dout"}
+
+
+def _spiral(a):
+    sp = geometry.Spiral(dout=a.dout, w=a.w, s=a.s, turns=a.turns)
+    try:
+        return geometry.check(sp)
+    except geometry.GeometryError as e:
+        word = str(e).split()[0].rstrip(",:")
+        raise BadInput(f"dowlq ind: argument {_GEOMETRY_ARG.get(word, '--dout')}: {e}") from None
+
+
+def _ghz(f):
+    return "none" if f is None else f"{f / 1e9:.3f} GHz"
+
+
+def _report(sp, f, pm, ratings, corner_set):
+    out = [f"spiral: {sp.label()} on {sp.metal}, inner opening {sp.din * 1e6:.4g} um",
+           f"rated at {_ghz(f)} with LB grounded, the shield (Metal1) at SUB",
+           f"L (Greenhouse)  {pm.L * 1e9:.4f} nH",
+           f"{'corner':<10} {'temp':>6} {'rs_scale':>8} {'Im(Z11)/w':>10} {'R':>9} {'Q':>7} "
+           f"{'Q eq.(1)':>8} {'Q/Q eq.(1)':>10} {'1-(f/fSR)^2':>11} {'f_SR':>10}"]
+    for r in ratings:
+        c = corner_set[r.corner]
+        dep = 1 - (f / r.f_sr) ** 2 if r.f_sr else float("nan")
+        out.append(f"{r.corner:<10} {c.temp:>4g} C {c.params['tm2_rs_scale']:>8.3f} "
+                   f"{r.L_eff * 1e9:>7.4f} nH {r.R:>5.3f} Ohm {r.q:>7.3f} {r.q_eq1:>8.3f} "
+                   f"{r.q / r.q_eq1:>10.4f} {dep:>11.4f} {_ghz(r.f_sr):>10}")
+    r_dc = ", ".join(f"{k} {v:.4g} Ohm" for k, v in pm.r_dc.items())
+    skin = ", ".join(f"{k} {v:.4f}" for k, v in pm.skin.items())
+    out += [f"pi model: L {pm.L * 1e9:.4f} nH, R {pm.R:.4f} Ohm (27 C, tm2_rs_scale 1, skin at "
+            f"{_ghz(f)} held), Cs {pm.Cs * 1e15:.4g} fF, "
+            f"Cox {pm.Cox1 * 1e15:.4g} fF at each port",
+            f"R at DC: {r_dc}; skin factor: {skin}"]
+    return "\n".join(out)
+
+
+def _json(command, sp, f, pm, ratings, corner_set):
+    return json.dumps({
+        "command": command,
+        "geometry": {"dout_m": sp.dout, "w_m": sp.w, "s_m": sp.s, "turns": sp.turns,
+                     "din_m": sp.din, "metal": sp.metal},
+        "f_hz": f,
+        "model": {"L_h": pm.L, "R_ohm": pm.R, "Cs_f": pm.Cs, "Cox1_f": pm.Cox1, "Cox2_f": pm.Cox2,
+                  "r_dc_ohm": pm.r_dc, "skin_factor": pm.skin},
+        "corners": {r.corner: {"temp_c": corner_set[r.corner].temp,
+                               "tm2_rs_scale": corner_set[r.corner].params["tm2_rs_scale"],
+                               "L_eff_h": r.L_eff, "R_ohm": r.R, "q": r.q, "q_eq1": r.q_eq1,
+                               "f_sr_hz": r.f_sr} for r in ratings},
+    }, indent=2) + "\n"
+
+
+def ind(a, argv):
+    sp = _spiral(a)
+    if not a.f > 0:
+        raise BadInput(f"dowlq ind: argument --f: {a.f:g} Hz, must be positive")
+    corner_set = corners.read()
+    pm = pimodel.build(sp, a.f)
+    ratings = [pimodel.rate(sp, a.f, c, pm) for c in corner_set.values()]
+    command = "dowlq " + shlex.join(argv)
+    outputs, arg_of = [], {}
+    if a.model:
+        defaults = geometry.lvs_sizes(sp)
+        outputs.append((a.model, spice.subckt(pm, sp, argv, defaults)))
+        arg_of[Path(a.model)] = "--model"
+    if a.json:
+        outputs.append((a.json, _json(command, sp, a.f, pm, ratings, corner_set)))
+        arg_of[Path(a.json)] = "--json"
+    try:
+        atomic.write_all(outputs)
+    except atomic.WriteError as e:
+        raise BadInput(f"dowlq ind: argument {arg_of.get(Path(e.path), '--model')}: {e}") from None
+    print(_report(sp, a.f, pm, ratings, corner_set))
+    return 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    try:
+        a = _parser().parse_args(argv)
+        return ind(a, argv)
+    except BadInput as e:
+        print(e, file=sys.stderr)
+        return 2
+    except (kit.KitError, corners.CornerError) as e:
+        print(f"dowlq: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

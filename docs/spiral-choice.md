@@ -1,0 +1,81 @@
+# The tank spiral
+
+    dowlq ind --dout 250u --w 24u --s 2u --turns 3.5 --model models/spiral.lib
+
+The tank spiral is 250 um outside, 24 um turns at 2 um space, 3.5 turns on TopMetal2, over the
+Metal1 shield. At 2.4 GHz it gives Im(Z11)/w = 2.509 nH and -Im(Y11)/Re(Y11) = 9.02 at slow_hot,
+self-resonance 9.0 GHz. `models/spiral.lib` holds its pi model; the test
+`tests/test_cli_ind.py::test_models_spiral_lib_rebuilds` runs the file's first line again and
+compares.
+
+## What was asked
+
+At 2.4 GHz: Im(Z11)/w from 2.0 to 3.0 nH, near 2.5 nH; -Im(Y11)/Re(Y11) of at least 9 at slow_hot
+(85 C, TopMetal2 sheet resistance x 1.318); the smallest outer size that does it; w and s on the
+0.01 um grid, s at least 2 um (TM2.b). The locked limit on the extracted spiral is Q 8; 9 leaves
+room for the layout.
+
+## Candidates
+
+Each row is one `dowlq ind` run (3 corners from `signoff/spiral.limits.toml`, 2.4 GHz). L is the
+Greenhouse sum; Im(Z11)/w, Q and f_SR come from the pi model with LB grounded. The rows were picked
+from a sweep of the same rating in Python (turns 1.5 to 4.5, w 6 to 40 um, dout 150 to 415 um in
+5 um steps, then 2 um and 0.5 um steps near 250 um); the sweep is not kept, since the search is
+`dowlq ind --L`, not built yet.
+
+| command | dout um | L nH | Im(Z11)/w nH, tt | Q tt | Q slow_hot | Q fast_cold | f_SR GHz, tt | verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| `dowlq ind --dout 150u --w 9.5u --s 2u --turns 4.5` | 150 | 2.447 | 2.500 | 7.917 | 4.919 | 15.58 | 16.29 | Q miss: the geometry study's first spiral at s 2 um |
+| `dowlq ind --dout 242u --w 26.5u --s 2u --turns 3.5` | 242 | 1.893 | 2.014 | 14.475 | 8.995 | 28.48 | 9.77 | Q miss by 0.005, L at the floor |
+| `dowlq ind --dout 244u --w 26u --s 2u --turns 3.5` | 244 | 1.983 | 2.115 | 14.515 | 9.020 | 28.56 | 9.58 | meets, L 0.4 nH under the aim |
+| `dowlq ind --dout 250u --w 23.5u --s 2u --turns 3.5` | 250 | 2.392 | 2.576 | 14.457 | 8.983 | 28.44 | 8.97 | Q miss |
+| `dowlq ind --dout 250u --w 24u --s 2u --turns 3.5` | 250 | 2.331 | 2.509 | 14.521 | 9.023 | 28.57 | 9.00 | **chosen** |
+| `dowlq ind --dout 250u --w 24u --s 3u --turns 3.5` | 250 | 2.246 | 2.408 | 14.211 | 8.831 | 27.96 | 9.21 | Q miss: wider space, less coupling |
+| `dowlq ind --dout 252u --w 24.5u --s 2u --turns 3.5` | 252 | 2.315 | 2.495 | 14.655 | 9.106 | 28.83 | 8.91 | meets, 2 um larger |
+| `dowlq ind --dout 255u --w 24u --s 2u --turns 4.5` | 255 | 2.688 | 2.970 | 14.524 | 9.024 | 28.58 | 7.78 | meets, L near the ceiling |
+| `dowlq ind --dout 280u --w 23u --s 2u --turns 2.5` | 280 | 2.318 | 2.468 | 14.560 | 9.048 | 28.65 | 9.72 | meets, 30 um larger |
+| `dowlq ind --dout 300u --w 25u --s 2u --turns 2.5` | 300 | 2.467 | 2.668 | 15.529 | 9.650 | 30.55 | 8.73 | meets, 50 um larger |
+| `dowlq ind --dout 150u --w 9.5u --s 1.5u --turns 4.5` | 150 | | | | | | | refused, exit 2: `argument --s: s 1.5 um is under TM2.b, 2 um` |
+
+The last row is the plan's rating line (section 1). Its 1.5 um space is the study's process; this
+kit's TM2.b is 2.0 um, so it stays refused.
+
+## Why this one
+
+3.5 turns of 24 um is the smallest outer size that reaches 2.5 nH and keeps Q 9 at slow_hot. At
+2.5 nH, Q at slow_hot rises by about 0.04 per um of dout near 250 um (sweep, 2 um steps), so the Q
+row sets the size. Anywhere in the 2.0 to 3.0 nH window the smallest is 243 um (w 26.75 um,
+3.5 turns, Q 9.03 at slow_hot), at 2.01 nH, on the window's floor (sweep: turns 1.5 to 5 in
+quarter steps, w 8 to 40 um in 0.25 um steps, dout 200 to 244 um in 1 um steps, s 2 um).
+Self-resonance is 9.0 GHz, 3.75 times 2.4 GHz. With the lossless shield the judged Q is equation
+(1) times 0.929, which is 1 - (f/f_SR)^2 at 9.0 GHz.
+
+The chosen spiral at each corner (same run):
+
+| corner | temp | tm2_rs_scale | Im(Z11)/w | R | Q = -Im(Y11)/Re(Y11) | Q eq. (1) | f_SR |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 27 C | 1.000 | 2.5087 nH | 2.248 Ohm | 14.521 | 15.636 | 9.003 GHz |
+| slow_hot | 85 C | 1.318 | 2.5073 nH | 3.616 Ohm | 9.023 | 9.721 | 9.000 GHz |
+| fast_cold | -40 C | 0.682 | 2.5093 nH | 1.143 Ohm | 28.571 | 30.758 | 9.003 GHz |
+
+Pi model: L 2.3312 nH, R 2.2482 Ohm at 27 C (DC: TopMetal2 1.049 Ohm, TopMetal1 underpass
+0.078 Ohm, two TopVia2 arrays 0.0153 Ohm; skin factor at 2.4 GHz 2.010 on TopMetal2, 1.599 on
+TopMetal1), Cs 22.4 fF (3 crossings of the underpass), Cox 111.6 fF at each port.
+
+## What the margin stands on
+
+- Q at slow_hot clears 9 by 0.023. The model holds the skin factor from the typical resistivity,
+  which overstates R at slow_hot by 14.0% at 2.4 GHz (a deeper skin at the higher resistivity), so
+  the model's Q there is about 12% under its own physics. The locked limit on the extracted spiral
+  is 8.
+- Cox is the plate capacitance of the whole metal area to Metal1, without fringe and without the
+  shield's slots; the extracted value will differ, and with it f_SR and Im(Z11)/w.
+- The w, s, d and nr_r defaults of `.subckt inductor2` in `models/spiral.lib` are placeholders (the
+  geometry's w, s, inner opening and turns, in the kit's meanings) until the values that the kit's
+  LVS deck measures on this layout are known.
+
+## Area
+
+The area row of the filter (stretch, 100,000 um2 for the block) can't hold two of these: two
+250 um squares are 125,000 um2 before the IND margins, and no geometry under 243 um keeps Q 9 at
+slow_hot with 2.0 to 3.0 nH on TopMetal2 in this model (the sweep above).
