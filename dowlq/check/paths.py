@@ -4,8 +4,8 @@ TopMetal2 and TopMetal1 are merged per layer into pieces; a TopVia2 array that l
 of each joins them. The check passes when the piece that holds the LA label and the piece that
 holds the LB label are joined, and the pieces between them form one path: no piece encloses a
 hole and no two pieces are joined twice, either of which is a loop, so a short between turns.
-The kit's LVS deck can't stand behind this for every spiral (it reads d = 0 when the ports leave
-on two sides), so this check does.
+The kit's LVS deck reads d = 0 for a spiral whose ports leave on two sides, so its LVS can't pass
+for such a spiral; this check follows the metal of any of them.
 
 Exit 0 with one line; 1 naming the open or the short; 2 for a missing or unreadable GDS or cell.
 """

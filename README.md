@@ -27,7 +27,7 @@ prints `signoff/pending`.
 
 ## The spiral
 
-    .venv/bin/dowlq ind --dout 250u --w 12u --s 2u --turns 2.5
+    .venv/bin/dowlq ind --dout 258u --w 26u --s 2u --turns 4
 
 rates one geometry: inductance, series resistance, Q as -Im(Y11)/Re(Y11) and by the geometry study's
 equation (1), self-resonance and the pi model's elements, at the three corners of the specification.
@@ -40,3 +40,11 @@ from it, and a test holds the committed file to a rebuild.
 `signoff/spiral.limits.toml` and `signoff/qbpf.limits.toml` are locked copies of the specification;
 `make lock` copies them in (developers only) and they are never edited. `signoff/pending` started as
 the locked list of open items and only narrows as parts are built.
+
+## Where the figures are
+
+- `docs/datasheet-spiral.md`: the tank spiral's signed-off L and Q at the three corners.
+- `docs/spiral-choice.md`: the candidates rated to pick the tank spiral.
+- `docs/lvs-spiral.md`: what the kit's LVS deck measures on a rectangular spiral, trial by trial.
+- `docs/review.md`: the design review's findings, and the cases of the second review, with what
+  closes each.

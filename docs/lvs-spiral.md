@@ -47,7 +47,8 @@ Metal1 and does not enter the inductor's measure).
 | t11b | t06 | | | | as t11 | | nr_r=3: fails on nr_r |
 | t11c | t06 | | | | as t11 | | d=199u: LVS PASS (0.5%) |
 | t12 | 3.5 turns | LA W, LB E | set in | yes | 12u, 2u, 0, 2 | LA, LB, VSS | fails on d |
-| t13 | the layout as committed: 2.5 turns, final shield | LA W, LB E | set in | yes | 12u, 2u, 0, 2 | LA, LB, VSS | d=198u: fails on d |
+| t13 | 2.5 turns, final shield | LA W, LB E | set in | yes | 12u, 2u, 0, 2 | LA, LB, VSS | d=198u: fails on d |
+| t14 | the tank spiral: 258 um, 26 um, 2 um, 4 turns, final shield | LA W, LB W | set in | yes | 26u, 2u, 150u, 2 | LA, LB, VSS | d=150u nr_r=2: LVS PASS (signoff run of spiral, 2026-12-25) |
 
 ## What follows
 
@@ -55,15 +56,24 @@ Metal1 and does not enter the inductor's measure).
   length and turns don't move it) only when both ports cross one side of the core's bounding
   box and no pin touches that side's ends. The pins are set in 1 um for that reason.
 - With LA leaving west from the bottom-left corner, that holds for whole turns as drawn (t06 to
-  t11). It would hold for 2.25, 3.25 ... turns with LA leaving south (t09), and for 2.75, 3.75 ...
+  t11, t14). It would hold for 2.25, 3.25 ... turns with LA leaving south (t09), and for 2.75, 3.75 ...
   turns with the underpass leaving west instead of north (not tried: geometry.walk draws it north).
 - For 2.5, 3.5 ... turns no drawing serves: the inner end lies on the side opposite LA, so the
   ports are on two sides (t01 to t04, t12, t13). Bringing them to one side takes a lead around
   the outer turn or an underpass across the whole inner opening, which the model does not hold.
-  For such a spiral the LVS item stands as a 'tool:' row; `python -m dowlq.check.paths` confirms
+  The tank spiral is therefore drawn with whole turns (4 turns, t14), and its LVS passes; a
+  spiral of half turns would need a 'tool:' row, with `python -m dowlq.check.paths` confirming
   one path from LA to LB in its place.
 - d and nr_r in the schematic are the deck's numbers, not the inner opening and the turns: for
   2 turns of 12 um at 2 um in 250 um the deck's d equals the inner opening (198 um), for 3 turns it
   stays 198 um where the inner opening is 170 um.
 - The third terminal is VSS: the substrate under IND is tied to the shield's VSS by a p+ tap
   outside IND. Without the tap the deck leaves the substrate an unnamed net and drops VSS (t01).
+
+## What this corrects in the plan
+
+Risk R1 of the plan read d as the summed length of the outline's edges that carry no port. The
+trials show otherwise: a side that meets a port side at a corner drops too, so only the side
+opposite a single port side counts. `geometry.lvs_sizes` computes the deck's w, s, d and nr_r for
+a drawing; the schematic and the model file carry them, and `tests/test_spiral_cell.py` holds the
+schematic to them.

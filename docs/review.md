@@ -15,7 +15,7 @@ the part of the work that will. "Open" means that the part is not built yet; its
 | DR7 one bench run holds 7 to 12 GB | save only what the measures read | the filter bench's peak memory with /usr/bin/time -v under 2 GiB | open: step 5 |
 | DR8 the Q-optimal spiral breaks the area row | `--objective area --qmin 9 --corner slow_hot` | the search's result under both objectives, dout and Q at slow_hot printed | open: the search (step 2); the tank spiral was picked by rating candidates (docs/spiral-choice.md) |
 | DR9 backoff from the wrong cap code's threshold | find the threshold again at the kept code | Icarus against the Python model with a cap-dependent loss; filter bandwidth at three corners | open: step 6 |
-| DR10 equation (1) overstates the judged Q | search, datasheet and sign-off use -Im(Y11)/Re(Y11) | `tests/test_pimodel.py`: the closed form against ngspice .ac of the written subcircuit within 0.5% at 1, 2.4 and 5 GHz; `benches/lq.sp` measures -Im(Y11)/Re(Y11) | closed form and bench closed; equation (1) within 2% at f_SR/5 comes with the model's second part |
+| DR10 equation (1) overstates the judged Q | search, datasheet and sign-off use -Im(Y11)/Re(Y11) | `tests/test_pimodel.py`: the closed form against ngspice .ac of the written subcircuit within 0.5% at 1, 2.4 and 5 GHz; `benches/lq.sp` measures -Im(Y11)/Re(Y11) | closed form and bench closed. Equation (1) within 2% at f_SR/5 can't hold as the plan words it: with the shield's lossless shunt the two differ by the factor 1 - (f/f_SR)^2, 4% at f_SR/5; `tests/test_pimodel.py` checks that law and the 2% at f_SR/7.5. The plan's wording waits on the model's second part (pending, dowlq:pi-model) |
 | DR11 a failed calibration could pass | f0_ghz and cal_fail printed; a centre row; codes 0 and 15 reachable | Icarus vectors at and beyond both ends; a never-oscillating tank | open: step 6 |
 
 Note 1. The plan's rating line `dowlq ind --dout 150u --w 9.5u --s 1.5u --turns 4.5` (the geometry
