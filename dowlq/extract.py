@@ -23,11 +23,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from dowlq import atomic
+from dowlq import atomic, kit
 
-IND = (27, 0)
+IND = kit.LAYERS["IND"]
 # Metal that the IND marker takes out of extraction: the spiral's layers.
-SPIRAL_LAYERS = [(134, 0), (126, 0), (133, 0)]
+SPIRAL_LAYERS = [kit.LAYERS[n] for n in ("TopMetal2", "TopMetal1", "TopVia2")]
 MAGIC_TIMEOUT = 600  # s: a run of a spiral cell takes under one
 
 

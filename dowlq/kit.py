@@ -22,6 +22,16 @@ TNOM = 27.0
 SUBSTRATE_OHM_CM = 50.0  # process specification, section 2.13, RSBLK typical
 
 
+# The layout rules' layer table (section 3): (layer, datatype). Purpose 25 is the text that LVS
+# and Magic read, 2 the IND pin.
+LAYERS = {
+    "Activ": (1, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.text": (8, 25), "pSD": (14, 0),
+    "IND": (27, 0), "IND.pin": (27, 2), "IND.text": (27, 25), "TEXT": (63, 0),
+    "TopMetal1": (126, 0), "TopMetal1.text": (126, 25), "TopVia2": (133, 0),
+    "TopMetal2": (134, 0), "TopMetal2.text": (134, 25),
+}
+
+
 class KitError(Exception):
     """A kit file is missing or can't be read; the message is one line naming file and line."""
 

@@ -17,9 +17,10 @@ import klayout.db as db
 
 from dowlq import kit
 
-TM2, TM2_TEXT = (134, 0), (134, 25)
-TM1, TM1_TEXT = (126, 0), (126, 25)
-TV2 = (133, 0)
+_K = kit.LAYERS
+TM2, TM2_TEXT = _K["TopMetal2"], _K["TopMetal2.text"]
+TM1, TM1_TEXT = _K["TopMetal1"], _K["TopMetal1.text"]
+TV2 = _K["TopVia2"]
 METALS = (("TopMetal2", TM2, TM2_TEXT), ("TopMetal1", TM1, TM1_TEXT))
 
 

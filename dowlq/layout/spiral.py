@@ -19,20 +19,11 @@ from dowlq.inductor import geometry
 CELL = "spiral"
 DBU = 0.001  # um
 
-# Layer table of the layout rules (section 3); text purpose 25 is what LVS reads.
-TM2 = (134, 0)
-TM2_TEXT = (134, 25)
-TM1 = (126, 0)
-TV2 = (133, 0)
-M1 = (8, 0)
-M1_TEXT = (8, 25)
-IND = (27, 0)
-IND_PIN = (27, 2)
-IND_TEXT = (27, 25)
-TEXT = (63, 0)
-ACTIV = (1, 0)
-PSD = (14, 0)
-CONT = (6, 0)
+_K = kit.LAYERS
+TM2, TM2_TEXT, TM1, TV2 = _K["TopMetal2"], _K["TopMetal2.text"], _K["TopMetal1"], _K["TopVia2"]
+M1, M1_TEXT = _K["Metal1"], _K["Metal1.text"]
+IND, IND_PIN, IND_TEXT, TEXT = _K["IND"], _K["IND.pin"], _K["IND.text"], _K["TEXT"]
+ACTIV, PSD, CONT = _K["Activ"], _K["pSD"], _K["Cont"]
 
 STUB = 10.0     # um of lead beyond IND, where the port label sits
 PIN = 2.0       # um, depth of an IND:pin rectangle into IND

@@ -24,14 +24,15 @@ refuses it with exit 2 as the geometry rules ask. The study's process allowed it
 
 ## Cases from a second review of the plan
 
-Four cases found by reading the plan and the specification. The parts they concern (the tail DAC,
-the calibration state machine, the filter bench) are not built yet, so nothing was simulated for
-them; each held when the plan was read again, and each stands below as the rule that its part must
-keep, and as a row of `signoff/pending` until that part is built and shows it.
+Four cases found by reading the plan and the specification. The parts that S1 to S3 concern (the
+tail DAC, the calibration state machine, the input stage, the filter bench) are not built yet, so
+nothing was simulated for them; each held when the plan was read again, and each stands below as
+the rule that its part must keep, and as a row of `signoff/pending` until that part is built and
+shows it. S4 concerns ngspice itself, and one transistor shows it: it did not hold.
 
 | case | held for the plan because | rule for the part |
 | --- | --- | --- |
 | S1 no tail-DAC room below the fast threshold for BACKOFF | section 7 puts code 0 at the fast corner's threshold and section 8, step 4 saturates at 0: at fast_cold a backoff of about 10 codes lands on the threshold, bandwidth near 0, with done = 1 and fail = 0; step 3 has no exit when code 0 still oscillates | `taildac` and `qbpf_cal`: code 0 sits about 100 MHz of bandwidth below the fast corner's threshold (about 17 MHz a code over 15 codes); BACKOFF and Wd are worked out again from that; fail = 1 when the threshold is below BACKOFF or code 0 still oscillates |
 | S2 an input tone during calibration counts as oscillation | nothing isolates INP/INN while CAL_EN is high; a -20 dBm tone (32 mV peak in 50 Ohm) at a gain of 2 puts about 60 mV on the tank, over the prescaler's threshold of about 50 mV | `gmstage`: while CAL_EN is high the input pair's gates are cut from INP/INN and held at their bias, keeping the tank's loading; the filter bench adds a calibration with an in-band tone applied |
 | S3 the centre row measures the calibration oscillation | section 10 takes f0_ghz from the transient with no input, where only the calibration's oscillation (large swing, higher tail, prescaler on) is sustained | `benches/filter.sp`: f0_ghz is the peak of the ac response at the calibrated cap and tail codes with CAL_EN low; the oscillation frequency is printed as a diagnostic only |
-| S4 the reset before the ac analyses may draw a new mismatch sample | in plain ngspice, reset parses the netlist again and draws the random parameters anew | `benches/filter.sp`: the code pins switch by alter on sources already in the deck, with no reset; the run fails when a device's mismatch parameter read after the transient differs from the one read in the ac analysis. The sign-off manual states that a run keeps its sample across alterparam and reset; the bench's own check shows it for this deck |
+| S4 the reset before the ac analyses may draw a new mismatch sample | did not hold: `tests/test_mismatch_reset.py` runs one sg13_lv_nmos of the kit's mismatch corner (seed 7) in ngspice 45 and reads 18.0211 uA before, after reset, and after a transient with a trrandom source followed by alterparam and reset; seed 8 gives 20.5131 uA, so the sample is drawn and then kept (run of 2026-12-25). The sign-off manual states the same for its runs | `benches/filter.sp` may switch the codes with alterparam and reset as the plan says; the test stays, so a newer ngspice that redraws would fail it |
