@@ -198,13 +198,18 @@ def segments(sp, stack=None):
         layer=[m.name for _, m in rows])
 
 
-def via_count(w, rules=None):
-    """TopVia2 cuts that fit in a w by w square at the layout rules' size, space and enclosure."""
+def via_side(w, rules=None):
+    """TopVia2 cuts along one side of a w by w square at the layout rules' size, space and
+    enclosure; the layout draws this many by this many, and the model counts them."""
     r = rules or kit.rules()
     a, b = r["TV2.a"], r["TV2.b"]
     enc = max(r["TV2.c"], r["TV2.d"])
-    n = int(math.floor((w - 2 * enc + b) / (a + b) + 1e-9))
-    return max(n, 0) ** 2
+    return max(int(math.floor((w - 2 * enc + b) / (a + b) + 1e-9)), 0)
+
+
+def via_count(w, rules=None):
+    """TopVia2 cuts that fit in a w by w square."""
+    return via_side(w, rules) ** 2
 
 
 def lvs_sizes(sp):

@@ -62,8 +62,7 @@ def bar(seg, w):
 def via_array(cx, cy, w, rules):
     """TopVia2 cuts centred in the w by w square at (cx, cy): TV2.a size, TV2.b space."""
     a, b = um(rules["TV2.a"]), um(rules["TV2.b"])
-    enc = um(max(rules["TV2.c"], rules["TV2.d"]))
-    n = int(math.floor((w - 2 * enc + b) / (a + b) + 1e-9))
+    n = geometry.via_side(w * 1e-6, rules)
     if n < 1:
         raise LayoutError(f"w {w:g} um holds no TopVia2 cut")
     span = n * a + (n - 1) * b
