@@ -48,9 +48,11 @@ test-model: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests/test_greenhouse.py tests/test_sheet.py tests/test_pimodel.py \
 	    tests/test_crowding.py
 
-# The geometry study's spirals rated over the bare substrate: the section of doc/inductor-study.md.
+# The geometry study's spirals rated over the bare substrate, and the spiral search's runs: the two
+# generated sections of doc/inductor-study.md.
 study: venv
 	$(PY) -m dowlq.study doc/inductor-study.md
+	$(PY) -m dowlq.searchdoc doc/inductor-study.md
 
 extract: build/extracted/spiral.spice
 build/extracted/spiral.spice: build/gds/spiral.gds cells/spiral.spice dowlq/extract.py | $(VENV)/.done

@@ -69,7 +69,10 @@ hold has none.
      - medium
      - The search's ``--objective area --qmin 9 --corner slow_hot`` finds the smallest spiral that
        keeps Q at the slow corner.
-     - Pending as ``dowlq:ind-search``. The area row is pending as ``qbpf:spec:area``.
+     - ``tests/test_search.py::test_area_objective_gives_the_smaller_spiral``, with both picks
+       printed in ``doc/inductor-study.md`` (``make study``, 2026-12-25): the highest Q at tt is
+       399.52 um, 2 turns, Q 15.58 at slow_hot; the area objective gives 192.44 um, 4 turns, Q
+       9.007 at slow_hot. The area row stays pending as ``qbpf:spec:area``.
    * - DR9. Q was backed off from the threshold of the wrong cap code.
      - high
      - The threshold is found again at the kept cap code before the backoff.

@@ -6,7 +6,11 @@ from pathlib import Path
 
 from dowlq import atomic, corners, kit, units
 from dowlq.check import cell, equation1, layout, paths
-from dowlq.inductor import geometry, pimodel, spice
+from dowlq.inductor import geometry, pimodel, search, searchview, spice
+
+SEARCH_CALLS = 200  # the solver's calls a turn count, by default
+GEOMETRY = ("dout", "w", "s", "turns")
+SEARCH_ONLY = ("dmax", "objective", "qmin", "corner", "solver", "seed", "evals", "plot")
 
 
 class BadInput(Exception):
@@ -29,17 +33,36 @@ def _number(text):
 def _parser():
     p = _Parser(prog="dowlq", description="Sizing of inductor-based RF filters on IHP SG13G2.")
     sub = p.add_subparsers(dest="command", required=True, metavar="command")
-    ind = sub.add_parser("ind", help="rate a rectangular spiral inductor",
-                         description="Rate one rectangular spiral on TopMetal2 at three corners.")
-    ind.add_argument("--dout", type=_number, required=True, help="outer size, e.g. 300u")
-    ind.add_argument("--w", type=_number, required=True, help="turn width, e.g. 25u")
-    ind.add_argument("--s", type=_number, required=True, help="space between turns, e.g. 2u")
-    ind.add_argument("--turns", type=_number, required=True, help="turns in quarter steps, e.g. 2.5")
+    ind = sub.add_parser("ind", help="rate a rectangular spiral inductor, or search for one",
+                         description="Rate one rectangular spiral at three corners (--dout, --w, "
+                                     "--s, --turns), or search for the spiral of an inductance "
+                                     "(--L).")
+    ind.add_argument("--dout", type=_number, help="outer size, e.g. 300u")
+    ind.add_argument("--w", type=_number, help="turn width, e.g. 25u")
+    ind.add_argument("--s", type=_number, help="space between turns, e.g. 2u")
+    ind.add_argument("--turns", type=_number, help="turns in quarter steps, e.g. 2.5")
     ind.add_argument("--f", type=_number, default=units.parse("2.4G"), help="rating frequency (2.4G)")
+    ind.add_argument("--metal", choices=("TopMetal2", "TopMetal1"), default="TopMetal2",
+                     help="the winding's metal (TopMetal2)")
     ind.add_argument("--substrate", action="store_true",
                      help="rate over the bare substrate, without the Metal1 shield")
     ind.add_argument("--model", help="write the pi model as .subckt inductor2 to this file")
     ind.add_argument("--json", help="write the geometry and figures to this file")
+    find = ind.add_argument_group("search", "the spiral of an inductance, L within 2% at --f")
+    find.add_argument("--L", type=_number, help="inductance to reach, e.g. 2.5n")
+    find.add_argument("--dmax", type=_number, help="largest outer size (400u)")
+    find.add_argument("--half-turns", action="store_true",
+                      help="allow half turns too; their ports leave on two sides, which the "
+                           "kit's LVS deck reads as d = 0")
+    find.add_argument("--objective", choices=search.OBJECTIVES,
+                      help="q: the highest Q (default); area: the smallest dout with Q >= --qmin")
+    find.add_argument("--qmin", type=_number, help="least Q at --corner, for --objective area")
+    find.add_argument("--corner", help="corner of the objective's Q (tt)")
+    find.add_argument("--solver", choices=search.SOLVERS, help="scipy (default) or optuna")
+    find.add_argument("--seed", type=int, help="solver seed (1)")
+    find.add_argument("--evals", type=int,
+                      help=f"solver calls in all ({SEARCH_CALLS} a turn count)")
+    find.add_argument("--plot", help="write L and Q of the best from 0.5 to 10 GHz to this PNG")
 
     check = sub.add_parser("check", help="the spiral's own layout checks",
                            description="Checks of a drawn cell that holds spirals.")
@@ -60,7 +83,7 @@ _GEOMETRY_ARG = {"w": "--w", "s": "--s", "dout": "--dout", "turns": "--turns", "
 
 
 def _spiral(a):
-    sp = geometry.Spiral(dout=a.dout, w=a.w, s=a.s, turns=a.turns)
+    sp = geometry.Spiral(dout=a.dout, w=a.w, s=a.s, turns=a.turns, metal=a.metal)
     try:
         return geometry.check_form(sp)
     except geometry.GeometryError as e:
@@ -118,10 +141,40 @@ def _json(command, sp, f, pm, ratings, corner_set, breaks):
     }, indent=2) + "\n"
 
 
+def _option(name):
+    return "--" + name.replace("_", "-")
+
+
+def _no_model_on_topmetal1(a):
+    # The model file's corner scaling and temperature coefficients are TopMetal2's.
+    if a.model and a.metal != "TopMetal2":
+        raise BadInput(f"dowlq ind: argument --model: the model file is for TopMetal2 spirals, "
+                       f"not {a.metal}")
+
+
 def ind(a, argv):
-    sp = _spiral(a)
     if not a.f > 0:
         raise BadInput(f"dowlq ind: argument --f: {a.f:g} Hz, must be positive")
+    _no_model_on_topmetal1(a)
+    if a.L is not None:
+        return find(a, argv)
+    missing = [_option(n) for n in GEOMETRY if getattr(a, n) is None]
+    if missing:
+        raise BadInput(f"dowlq ind: argument {missing[0]}: give {', '.join(missing)} to rate a "
+                       f"spiral, or --L to search for one")
+    extra = [_option(n) for n in SEARCH_ONLY if getattr(a, n) is not None]
+    if a.half_turns:
+        extra.append("--half-turns")
+    if extra:
+        extra.sort(key=lambda o: min([k for k, w in enumerate(argv) if w.split("=")[0] == o],
+                                     default=len(argv)))
+        raise BadInput(f"dowlq ind: argument {extra[0]}: {', '.join(extra)} belong to the search "
+                       f"(--L), not to a rating")
+    return rate(a, argv)
+
+
+def rate(a, argv):
+    sp = _spiral(a)
     # A geometry that breaks a kit rule is rated with a warning; it gets no model file.
     breaks = geometry.rule_breaks(sp)
     said = "; ".join(breaks)
@@ -140,14 +193,62 @@ def ind(a, argv):
     if a.json:
         outputs.append((a.json, _json(command, sp, a.f, pm, ratings, corner_set, breaks)))
         arg_of[Path(a.json)] = "--json"
-    try:
-        atomic.write_all(outputs)
-    except atomic.WriteError as e:
-        raise BadInput(f"dowlq ind: argument {arg_of.get(Path(e.path), '--model')}: {e}") from None
+    _write(outputs, arg_of)
     if breaks:
         print(f"dowlq ind: warning: {said}; rated, but --model and the layout refuse it",
               file=sys.stderr)
     print(_report(sp, a.f, pm, ratings, corner_set))
+    return 0
+
+
+def _write(outputs, arg_of):
+    try:
+        atomic.write_all(outputs)
+    except atomic.WriteError as e:
+        raise BadInput(f"dowlq ind: argument {arg_of.get(Path(e.path), '--model')}: {e}") from None
+
+
+def find(a, argv):
+    given = [_option(n) for n in GEOMETRY if getattr(a, n) is not None]
+    if given:
+        raise BadInput(f"dowlq ind: argument {given[0]}: --L searches for the geometry; rate a "
+                       f"geometry without --L")
+    if a.substrate:
+        raise BadInput("dowlq ind: argument --substrate: the search rates over the Metal1 shield")
+    objective = a.objective or "q"
+    if objective == "area" and a.qmin is None:
+        raise BadInput("dowlq ind: argument --qmin: --objective area needs it")
+    if objective == "q" and a.qmin is not None:
+        raise BadInput("dowlq ind: argument --qmin: only --objective area uses it")
+    target = search.Target(L=a.L, f=a.f, metal=a.metal,
+                           dmax=400e-6 if a.dmax is None else a.dmax, objective=objective,
+                           qmin=a.qmin, corner=a.corner or "tt", half_turns=a.half_turns)
+    solver = a.solver or "scipy"
+    seed = 1 if a.seed is None else a.seed
+    counts = search.turn_counts(a.half_turns)
+    evals = SEARCH_CALLS * len(counts) if a.evals is None else a.evals
+    corner_set = corners.read()
+    try:
+        result = search.search(target, solver=solver, seed=seed, evals=evals,
+                               progress=searchview.progress_bar(sys.stderr),
+                               corner_set=corner_set)
+    except search.SearchError as e:
+        raise BadInput(f"dowlq ind: {e}") from None
+    command = "dowlq " + shlex.join(argv)
+    best = result.picks[0]
+    outputs, arg_of = [], {}
+    if a.model:
+        sp = best.spiral
+        outputs.append((a.model, spice.subckt(best.model, sp, argv, geometry.lvs_sizes(sp))))
+        arg_of[Path(a.model)] = "--model"
+    if a.json:
+        outputs.append((a.json, searchview.as_json(result, target, solver, seed, command)))
+        arg_of[Path(a.json)] = "--json"
+    if a.plot:
+        outputs.append((a.plot, searchview.plot(result, target, corner_set)))
+        arg_of[Path(a.plot)] = "--plot"
+    _write(outputs, arg_of)
+    print(searchview.report(result, target, solver, seed, corner_set))
     return 0
 
 

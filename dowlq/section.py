@@ -1,4 +1,7 @@
 """A generated section of a committed document: the lines between a pair of marker lines."""
+from pathlib import Path
+
+from dowlq import atomic
 
 
 class SectionError(ValueError):
@@ -15,3 +18,15 @@ def splice(text, lines, label, begin, end):
         raise SectionError(f"{label}: needs one line starting {begin.strip()!r} and, below it, one "
                            f"line {end!r}; found {len(begins)} and {len(ends)}")
     return "\n".join(old[:begins[0]] + lines + old[ends[0] + 1:]) + "\n"
+
+
+def rewrite(path, lines_of, begin, end):
+    """Rewrite the section of the document at path with the lines that lines_of() returns. The
+    document and its markers are checked before lines_of runs, since a generator can take long.
+    SectionError or atomic.WriteError on failure, with nothing written."""
+    path = Path(path)
+    if not path.is_file():
+        raise SectionError(f"{path}: no such document")
+    text = path.read_text()
+    splice(text, [], str(path), begin, end)
+    atomic.write_all([(path, splice(text, lines_of(), str(path), begin, end))])

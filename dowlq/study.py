@@ -8,7 +8,6 @@ the study section of the document: python -m dowlq.study doc/inductor-study.md (
 """
 import argparse
 import sys
-from pathlib import Path
 
 from dowlq import atomic, corners, section as docsection
 from dowlq.inductor import geometry, pimodel
@@ -93,10 +92,7 @@ def main(argv=None):
     parser.add_argument("doc", help="document whose study section is rewritten")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
-        if not Path(args.doc).is_file():
-            raise StudyError(f"{args.doc}: no such document")
-        text = docsection.splice(Path(args.doc).read_text(), section(), args.doc, BEGIN, END)
-        atomic.write_all([(args.doc, text)])
+        docsection.rewrite(args.doc, section, BEGIN, END)
     except (StudyError, docsection.SectionError, corners.CornerError, atomic.WriteError) as e:
         print(f"python -m dowlq.study: {e}", file=sys.stderr)
         return 2

@@ -60,15 +60,18 @@ def log_gmd(xa, ya, wa, ha, xb, yb, wb, hb):
 
 def _log_distance(cells, others):
     """ln d for every pair: closed form where near, centre distance where far."""
-    xa, ya, wa, ha = (c[:, None] for c in cells)
-    xb, yb, wb, hb = (c[None, :] for c in others)
+    return _log_pairs(*(c[:, None] for c in cells), *(c[None, :] for c in others))
+
+
+def _log_pairs(xa, ya, wa, ha, xb, yb, wb, hb):
+    """ln d of broadcast pairs of rectangles: closed form where near, centre distance where far."""
+    xa, ya, wa, ha, xb, yb, wb, hb = np.broadcast_arrays(xa, ya, wa, ha, xb, yb, wb, hb)
     dist = np.hypot(xa - xb, ya - yb)
     size = np.maximum(np.maximum(wa, ha), np.maximum(wb, hb))
     near = dist < NEAR * size
     out = np.log(np.where(near, 1.0, dist))
-    rows, cols = np.nonzero(near)
-    out[rows, cols] = log_gmd(xa[rows, 0], ya[rows, 0], wa[rows, 0], ha[rows, 0],
-                              xb[0, cols], yb[0, cols], wb[0, cols], hb[0, cols])
+    out[near] = log_gmd(xa[near], ya[near], wa[near], ha[near], xb[near], yb[near], wb[near],
+                        hb[near])
     return out
 
 
@@ -150,16 +153,28 @@ def strip_resistances(x, w, t, rhos, f, current=None, mesh=(32, 8)):
     ey = _edges(t, n_t)[: n_t // 2 + 1] - t / 2
     cx, cy = np.meshgrid(0.5 * (ex[1:] + ex[:-1]), 0.5 * (ey[1:] + ey[:-1]))
     dx, dy = np.meshgrid(np.diff(ex), np.diff(ey))
-    per = cx.size
-    cells = (np.concatenate([cx.ravel() + xc for xc in x]), np.tile(cy.ravel(), x.size),
-             np.tile(dx.ravel(), x.size), np.tile(dy.ravel(), x.size))
-    images = (cells[0], -cells[1], cells[2], cells[3])
+    cell = (cx.ravel(), cy.ravel(), dx.ravel(), dy.ravel())
+    per = cell[0].size
     group = np.repeat(np.arange(x.size), per)
 
+    # Every strip has the same cells, so a block of ln d depends only on the offset of the two
+    # strips: each distinct offset is computed once, with its mirror.
+    offset = x[None, :] - x[:, None]
+    keys, first, which = np.unique(np.round(offset / w, 9), return_index=True, return_inverse=True)
+    d = offset.ravel()[first][:, None, None]
+    a = tuple(c[None, :, None] for c in cell)
+    b = tuple(c[None, None, :] for c in cell)
+    blocks = (_log_pairs(*a, b[0] + d, b[1], b[2], b[3])
+              + _log_pairs(*a, b[0] + d, -b[1], b[2], b[3]))
+    log_d = blocks[which.reshape(offset.shape)].transpose(0, 2, 1, 3).reshape(group.size, group.size)
+    area = np.tile(cell[2] * cell[3], x.size)
+
     # Each half carries half the strip current, so the power doubles back
-    powers = solve_cells_at(cells, group, current / 2, rhos, f, images=images)
-    return [Crowding(per_strip=2 * p, total=float(2 * p.sum()), dc=rho / (w * t))
-            for p, rho in zip(powers, rhos)]
+    out = []
+    for rho in rhos:
+        p = _solve(log_d, rho / area, group, current / 2, f)
+        out.append(Crowding(per_strip=2 * p, total=float(2 * p.sum()), dc=rho / (w * t)))
+    return out
 
 
 # THE WINDING
@@ -181,15 +196,15 @@ def cross_section(dout, w, s, turns):
 
 
 @functools.lru_cache(maxsize=256)
-def winding_factor(dout, w, s, turns, rsheet, t, f):
+def winding_factor(dout, w, s, turns, rsheet, t, f, mesh=WINDING_MESH):
     """(a, b) of F(k) = a + b / sqrt(k): the winding's R_ac / R_dc at k times the typical
-    resistivity, least squares over FIT_K. At high frequency R_ac follows sqrt(resistivity), so
+    resistivity, least squares over FIT_K, on a mesh of cells across and through each strip. At high frequency R_ac follows sqrt(resistivity), so
     R_ac = R_dc (a k + b sqrt(k)) with R_dc at typical. Where the fit finds b <= 0 (no skin, as at
     low frequency) it returns (mean F, 0)."""
     x, current = cross_section(dout, w, s, turns)
     ks = np.array(FIT_K)
     cuts = strip_resistances(x, w, t, [rsheet * t * k for k in ks], f, current=current,
-                             mesh=WINDING_MESH)
+                             mesh=mesh)
     factor = np.array([c.total / (len(x) * c.dc) for c in cuts])
     design = np.vstack([np.ones_like(ks), ks ** -0.5]).T
     (a, b), *_ = np.linalg.lstsq(design, factor, rcond=None)

@@ -111,9 +111,11 @@ def substrate(sp):
     return rsi1, rho * kit.EPS0 * kit.SILICON_ER / rsi1
 
 
-def build(sp, f, stack=None, rules=None, shield=True):
+def build(sp, f, stack=None, rules=None, shield=True, mesh=crowding.WINDING_MESH):
     """The pi model of a formed Spiral (geometry.check_form), its resistance taken at f; over
-    the Metal1 shield, or over the bare substrate with shield=False."""
+    the Metal1 shield, or over the bare substrate with shield=False. mesh is the crowding solve's
+    cells across and through each strip; the search screens on a coarser one, and with None the
+    winding takes the one-sided skin factor like the other layers (the search's quick L)."""
     if not (math.isfinite(f) and f > 0):
         raise ValueError(f"rating frequency {f!r}: must be a positive number")
     stack = stack or kit.stack()
@@ -131,8 +133,9 @@ def build(sp, f, stack=None, rules=None, shield=True):
         squares = float(sum(seg.length[k] / seg.w[k] for k in rows))
         area = float(sum(seg.length[k] * seg.w[k] for k in rows))
         r_dc[name] = c.rsheet * squares
-        if name == sp.metal:
-            a, b = crowding.winding_factor(sp.dout, sp.w, sp.s, sp.turns, c.rsheet, c.thickness, f)
+        if name == sp.metal and mesh:
+            a, b = crowding.winding_factor(sp.dout, sp.w, sp.s, sp.turns, c.rsheet, c.thickness,
+                                           f, mesh)
             winding = (name, a, b)
             R += r_dc[name] * (a + b)
             Rroot += r_dc[name] * b

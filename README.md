@@ -1,9 +1,9 @@
 # dowlq
 
 dowlq sizes inductor-based RF filters on IHP SG13G2 with 1.2 V sg13_lv devices. It rates rectangular
-spiral inductors (Greenhouse sum, pi model), draws the tank spiral with klayout.db, extracts it and
-hands it to `signoff`. The filter block, the search, de-embedding and gm/ID tables come later; what
-is not built yet is listed in `signoff/pending`.
+spiral inductors (Greenhouse sum, pi model) and searches for the spiral of an inductance, draws the
+tank spiral with klayout.db, extracts it and hands it to `signoff`. The filter block, de-embedding
+and gm/ID tables come later; what is not built yet is listed in `signoff/pending`.
 
 ## Two commands
 
@@ -12,7 +12,7 @@ On a fresh machine, from a clone:
     make qbpf     # the main job: venv, spiral model, layout, extraction, sign-off
     make test     # the tests
 
-Both make the virtual environment `.venv` (numpy, scipy, jinja2, klayout and matplotlib from PyPI, and pytest
+Both make the virtual environment `.venv` (numpy, scipy, optuna, jinja2, klayout and matplotlib from PyPI, and pytest
 and docutils for the tests) on first use. `.ci/run` installs the Debian packages that the tests use,
 runs `make test`, then `make signoff-spiral`, prints each stage's minutes and `signoff/pending`,
 and fails if the whole run takes over the specification's 60 minutes.
@@ -53,8 +53,26 @@ checks the geometry study's equation (1), times 1 - (f/f_SR)^2, against an ngspi
 written subcircuit on the study's two spirals without the shield, at 1, 2 and 2.4 GHz: within 2%,
 exit 0; over it, exit 1; no ngspice or an unread output, exit 2. `make check-model` runs it and
 `make test-model` the model's tests; four planted faults of the model must fail one of them.
-`make study` rates the geometry study's spirals and its width and turns sweep without the shield
-and rewrites the section of `doc/inductor-study.md`.
+`make study` rates the geometry study's spirals and its width and turns sweep without the shield,
+runs the search's four documented lines, and rewrites the two generated sections of
+`doc/inductor-study.md`.
+
+## The spiral search
+
+    .venv/bin/dowlq ind --L 2.5n --f 2.4G --metal TopMetal2
+
+searches for the spiral with the highest Q at tt whose Im(Z11)/w at 2.4 GHz lies within 2% of
+2.5 nH, with its self-resonance at three times the frequency or above at every corner, dout up to
+`--dmax` (400u), width and space from the kit's rules and on the 0.01 um grid, whole turns 2 to 8
+(`--half-turns` adds the half steps). `--objective area --qmin 9 --corner slow_hot` finds the
+smallest dout that keeps Q 9 at slow_hot instead. It prints the best geometry and the best of each
+other turn count, with L, R and Q at each corner, f_SR and area, and the rating command of the best.
+`--solver optuna` takes optuna's TPE sampler instead of scipy's differential evolution; both are
+seeded (`--seed`, 1) and stop after a count of evaluations (`--evals`, 200 a turn count). `--model`,
+`--json` and `--plot` write the best's model file, the table and its L and Q from 0.5 to 10 GHz.
+A target that no geometry within the bounds reaches exits 2 and names the nearest L found. The
+runs and how the search works are in `doc/inductor-study.md`; `python benchmarks/ind.py` times a
+rating and a search.
 
 ## The spiral's own checks
 
@@ -89,7 +107,7 @@ until what it names is built and passes; it may add only rows whose reason start
   L, R and Q from 0.5 to 10 GHz with self-resonance and area.
 - `doc/spiral-choice.md`: the candidates rated to pick the tank spiral.
 - `doc/inductor-study.md`: the geometry study's spirals and sweep rated by dowlq, beside the
-  study's 1 to 6 nH and Q below 5.
+  study's 1 to 6 nH and Q below 5, and the spiral search's runs.
 - `doc/lvs-spiral.md`: what the kit's LVS deck measures on a rectangular spiral, trial by trial.
 - `doc/design_review.rst`: the review table, a row for each finding of the design review and each
   case of the second review, with its severity, its fix and the test or pending row that covers it.
