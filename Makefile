@@ -9,7 +9,7 @@ DOWLQ    := $(VENV)/bin/dowlq
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: qbpf venv test lock models spiral-layout check-spiral extract datasheet signoff signoff-spiral check-model test-model study clean
+.PHONY: qbpf venv test lock models spiral-layout check-spiral extract datasheet signoff signoff-spiral check-model test-model test-search study clean
 
 qbpf: signoff
 
@@ -47,6 +47,10 @@ check-model: venv
 test-model: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests/test_greenhouse.py tests/test_sheet.py tests/test_pimodel.py \
 	    tests/test_crowding.py
+
+# The search's own limits and ranking; the search's fault names this.
+test-search: venv
+	$(PY) -m pytest -q -p no:cacheprovider tests/test_search.py -k "limit or rank"
 
 # The geometry study's spirals rated over the bare substrate, and the spiral search's runs: the two
 # generated sections of doc/inductor-study.md.

@@ -274,6 +274,20 @@ def test_a_failed_write_leaves_no_file(capsys, tmp_path, l_most):
     assert sorted(p.name for p in tmp_path.iterdir()) == ["out.png"]
 
 
+def test_half_turns_are_searched_only_when_asked(capsys, tmp_path, l_most):
+    assert search.turn_counts(False) == [2, 3, 4, 5, 6, 7, 8]
+    assert search.turn_counts(True) == [1.5 + 0.5 * k for k in range(14)]
+    js = tmp_path / "half.json"
+    argv = ["ind", "--L", f"{0.5 * l_most * 1e9:.6f}n", "--dmax", "100u", "--half-turns",
+            "--evals", "840", "--json", str(js)]
+    assert cli.main(argv) == 0
+    out, err = capsys.readouterr()
+    rec = json.loads(js.read_text())
+    assert "whole and half turns 1.5 to 8" in out and rec["target"]["half_turns"] is True
+    assert rec["evaluations"] == 840 and rec["per_turn_count"] == 60
+    assert len(rec["picks"]) == search.KEEP
+
+
 def test_topmetal1_search_runs(capsys, tmp_path):
     rc = cli.main(["ind", "--L", "1n", "--metal", "TopMetal1", "--dmax", "150u", "--evals", "420"])
     out, err = capsys.readouterr()

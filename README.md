@@ -70,7 +70,9 @@ other turn count, with L, R and Q at each corner, f_SR and area, and the rating 
 `--solver optuna` takes optuna's TPE sampler instead of scipy's differential evolution; both are
 seeded (`--seed`, 1) and stop after a count of evaluations (`--evals`, 200 a turn count). `--model`,
 `--json` and `--plot` write the best's model file, the table and its L and Q from 0.5 to 10 GHz.
-A target that no geometry within the bounds reaches exits 2 and names the nearest L found. The
+A target that no geometry within the bounds reaches exits 2 and names the nearest L found.
+`--metal TopMetal1` searches on TopMetal1 with its own rules (TM1.a, TM1.b), but its corners still
+scale by TopMetal2's sheet resistance and temperature coefficient, and it writes no model file. The
 runs and how the search works are in `doc/inductor-study.md`; `python benchmarks/ind.py` times a
 rating and a search.
 
