@@ -9,7 +9,7 @@ DOWLQ    := $(VENV)/bin/dowlq
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: qbpf venv test lock models spiral-layout check-spiral extract datasheet signoff signoff-spiral check-model test-model test-search study clean
+.PHONY: qbpf venv test lock models spiral-layout check-spiral extract datasheet signoff signoff-spiral check-model test-model test-search check-deembed deembed-cases deembed-doc study clean
 
 qbpf: signoff
 
@@ -47,6 +47,20 @@ check-model: venv
 test-model: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests/test_greenhouse.py tests/test_sheet.py tests/test_pimodel.py \
 	    tests/test_crowding.py
+
+# De-embedding against scikit-rf on every point of the synthetic structures; the de-embedding
+# fault names this.
+check-deembed: venv
+	$(PY) -m pytest -q -p no:cacheprovider tests/test_deembed_skrf.py
+
+# The synthetic structures' Touchstone files from their ngspice decks (developers; a test holds
+# the committed files to a rerun).
+deembed-cases: venv
+	$(PY) tests/cases/deembed/make_cases.py
+
+# dowlq deembed on the synthetic structures: the generated section and plot of doc/deembed.md.
+deembed-doc: venv
+	$(PY) -m dowlq.deembeddoc doc/deembed.md
 
 # The search's own limits and ranking; the search's fault names this.
 test-search: venv

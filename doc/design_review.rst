@@ -25,8 +25,9 @@ hold has none.
      - SI prefixes on the command line, case-sensitive: ``m`` is milli, ``M`` and ``meg`` are
        mega.
      - ``tests/test_units.py`` reads every number of the six command lines. The rating line runs
-       word for word in ``tests/test_cli_ind.py``. The other five lines wait on
-       ``dowlq:ind-search``, ``dowlq:deembed-open``, ``dowlq:gmid`` and ``dowlq:size-qbpf``.
+       word for word in ``tests/test_cli_ind.py``, the search line in ``tests/test_search.py``
+       and the de-embedding line, with its options, in ``tests/test_deembed.py``. The other two
+       lines wait on ``dowlq:gmid`` and ``dowlq:size-qbpf``.
    * - DR2. The first sizing gives 6 dB of gain, under the 9 dB floor, because one device's gm was
        paired with the differential load.
      - high

@@ -1,4 +1,6 @@
 import argparse
+import contextlib
+import io
 import json
 import shlex
 import sys
@@ -6,6 +8,7 @@ from pathlib import Path
 
 from dowlq import atomic, corners, kit, units
 from dowlq.check import cell, equation1, layout, paths
+from dowlq.deembed import command as deembed_command, touchstone
 from dowlq.inductor import geometry, pimodel, search, searchview, spice
 
 SEARCH_CALLS = 200  # the solver's calls a turn count, by default
@@ -63,6 +66,17 @@ def _parser():
     find.add_argument("--evals", type=int,
                       help=f"solver calls in all ({SEARCH_CALLS} a turn count)")
     find.add_argument("--plot", help="write L and Q of the best from 0.5 to 10 GHz to this PNG")
+
+    de = sub.add_parser("deembed", help="de-embed a measured two-port",
+                        description="Open or open-short de-embedding of a Touchstone 1.0 two-port; "
+                                    "prints L, R and Q with port 2 shorted.")
+    de.add_argument("dut", help="the device's structure, .s2p")
+    de.add_argument("--open", required=True, help="the open structure, .s2p")
+    de.add_argument("--short", help="the short structure, .s2p, for open-short")
+    de.add_argument("--at", type=_number, default=units.parse("2.4G"),
+                    help="frequency of the printed figures (2.4G)")
+    de.add_argument("-o", "--output", help="write the de-embedded two-port to this .s2p")
+    de.add_argument("--plot", help="write L and Q against frequency to this PNG")
 
     check = sub.add_parser("check", help="the spiral's own layout checks",
                            description="Checks of a drawn cell that holds spirals.")
@@ -252,6 +266,24 @@ def find(a, argv):
     return 0
 
 
+def deembed(a, argv):
+    """Exit 0 with the figures; 1 when the two routes disagree; 2 on bad input."""
+    try:
+        text, outputs = deembed_command.run(a, argv)
+    except (touchstone.TouchstoneError, deembed_command.DeembedError) as e:
+        raise BadInput(f"dowlq deembed: {e}") from None
+    except deembed_command.RoutesDisagree as e:
+        print(f"dowlq deembed: {e}", file=sys.stderr)
+        return 1
+    try:
+        atomic.write_all([(path, body) for path, body, _ in outputs])
+    except atomic.WriteError as e:
+        option = next((o for p, _, o in outputs if Path(p) == Path(e.path)), "-o")
+        raise BadInput(f"dowlq deembed: argument {option}: {e}") from None
+    print(text)
+    return 0
+
+
 def check(a):
     """Exit 0 with a line a spiral when all hold, 1 with what failed on stderr."""
     try:
@@ -268,11 +300,21 @@ def check(a):
     return 0 if all(r.ok for r in results) else 1
 
 
+def capture(argv):
+    """(exit code, stdout) of one command line, argv without 'dowlq'."""
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        code = main(argv)
+    return code, out.getvalue()
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     try:
         a = _parser().parse_args(argv)
-        return ind(a, argv) if a.command == "ind" else check(a)
+        if a.command == "ind":
+            return ind(a, argv)
+        return deembed(a, argv) if a.command == "deembed" else check(a)
     except BadInput as e:
         print(e, file=sys.stderr)
         return 2

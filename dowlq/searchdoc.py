@@ -2,16 +2,13 @@
 spiral that keeps Q 9 at slow_hot, each by both solvers, run through the command line.
 python -m dowlq.searchdoc doc/inductor-study.md (make study).
 """
-import argparse
-import contextlib
-import io
 import json
 import shlex
 import sys
 import tempfile
 from pathlib import Path
 
-from dowlq import atomic, cli, section as docsection
+from dowlq import cli, section as docsection
 
 SPEC_LINE = "dowlq ind --L 2.5n --f 2.4G --metal TopMetal2"
 AREA_LINE = SPEC_LINE + " --objective area --qmin 9 --corner slow_hot"
@@ -29,12 +26,10 @@ def run(line):
     """(stdout, the --json record) of one command line."""
     with tempfile.TemporaryDirectory() as tmp:
         record = Path(tmp) / "search.json"
-        out = io.StringIO()
-        with contextlib.redirect_stdout(out):
-            code = cli.main(shlex.split(line)[1:] + ["--json", str(record)])
+        code, out = cli.capture(shlex.split(line)[1:] + ["--json", str(record)])
         if code != 0:
             raise SearchDocError(f"{line}: exit {code}")
-        return out.getvalue(), json.loads(record.read_text())
+        return out, json.loads(record.read_text())
 
 
 def runs():
@@ -67,18 +62,9 @@ def section(done=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python -m dowlq.searchdoc",
-        description="The spiral search's runs written into the search section of a document.")
-    parser.add_argument("doc", help="document whose search section is rewritten")
-    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
-    try:
-        docsection.rewrite(args.doc, section, BEGIN, END)
-    except (SearchDocError, docsection.SectionError, atomic.WriteError) as e:
-        print(f"python -m dowlq.searchdoc: {e}", file=sys.stderr)
-        return 2
-    print(f"searchdoc: the search section of {args.doc}")
-    return 0
+    return docsection.main(argv, "python -m dowlq.searchdoc",
+                           "The spiral search's runs written into the search section of a "
+                           "document.", "search section", section, BEGIN, END, (SearchDocError,))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,6 @@
 """A generated section of a committed document: the lines between a pair of marker lines."""
+import argparse
+import sys
 from pathlib import Path
 
 from dowlq import atomic
@@ -30,3 +32,19 @@ def rewrite(path, lines_of, begin, end):
     text = path.read_text()
     splice(text, [], str(path), begin, end)
     atomic.write_all([(path, splice(text, lines_of(), str(path), begin, end))])
+
+
+def main(argv, prog, description, what, lines_of, begin, end, errors=()):
+    """The command line of a section's generator: python -m PROG DOC. Exit 0 with a line naming
+    what was rewritten, 2 with one line on stderr when the document, its markers, the generator
+    (errors) or the write fail."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("doc", help=f"document whose {what} is rewritten")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    try:
+        rewrite(args.doc, lines_of, begin, end)
+    except (SectionError, atomic.WriteError, *errors) as e:
+        print(f"{prog}: {e}", file=sys.stderr)
+        return 2
+    print(f"{prog}: the {what} of {args.doc}")
+    return 0

@@ -6,10 +6,9 @@ turns at 2 GHz with s 1.5 um and the inner opening held. Here each is rated by t
 the bare substrate (dowlq ind --substrate) at tt, on TopMetal2, and the tables are written into
 the study section of the document: python -m dowlq.study doc/inductor-study.md (make study).
 """
-import argparse
 import sys
 
-from dowlq import atomic, corners, section as docsection
+from dowlq import corners, section as docsection
 from dowlq.inductor import geometry, pimodel
 
 F = 2e9
@@ -85,19 +84,10 @@ def summary(ls, qs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python -m dowlq.study",
-        description="The geometry study's spirals rated over the bare substrate at 2 GHz, written "
-                    "into the study section of a document.")
-    parser.add_argument("doc", help="document whose study section is rewritten")
-    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
-    try:
-        docsection.rewrite(args.doc, section, BEGIN, END)
-    except (StudyError, docsection.SectionError, corners.CornerError, atomic.WriteError) as e:
-        print(f"python -m dowlq.study: {e}", file=sys.stderr)
-        return 2
-    print(f"study: the study section of {args.doc}")
-    return 0
+    return docsection.main(argv, "python -m dowlq.study",
+                           "The geometry study's spirals rated over the bare substrate at 2 GHz, "
+                           "written into the study section of a document.",
+                           "study section", section, BEGIN, END, (StudyError, corners.CornerError))
 
 
 if __name__ == "__main__":

@@ -1,9 +1,9 @@
 # dowlq
 
 dowlq sizes inductor-based RF filters on IHP SG13G2 with 1.2 V sg13_lv devices. It rates rectangular
-spiral inductors (Greenhouse sum, pi model) and searches for the spiral of an inductance, draws the
-tank spiral with klayout.db, extracts it and hands it to `signoff`. The filter block, de-embedding
-and gm/ID tables come later; what is not built yet is listed in `signoff/pending`.
+spiral inductors (Greenhouse sum, pi model) and searches for the spiral of an inductance, de-embeds
+Touchstone two-ports, draws the tank spiral with klayout.db, extracts it and hands it to `signoff`.
+The filter block and gm/ID tables come later; what is not built yet is listed in `signoff/pending`.
 
 ## Two commands
 
@@ -12,10 +12,11 @@ On a fresh machine, from a clone:
     make qbpf     # the main job: venv, spiral model, layout, extraction, sign-off
     make test     # the tests
 
-Both make the virtual environment `.venv` (numpy, scipy, optuna, jinja2, klayout and matplotlib from PyPI, and pytest
-and docutils for the tests) on first use. `.ci/run` installs the Debian packages that the tests use,
-runs `make test`, then `make signoff-spiral`, prints each stage's minutes and `signoff/pending`,
-and fails if the whole run takes over the specification's 60 minutes.
+Both make the virtual environment `.venv` on first use: numpy, scipy, optuna, jinja2, klayout and
+matplotlib from PyPI, and pytest, docutils and scikit-rf for the tests. `.ci/run` installs the
+Debian packages that the tests use, runs `make test`, then `make signoff-spiral`, prints each
+stage's minutes and `signoff/pending`, and fails if the whole run takes over the specification's
+60 minutes.
 
 ## What the project needs on the machine
 
@@ -76,6 +77,21 @@ scale by TopMetal2's sheet resistance and temperature coefficient, and it writes
 runs and how the search works are in `doc/inductor-study.md`; `python benchmarks/ind.py` times a
 rating and a search.
 
+## De-embedding
+
+    .venv/bin/dowlq deembed dut.s2p --open open.s2p [--short short.s2p] [-o out.s2p] [--at 2.4G] [--plot FILE.png]
+
+reads Touchstone 1.0 two-ports (Hz to GHz; S, Y or Z; RI, MA or DB; any reference resistance),
+removes the open structure's Y and, with `--short`, the short structure's Z after it, and prints L,
+R and Q with port 2 shorted for the raw, open and open-short results at `--at`. `-o` writes the
+last of them, `--plot` draws L and Q against frequency. Each method runs by subtraction and by the
+geometry study's cascade of ABCD matrices; over 1e-9 apart, it exits 1. A file that can't be read
+(a frequency list that does not rise, a short record, a word that is not a number, an unknown
+option, files on different frequency lists) exits 2 with one line naming the file and line, and
+nothing is written. `make check-deembed` compares both methods with scikit-rf on the synthetic
+structures of `tests/cases/deembed` (`make deembed-cases` reruns their ngspice decks), and
+`make deembed-doc` rewrites `doc/deembed.md`.
+
 ## The spiral's own checks
 
     .venv/bin/dowlq check layout build/gds/spiral.gds spiral
@@ -110,6 +126,7 @@ until what it names is built and passes; it may add only rows whose reason start
 - `doc/spiral-choice.md`: the candidates rated to pick the tank spiral.
 - `doc/inductor-study.md`: the geometry study's spirals and sweep rated by dowlq, beside the
   study's 1 to 6 nH and Q below 5, and the spiral search's runs.
+- `doc/deembed.md`: `dowlq deembed` on the synthetic structures, against scikit-rf.
 - `doc/lvs-spiral.md`: what the kit's LVS deck measures on a rectangular spiral, trial by trial.
 - `doc/design_review.rst`: the review table, a row for each finding of the design review and each
   case of the second review, with its severity, its fix and the test or pending row that covers it.
