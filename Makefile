@@ -9,7 +9,7 @@ DOWLQ    := $(VENV)/bin/dowlq
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: qbpf venv test lock models spiral-layout check-spiral extract datasheet signoff signoff-spiral check-model test-model test-search check-deembed deembed-cases deembed-doc study clean
+.PHONY: qbpf venv test lock models spiral-layout check-spiral extract datasheet signoff signoff-spiral check-model test-model test-search check-deembed deembed-cases deembed-doc gmid gmid-doc study clean
 
 qbpf: signoff
 
@@ -61,6 +61,15 @@ deembed-cases: venv
 # dowlq deembed on the synthetic structures: the generated section and plot of doc/deembed.md.
 deembed-doc: venv
 	$(PY) -m dowlq.deembeddoc doc/deembed.md
+
+# The gm/ID tables of both 1.2 V transistors at the three corners (data/gmid), and their section of
+# doc/gmid.md. A test holds the committed tables to a rerun.
+gmid: venv
+	for device in sg13_lv_nmos sg13_lv_pmos; do for corner in tt slow_hot fast_cold; do \
+	    $(DOWLQ) gmid $$device --corner $$corner || exit 1; done; done
+
+gmid-doc: venv
+	$(PY) -m dowlq.gmiddoc doc/gmid.md
 
 # The search's own limits and ranking; the search's fault names this.
 test-search: venv

@@ -26,8 +26,9 @@ hold has none.
        mega.
      - ``tests/test_units.py`` reads every number of the six command lines. The rating line runs
        word for word in ``tests/test_cli_ind.py``, the search line in ``tests/test_search.py``
-       and the de-embedding line, with its options, in ``tests/test_deembed.py``. The other two
-       lines wait on ``dowlq:gmid`` and ``dowlq:size-qbpf``.
+       and the de-embedding line, with its options, in ``tests/test_deembed.py``, and the gm/ID
+       line, with ``--l``, in ``tests/test_gmid.py``. The sizing line waits on
+       ``dowlq:size-qbpf``.
    * - DR2. The first sizing gives 6 dB of gain, under the 9 dB floor, because one device's gm was
        paired with the differential load.
      - high

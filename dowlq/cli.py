@@ -6,7 +6,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from dowlq import atomic, corners, kit, units
+from dowlq import atomic, corners, gmid, kit, units
 from dowlq.check import cell, equation1, layout, paths
 from dowlq.deembed import command as deembed_command, touchstone
 from dowlq.inductor import geometry, pimodel, search, searchview, spice
@@ -31,6 +31,15 @@ def _number(text):
         return units.parse(text)
     except ValueError as e:
         raise argparse.ArgumentTypeError(str(e)) from None
+
+
+def _lengths(text):
+    values = [_number(part) for part in text.split(",")]
+    if not values or not all(0 < v <= 10e-6 for v in values):
+        raise argparse.ArgumentTypeError(f"{text!r}: lengths above 0 and up to 10u")
+    if len(set(values)) != len(values):
+        raise argparse.ArgumentTypeError(f"{text!r}: a length twice")
+    return tuple(sorted(values))
 
 
 def _parser():
@@ -77,6 +86,17 @@ def _parser():
                     help="frequency of the printed figures (2.4G)")
     de.add_argument("-o", "--output", help="write the de-embedded two-port to this .s2p")
     de.add_argument("--plot", help="write L and Q against frequency to this PNG")
+
+    gm = sub.add_parser("gmid", help="gm/ID tables of a transistor from ngspice sweeps",
+                        description="DC sweeps of one of the kit's 1.2 V transistors at a corner of "
+                                    "the specification: the table as .npz and .csv, and a plot.")
+    gm.add_argument("device", help="sg13_lv_nmos or sg13_lv_pmos")
+    gm.add_argument("--corner", default="tt", help="tt, slow_hot or fast_cold (tt)")
+    gm.add_argument("--l", type=_lengths, default=None,
+                    help="lengths, comma-separated (0.13u,0.25u,0.5u,1u)")
+    gm.add_argument("-j", "--jobs", type=int, default=None,
+                    help="ngspice runs at once, one thread each (all cores)")
+    gm.add_argument("-o", "--out", default="data/gmid", help="folder of the files (data/gmid)")
 
     check = sub.add_parser("check", help="the spiral's own layout checks",
                            description="Checks of a drawn cell that holds spirals.")
@@ -284,6 +304,35 @@ def deembed(a, argv):
     return 0
 
 
+def gm_id(a, argv):
+    """Exit 0 with the summary; 2 on bad input or a failed run, writing nothing."""
+    try:
+        gmid.check_device(a.device)
+        corner_set = gmid.corners()
+        if a.corner not in corner_set:
+            raise gmid.GmidError(f"corner {a.corner}: one of {', '.join(corner_set)}")
+        if a.jobs is not None and a.jobs < 1:
+            raise gmid.GmidError(f"-j {a.jobs}: one or more")
+        corner = corner_set[a.corner]
+        t = gmid.rounded(gmid.table(a.device, corner, a.l or gmid.LENGTHS, a.jobs))
+        lines = gmid.summary(a.device, corner, t)
+        png = gmid.plot(a.device, corner, t)
+    except (gmid.GmidError, kit.KitError) as e:
+        raise BadInput(f"dowlq gmid: {e}") from None
+    command = "dowlq " + shlex.join(argv)
+    out = Path(a.out)
+    stem = out / gmid.stem(a.device, a.corner)
+    outputs = [(stem.with_suffix(".npz"), gmid.npz_bytes(t, command)),
+               (stem.with_suffix(".csv"), gmid.csv_text(t, command)),
+               (stem.with_suffix(".png"), png)]
+    try:
+        atomic.write_all(outputs)
+    except atomic.WriteError as e:
+        raise BadInput(f"dowlq gmid: argument -o: {e}") from None
+    print("\n".join(lines + [f"written: {', '.join(str(p) for p, _ in outputs)}"]))
+    return 0
+
+
 def check(a):
     """Exit 0 with a line a spiral when all hold, 1 with what failed on stderr."""
     try:
@@ -314,6 +363,8 @@ def main(argv=None):
         a = _parser().parse_args(argv)
         if a.command == "ind":
             return ind(a, argv)
+        if a.command == "gmid":
+            return gm_id(a, argv)
         return deembed(a, argv) if a.command == "deembed" else check(a)
     except BadInput as e:
         print(e, file=sys.stderr)

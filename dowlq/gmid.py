@@ -1,0 +1,346 @@
+"""gm/ID tables of the kit's 1.2 V transistors from ngspice DC sweeps.
+
+Each device, corner and length is one ngspice run in a folder of its own, with the kit's models at
+the corner's process and temperature: VGS from 0 to the corner's supply in 10 mV steps, at VDS 0.1,
+0.3 and 0.6 V and the supply, one width, the source and bulk at ground. A PMOS is swept with
+negative voltages and tabled in magnitudes. The model's gate capacitances leave out the overlaps,
+which are added back (cgs and cgsol, cgd and cgdol), so fT = gm/(2 pi cgg) is the PSP model's own
+fug.
+"""
+import concurrent.futures
+import dataclasses
+import functools
+import io
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import tomllib
+import zipfile
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from dowlq import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "qbpf.limits.toml"
+TEMPLATE = ROOT / "benches" / "gmid.sp.j2"
+TABLES = ROOT / "data" / "gmid"
+
+DEVICES = {"sg13_lv_nmos": 1.0, "sg13_lv_pmos": -1.0}  # polarity
+LENGTHS = (0.13e-6, 0.25e-6, 0.5e-6, 1e-6)
+WIDTH = 10e-6
+VGS_STEP = 0.01
+VDS_FIXED = (0.1, 0.3, 0.6)  # and the corner's supply
+QUANTITIES = ("ids", "gm", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "vth", "fug")
+TIME_LIMIT_S = 300
+LOG_LINES = 12
+
+# Per unit width, in magnitudes; vth in volts
+TABLED = ("id", "gm", "gds", "cgg", "cgs", "cgd", "vth")
+DERIVED = ("gm_id", "ft", "gm_gds")
+
+
+class GmidError(Exception):
+    """A request or a run that can't be served; the message is one line, or a run's log."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(path=LIMITS):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise GmidError(f"{path}: can't read the corners ({e})") from None
+    out = {}
+    for c in data.get("corner", []):
+        try:
+            out[c["name"]] = Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
+        except (KeyError, TypeError, ValueError):
+            raise GmidError(f"{path}: a corner lacks name, process, vdd or temp") from None
+    if not out:
+        raise GmidError(f"{path}: no [[corner]]")
+    return out
+
+
+def check_device(device):
+    if device not in DEVICES:
+        raise GmidError(f"device {device}: not a 1.2 V transistor of ihp-sg13g2 "
+                        f"({', '.join(DEVICES)})")
+    return device
+
+
+def vds_list(corner):
+    return [*VDS_FIXED, corner.vdd]
+
+
+def deck(device, corner, length):
+    sign = DEVICES[device]
+    template = jinja2.Template(TEMPLATE.read_text(), undefined=jinja2.StrictUndefined,
+                               keep_trailing_newline=True)
+    return template.render(
+        device=device, corner=corner.name, lib=f"mos_{corner.process}", temp=f"{corner.temp:g}",
+        l_um=f"{length * 1e6:g}", w=f"{WIDTH:.6g}", l=f"{length:.6g}", quantities=QUANTITIES,
+        vds_list=[f"{sign * v:g}" for v in vds_list(corner)],
+        vgs_stop=f"{sign * corner.vdd:g}", vgs_step=f"{sign * VGS_STEP:g}")
+
+
+def _wrdata(path, columns):
+    rows = []
+    for no, line in enumerate(path.read_text().splitlines(), 1):
+        if no == 1:
+            continue
+        try:
+            values = [float(x) for x in line.split()]
+        except ValueError:
+            raise GmidError(f"{path.name}:{no}: a line of wrdata output that isn't read") from None
+        if len(values) != columns:
+            raise GmidError(f"{path.name}:{no}: {len(values)} numbers, {columns} expected")
+        rows.append(values)
+    if len(rows) < 2:
+        raise GmidError(f"{path.name}: {len(rows)} rows of wrdata output")
+    return np.array(rows)
+
+
+def sweep(device, corner, length, folder):
+    """One ngspice run in folder: {quantity: (VDS, VGS) array} and the VGS grid, magnitudes."""
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise GmidError("ngspice is not on PATH")
+    folder = Path(folder)
+    init = kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not init.is_file():
+        raise GmidError(f"{init}: no such file; the kit's ngspice set-up is needed")
+    shutil.copy(init, folder / ".spiceinit")
+    (folder / "gmid.sp").write_text(deck(device, corner, length))
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    label = f"{device} {corner.name} L {length * 1e6:g} um"
+    try:
+        p = subprocess.run([exe, "-b", "gmid.sp"], cwd=folder, capture_output=True, text=True,
+                           env=env, timeout=TIME_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        raise GmidError(f"{label}: ngspice ran over {TIME_LIMIT_S} s") from None
+    (folder / "ngspice.log").write_text(p.stdout + p.stderr)
+    files = [folder / f"sweep{k}.txt" for k in range(len(vds_list(corner)))]
+    # ngspice can exit 0 after an error in a .control script, so its error lines count too
+    failed = (p.returncode != 0 or not all(f.is_file() for f in files)
+              or re.search(r"(?im)^\s*error", p.stderr) is not None)
+    if failed:
+        tail = "\n".join((p.stdout + p.stderr).strip().splitlines()[-LOG_LINES:])
+        raise GmidError(f"{label}: ngspice exit {p.returncode}; the log ends:\n{tail}")
+    data = [_wrdata(f, 1 + len(QUANTITIES)) for f in files]
+    vgs = np.abs(data[0][:, 0])
+    if any(d.shape != data[0].shape for d in data):
+        raise GmidError(f"{label}: the sweeps of the VDS values differ in length")
+    out = {q: np.abs(np.array([d[:, 1 + k] for d in data])) for k, q in enumerate(QUANTITIES)}
+    return vgs, out
+
+
+def table(device, corner, lengths=LENGTHS, jobs=None, progress=None):
+    """The table of one device at one corner: a dict of arrays, shaped (L, VDS, VGS)."""
+    check_device(device)
+    jobs = jobs or os.cpu_count() or 1
+    with tempfile.TemporaryDirectory(prefix="gmid.") as tmp:
+        folders = []
+        for k in range(len(lengths)):
+            folders.append(Path(tmp) / f"run{k}")
+            folders[-1].mkdir()
+        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+            runs = list(pool.map(lambda a: sweep(device, corner, *a), zip(lengths, folders)))
+    vgs = runs[0][0]
+    per_w = {q: np.array([r[1][q] for r in runs]) for q in QUANTITIES}
+    t = {"l": np.array(lengths), "vds": np.array(vds_list(corner)), "vgs": vgs,
+         "w": np.array(WIDTH), "vdd": np.array(corner.vdd), "temp": np.array(corner.temp),
+         "id": per_w["ids"] / WIDTH, "gm": per_w["gm"] / WIDTH, "gds": per_w["gds"] / WIDTH,
+         "cgg": (per_w["cgg"] + per_w["cgsol"] + per_w["cgdol"]) / WIDTH,
+         "cgs": (per_w["cgs"] + per_w["cgsol"]) / WIDTH,
+         "cgd": (per_w["cgd"] + per_w["cgdol"]) / WIDTH, "vth": per_w["vth"],
+         "fug": per_w["fug"]}
+    return derive(t)
+
+
+def derive(t):
+    with np.errstate(divide="ignore", invalid="ignore"):
+        t["gm_id"] = t["gm"] / t["id"]
+        t["ft"] = t["gm"] / (2 * np.pi * t["cgg"])
+        t["gm_gds"] = t["gm"] / t["gds"]
+    return t
+
+
+# FILES
+
+def stem(device, corner_name):
+    return f"{device}_{corner_name}"
+
+
+GRID = ("l", "vds", "vgs", "w", "vdd", "temp")
+
+
+def npz_bytes(t, command):
+    """The grid in float64 and the tabled quantities in float32 (7 digits, a third of the size);
+    the derived ones are worked out again on loading."""
+    buf = io.BytesIO()
+    arrays = {k: np.asarray(t[k], dtype=np.float64) for k in GRID}
+    arrays.update({k: np.asarray(t[k], dtype=np.float32) for k in TABLED})
+    np.savez_compressed(buf, command=np.array(command), **arrays)
+    return buf.getvalue()
+
+
+CSV_COLUMNS = [("l_um", "l", 1e6), ("vds_v", "vds", 1.0), ("vgs_v", "vgs", 1.0),
+               ("id_w_a_per_m", "id", 1.0), ("gm_w_s_per_m", "gm", 1.0),
+               ("gds_w_s_per_m", "gds", 1.0), ("cgg_w_f_per_m", "cgg", 1.0),
+               ("cgs_w_f_per_m", "cgs", 1.0), ("cgd_w_f_per_m", "cgd", 1.0), ("vth_v", "vth", 1.0),
+               ("gm_id_per_v", "gm_id", 1.0), ("ft_hz", "ft", 1.0), ("gm_gds", "gm_gds", 1.0)]
+
+
+def csv_text(t, command):
+    lines = [f"# Generated by: {command}", ",".join(name for name, _, _ in CSV_COLUMNS)]
+    for i, length in enumerate(t["l"]):
+        for j, vds in enumerate(t["vds"]):
+            for k, vgs in enumerate(t["vgs"]):
+                row = []
+                for _, key, scale in CSV_COLUMNS:
+                    value = {"l": length, "vds": vds, "vgs": vgs}.get(key)
+                    value = t[key][i, j, k] if value is None else value
+                    row.append(f"{value * scale:.5g}")
+                lines.append(",".join(row))
+    return "\n".join(lines) + "\n"
+
+
+def rounded(t):
+    """The table as its .npz holds it: the tabled quantities to float32, the derived ones again."""
+    out = {k: np.asarray(t[k], dtype=np.float64) for k in GRID}
+    out.update({k: np.asarray(t[k], dtype=np.float32).astype(np.float64) for k in TABLED})
+    return derive(out)
+
+
+@functools.lru_cache(maxsize=16)
+def load(device, corner_name, folder=TABLES):
+    """The committed table of a device at a corner."""
+    check_device(device)
+    path = Path(folder) / f"{stem(device, corner_name)}.npz"
+    if not path.is_file():
+        raise GmidError(f"{path}: no such table; dowlq gmid {device} --corner {corner_name} writes it")
+    try:
+        with np.load(path) as data:
+            t = {k: np.asarray(data[k], dtype=np.float64) for k in GRID + TABLED}
+            t["command"] = str(data["command"])
+    except (OSError, ValueError, KeyError, zipfile.BadZipFile) as e:
+        raise GmidError(f"{path}: not a gm/ID table ({e})") from None
+    return derive(t)
+
+
+# LOOKUP
+
+def _span(values, unit, scale=1.0):
+    return f"{values[0] * scale:g} to {values[-1] * scale:g} {unit}"
+
+
+def _curve(t, i, j, gm_id):
+    """Every tabled quantity at gm_id on the curve of L index i and VDS index j, along VGS above
+    the peak of gm/ID, where gm/ID falls as VGS rises."""
+    g = t["gm_id"][i, j]
+    top = int(np.nanargmax(g))
+    branch = g[top:]
+    if not np.all(np.diff(branch) < 0):
+        raise GmidError(f"gm/ID does not fall steadily above its peak at L {t['l'][i] * 1e6:g} um, "
+                        f"VDS {t['vds'][j]:g} V")
+    if not branch[-1] <= gm_id <= branch[0]:
+        raise GmidError(f"gm/ID {gm_id:g} /V lies outside {branch[-1]:.4g} to {branch[0]:.4g} /V "
+                        f"at L {t['l'][i] * 1e6:g} um, VDS {t['vds'][j]:g} V")
+    x = branch[::-1]
+    out = {}
+    for key in ("vgs",) + TABLED + DERIVED:
+        y = (t["vgs"] if key == "vgs" else t[key][i, j])[top:][::-1]
+        out[key] = float(np.interp(gm_id, x, y))
+    return out
+
+
+def _between(grid, value, what, unit, scale=1.0):
+    """(index below, index above, weight of the upper) of value on a rising grid."""
+    if not grid[0] * (1 - 1e-9) <= value <= grid[-1] * (1 + 1e-9):
+        raise GmidError(f"{what} {value * scale:g} {unit} lies outside the table's "
+                        f"{_span(grid, unit, scale)}")
+    if len(grid) == 1:
+        return 0, 0, 0.0
+    hi = int(min(max(np.searchsorted(grid, value), 1), len(grid) - 1))
+    weight = (value - grid[hi - 1]) / (grid[hi] - grid[hi - 1])
+    return hi - 1, hi, float(min(max(weight, 0.0), 1.0))
+
+
+def lookup(device, corner, l, gm_id, vds, folder=TABLES):
+    """Per unit width figures of a device at gm/ID and VDS, linear between the table's lengths and
+    VDS values: vgs, id, gm, gds, cgg, cgs, cgd (per metre of width), vth, gm_id, ft, gm_gds."""
+    return lookup_in(load(device, corner, folder), l, gm_id, vds)
+
+
+def lookup_in(t, l, gm_id, vds):
+    """lookup on a table in hand."""
+    i0, i1, wi = _between(t["l"], l, "L", "um", 1e6)
+    j0, j1, wj = _between(t["vds"], vds, "VDS", "V")
+    parts = {(i, j): _curve(t, i, j, gm_id) for i in {i0, i1} for j in {j0, j1}}
+    out = {}
+    for key in parts[i0, j0]:
+        low = (1 - wj) * parts[i0, j0][key] + wj * parts[i0, j1][key]
+        high = (1 - wj) * parts[i1, j0][key] + wj * parts[i1, j1][key]
+        out[key] = (1 - wi) * low + wi * high
+    return out
+
+
+# REPORT AND PLOT
+SUMMARY_VDS = 0.6
+SUMMARY_GM_ID = 10.0
+
+
+def summary(device, corner, t):
+    out = [f"{device} at {corner.name}: mos_{corner.process}, {corner.temp:g} C, VGS 0 to "
+           f"{corner.vdd:g} V in {VGS_STEP * 1e3:g} mV, VDS {', '.join(f'{v:g}' for v in t['vds'])} V, "
+           f"W {WIDTH * 1e6:g} um, {len(t['l'])} lengths",
+           f"at VDS {SUMMARY_VDS:g} V; the last four at gm/ID {SUMMARY_GM_ID:g} /V:",
+           f"{'L (um)':>7} {'vth (V)':>8} {'gm/ID max':>10} {'VGS (V)':>8} {'ID/W (uA/um)':>13} "
+           f"{'fT (GHz)':>9} {'gm/gds':>7}"]
+    j = int(np.argmin(np.abs(t["vds"] - SUMMARY_VDS)))
+    for i, length in enumerate(t["l"]):
+        at = lookup_in(t, length, SUMMARY_GM_ID, SUMMARY_VDS)
+        peak = float(np.nanmax(t["gm_id"][i, j]))
+        out.append(f"{length * 1e6:>7g} {at['vth']:>8.4f} {peak:>10.2f} {at['vgs']:>8.4f} "
+                   f"{at['id']:>13.3f} {at['ft'] / 1e9:>9.2f} {at['gm_gds']:>7.2f}")
+    return out
+
+
+def plot(device, corner, t):
+    """PNG bytes: gm/ID against ID/W and fT against gm/ID at each L, at VDS 0.6 V."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    j = int(np.argmin(np.abs(t["vds"] - SUMMARY_VDS)))
+    fig, (left, right) = plt.subplots(1, 2, figsize=(10, 4))
+    for i, length in enumerate(t["l"]):
+        on = t["id"][i, j] > 0
+        label = f"L {length * 1e6:g} um"
+        left.semilogx(t["id"][i, j][on], t["gm_id"][i, j][on], label=label)
+        right.plot(t["gm_id"][i, j][on], t["ft"][i, j][on] / 1e9, label=label)
+    left.set_xlabel("ID/W (A/m = uA/um)")
+    left.set_ylabel("gm/ID (1/V)")
+    right.set_xlabel("gm/ID (1/V)")
+    right.set_ylabel("fT = gm/(2 pi cgg) (GHz)")
+    for ax in (left, right):
+        ax.grid(True, lw=0.3, which="both")
+        ax.legend(fontsize=8)
+    fig.suptitle(f"{device}, {corner.name} (mos_{corner.process}, {corner.temp:g} C), "
+                 f"VDS {t['vds'][j]:g} V", fontsize=10)
+    fig.tight_layout()
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png", dpi=90, metadata={"Software": None})
+    plt.close(fig)
+    return buf.getvalue()

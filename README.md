@@ -2,8 +2,9 @@
 
 dowlq sizes inductor-based RF filters on IHP SG13G2 with 1.2 V sg13_lv devices. It rates rectangular
 spiral inductors (Greenhouse sum, pi model) and searches for the spiral of an inductance, de-embeds
-Touchstone two-ports, draws the tank spiral with klayout.db, extracts it and hands it to `signoff`.
-The filter block and gm/ID tables come later; what is not built yet is listed in `signoff/pending`.
+Touchstone two-ports, builds gm/ID tables of the 1.2 V transistors, draws the tank spiral with
+klayout.db, extracts it and hands it to `signoff`. The filter block comes later; what is not built
+yet is listed in `signoff/pending`.
 
 ## Two commands
 
@@ -92,6 +93,18 @@ nothing is written. `make check-deembed` compares both methods with scikit-rf on
 structures of `tests/cases/deembed` (`make deembed-cases` reruns their ngspice decks), and
 `make deembed-doc` rewrites `doc/deembed.md`.
 
+## gm/ID tables
+
+    .venv/bin/dowlq gmid sg13_lv_nmos [--corner tt] [--l 0.13u,0.25u,0.5u,1u] [-j N] [-o data/gmid]
+
+sweeps sg13_lv_nmos or sg13_lv_pmos in ngspice with the kit's models at a corner of the
+specification (its process, temperature and supply) and writes the table as `.npz` and `.csv`,
+with a plot, to `data/gmid`. Each length is one ngspice run of one thread in its own folder, up
+to `-j` at once (all cores by default). A failed run stops the command with the last lines of its
+log, and nothing is written. `make gmid` writes the six committed tables, and `make gmid-doc`
+their section of `doc/gmid.md`. In Python, `dowlq.gmid.lookup(device, corner, l, gm_id=...,
+vds=...)` interpolates a table.
+
 ## The spiral's own checks
 
     .venv/bin/dowlq check layout build/gds/spiral.gds spiral
@@ -127,6 +140,7 @@ until what it names is built and passes; it may add only rows whose reason start
 - `doc/inductor-study.md`: the geometry study's spirals and sweep rated by dowlq, beside the
   study's 1 to 6 nH and Q below 5, and the spiral search's runs.
 - `doc/deembed.md`: `dowlq deembed` on the synthetic structures, against scikit-rf.
+- `doc/gmid.md`: the gm/ID tables of both transistors at the three corners, with their plots.
 - `doc/lvs-spiral.md`: what the kit's LVS deck measures on a rectangular spiral, trial by trial.
 - `doc/design_review.rst`: the review table, a row for each finding of the design review and each
   case of the second review, with its severity, its fix and the test or pending row that covers it.
