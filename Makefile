@@ -9,7 +9,7 @@ DOWLQ    := $(VENV)/bin/dowlq
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: qbpf venv test lock models spiral-layout check-spiral extract datasheet signoff signoff-spiral check-model test-model test-search check-deembed deembed-cases deembed-doc gmid gmid-doc study clean
+.PHONY: qbpf venv test lock models spiral-layout check-spiral extract datasheet signoff signoff-spiral check-model test-model test-search check-deembed deembed-cases deembed-doc gmid gmid-doc cells tuning qbpf-doc study clean
 
 qbpf: signoff
 
@@ -70,6 +70,18 @@ gmid: venv
 
 gmid-doc: venv
 	$(PY) -m dowlq.gmiddoc doc/gmid.md
+
+# The filter core: its sizing and schematics in cells/ (a test holds them to a rerun), its tuning
+# bench at fixed codes on the schematic (build/tuning, several minutes on all cores), and the
+# first part of doc/datasheet-qbpf.md from them.
+cells: venv
+	$(DOWLQ) size qbpf --f0 2.4G --bw 100M
+
+tuning: venv
+	$(PY) -m dowlq.tuning
+
+qbpf-doc: venv
+	$(PY) -m dowlq.qbpfdoc doc/datasheet-qbpf.md
 
 # The search's own limits and ranking; the search's fault names this.
 test-search: venv

@@ -34,8 +34,8 @@ hold has none.
      - high
      - Half-circuit gain gm_in Q_L omega L, so gm_in is about 4.4 mS a device and about 2 mA in
        all.
-     - An ngspice .ac of the half circuit against the sizing's equations within 2%, pending as
-       ``dowlq:size-qbpf``.
+     - ``tests/test_size_qbpf.py::test_half_circuit_gives_the_sizings_gain_and_centre``: an
+       ngspice .ac of two tanks driven by controlled sources gives gm R_L and f0 within 2%.
    * - DR3. Bandwidth, gain and quiet were judged at tt alone, so a fault at slow_hot or fast_cold
        could pass unseen.
      - high
@@ -98,7 +98,9 @@ hold has none.
      - high
      - About 24 MHz of bandwidth a code, BACKOFF 4, MARGIN 2, a constant-gm bias, and the
        thresholds placed inside the codes by the sizing.
-     - Pending as ``qbpf:taildac-range`` and ``dowlq:size-qbpf``.
+     - ``cells/qbpf.json`` holds each corner's threshold code as the sizing predicts it, and
+       ``doc/datasheet-qbpf.md`` the tuning bench's (``make tuning``, 2026-12-25): fast_cold 6,
+       tt 8, slow_hot 12. The calibration itself is pending as ``qbpf:taildac-range``.
    * - BR2. The first count of the cap search can start before the tank oscillates.
      - high
      - One detection window of start-up before the cap search, which must see DIV edges or fail.
@@ -114,7 +116,8 @@ hold has none.
      - A 100 ns count window, the two-tone in its own bench at the corners, one analog prescaler
        stage, and the schematic bench measured before any layout.
      - The stage minutes that ``.ci/run`` prints. The schematic bench's seconds per simulated us
-       are pending as ``qbpf:*``.
+       (``make tuning``, 2026-12-25): 203 with 157 PSP instances, over the 40 it is held to,
+       pending as ``qbpf:transient-cost``.
    * - BR5. A doubled tail cannot make the calibrated tank oscillate, so the quiet row may not
        catch that planted fault.
      - medium

@@ -12,8 +12,6 @@ import dataclasses
 import functools
 import io
 import os
-import re
-import shutil
 import subprocess
 import tempfile
 import tomllib
@@ -23,7 +21,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from dowlq import kit
+from dowlq import ngspice, wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "qbpf.limits.toml"
@@ -95,34 +93,20 @@ def deck(device, corner, length):
 
 
 def _wrdata(path, columns):
-    rows = []
-    for no, line in enumerate(path.read_text().splitlines(), 1):
-        if no == 1:
-            continue
-        try:
-            values = [float(x) for x in line.split()]
-        except ValueError:
-            raise GmidError(f"{path.name}:{no}: a line of wrdata output that isn't read") from None
-        if len(values) != columns:
-            raise GmidError(f"{path.name}:{no}: {len(values)} numbers, {columns} expected")
-        rows.append(values)
-    if len(rows) < 2:
-        raise GmidError(f"{path.name}: {len(rows)} rows of wrdata output")
-    return np.array(rows)
+    try:
+        return wrdata.read(path, columns)
+    except wrdata.WrdataError as e:
+        raise GmidError(str(e)) from None
 
 
 def sweep(device, corner, length, folder):
     """One ngspice run in folder: {quantity: (VDS, VGS) array} and the VGS grid, magnitudes."""
-    exe = shutil.which("ngspice")
-    if exe is None:
-        raise GmidError("ngspice is not on PATH")
     folder = Path(folder)
-    init = kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        raise GmidError(f"{init}: no such file; the kit's ngspice set-up is needed")
-    shutil.copy(init, folder / ".spiceinit")
+    try:
+        exe, env = ngspice.prepare(folder)
+    except ngspice.SetupError as e:
+        raise GmidError(str(e)) from None
     (folder / "gmid.sp").write_text(deck(device, corner, length))
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     label = f"{device} {corner.name} L {length * 1e6:g} um"
     try:
         p = subprocess.run([exe, "-b", "gmid.sp"], cwd=folder, capture_output=True, text=True,
@@ -131,9 +115,7 @@ def sweep(device, corner, length, folder):
         raise GmidError(f"{label}: ngspice ran over {TIME_LIMIT_S} s") from None
     (folder / "ngspice.log").write_text(p.stdout + p.stderr)
     files = [folder / f"sweep{k}.txt" for k in range(len(vds_list(corner)))]
-    # ngspice can exit 0 after an error in a .control script, so its error lines count too
-    failed = (p.returncode != 0 or not all(f.is_file() for f in files)
-              or re.search(r"(?im)^\s*error", p.stderr) is not None)
+    failed = ngspice.failed(p.returncode, p.stderr) or not all(f.is_file() for f in files)
     if failed:
         tail = "\n".join((p.stdout + p.stderr).strip().splitlines()[-LOG_LINES:])
         raise GmidError(f"{label}: ngspice exit {p.returncode}; the log ends:\n{tail}")
@@ -270,8 +252,9 @@ def _between(grid, value, what, unit, scale=1.0):
     if not grid[0] * (1 - 1e-9) <= value <= grid[-1] * (1 + 1e-9):
         raise GmidError(f"{what} {value * scale:g} {unit} lies outside the table's "
                         f"{_span(grid, unit, scale)}")
-    if len(grid) == 1:
-        return 0, 0, 0.0
+    exact = [k for k, g in enumerate(grid) if abs(g - value) <= 1e-9 * abs(g)]
+    if exact:
+        return exact[0], exact[0], 0.0
     hi = int(min(max(np.searchsorted(grid, value), 1), len(grid) - 1))
     weight = (value - grid[hi - 1]) / (grid[hi] - grid[hi - 1])
     return hi - 1, hi, float(min(max(weight, 0.0), 1.0))
@@ -283,17 +266,46 @@ def lookup(device, corner, l, gm_id, vds, folder=TABLES):
     return lookup_in(load(device, corner, folder), l, gm_id, vds)
 
 
-def lookup_in(t, l, gm_id, vds):
-    """lookup on a table in hand."""
-    i0, i1, wi = _between(t["l"], l, "L", "um", 1e6)
-    j0, j1, wj = _between(t["vds"], vds, "VDS", "V")
-    parts = {(i, j): _curve(t, i, j, gm_id) for i in {i0, i1} for j in {j0, j1}}
+def _mix(parts, lengths, drains):
+    """Linear between the two lengths and the two VDS values of parts[(i, j)]."""
+    i0, i1, wi = lengths
+    j0, j1, wj = drains
     out = {}
     for key in parts[i0, j0]:
         low = (1 - wj) * parts[i0, j0][key] + wj * parts[i0, j1][key]
         high = (1 - wj) * parts[i1, j0][key] + wj * parts[i1, j1][key]
         out[key] = (1 - wi) * low + wi * high
     return out
+
+
+def lookup_in(t, l, gm_id, vds):
+    """lookup on a table in hand."""
+    i0, i1, wi = _between(t["l"], l, "L", "um", 1e6)
+    j0, j1, wj = _between(t["vds"], vds, "VDS", "V")
+    parts = {(i, j): _curve(t, i, j, gm_id) for i in {i0, i1} for j in {j0, j1}}
+    return _mix(parts, (i0, i1, wi), (j0, j1, wj))
+
+
+def at_density(t, l, id_w, vds):
+    """lookup_in by the current density ID/W (A/m) instead of gm/ID: along VGS, where ID rises."""
+    i0, i1, wi = _between(t["l"], l, "L", "um", 1e6)
+    j0, j1, wj = _between(t["vds"], vds, "VDS", "V")
+    parts = {}
+    for i in {i0, i1}:
+        for j in {j0, j1}:
+            current = t["id"][i, j]
+            if not np.all(np.diff(current) > 0):
+                raise GmidError(f"ID does not rise steadily with VGS at L {t['l'][i] * 1e6:g} um, "
+                                f"VDS {t['vds'][j]:g} V")
+            if not current[0] <= id_w <= current[-1]:
+                raise GmidError(f"ID/W {id_w:.4g} A/m lies outside {current[0]:.4g} to "
+                                f"{current[-1]:.4g} A/m at L {t['l'][i] * 1e6:g} um, "
+                                f"VDS {t['vds'][j]:g} V")
+            log_i = np.log(current)
+            parts[i, j] = {key: float(np.interp(np.log(id_w), log_i,
+                                                t["vgs"] if key == "vgs" else t[key][i, j]))
+                           for key in ("vgs",) + TABLED + DERIVED}
+    return _mix(parts, (i0, i1, wi), (j0, j1, wj))
 
 
 # REPORT AND PLOT

@@ -1,0 +1,53 @@
+"""The constant-gm reference's current at each corner, from an ngspice op of the rendered cgbias
+cell. The tables can't solve this loop: its two NMOS sit at different VDS, and the rppd's corner and
+temperature move it, so it is simulated."""
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+from dowlq import ngspice
+
+TIME_LIMIT_S = 60
+DECK = """* cgbias alone, {corner}: written by dowlq size qbpf
+.lib cornerMOSlv.lib mos_{process}
+.lib cornerRES.lib res_{res}
+.temp {temp}
+.include cgbias.spice
+VDD vdd 0 {vdd}
+XB vdd 0 nb pg vbin cgbias
+.control
+op
+let iref = @n.xb.xm1.nsg13_lv_nmos[ids]
+let vbin = v(vbin)
+echo "bias $&iref $&vbin"
+.endc
+.end
+"""
+
+
+class BiasError(Exception):
+    """An op that failed or printed no current; one line, or the run's log."""
+
+
+def currents(cgbias_text, corners):
+    """{corner name: (reference current in A, VBIN in V)}."""
+    out = {}
+    for name, c in corners.items():
+        with tempfile.TemporaryDirectory(prefix=f"cgbias_{name}.") as folder:
+            folder = Path(folder)
+            try:
+                exe, env = ngspice.prepare(folder)
+            except ngspice.SetupError as e:
+                raise BiasError(str(e)) from None
+            (folder / "cgbias.spice").write_text(cgbias_text)
+            (folder / "deck.sp").write_text(DECK.format(corner=name, process=c.process, res=c.res,
+                                                        temp=f"{c.temp:g}", vdd=f"{c.vdd:g}"))
+            p = subprocess.run([exe, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                               env=env, timeout=TIME_LIMIT_S)
+            found = re.search(r"^bias (\S+) (\S+)", p.stdout, re.M)
+            if ngspice.failed(p.returncode, p.stdout + p.stderr) or not found:
+                tail = "\n".join((p.stdout + p.stderr).strip().splitlines()[-12:])
+                raise BiasError(f"cgbias at {name}: ngspice exit {p.returncode}; the log ends:\n{tail}")
+            out[name] = (float(found.group(1)), float(found.group(2)))
+    return out

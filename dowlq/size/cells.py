@@ -1,0 +1,103 @@
+"""The core's schematics from its sizing: one Jinja2 template a cell, every size a variable."""
+import math
+from pathlib import Path
+
+import jinja2
+
+from dowlq.size import presc, qbpf
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+CELLS = ("cgbias", "taildac", "ccpair", "gmstage", "capbank", "presc", "qbpf")
+# Widest finger, the gm/ID tables' width: wider devices are repeated instances. The PSP models
+# bend per unit width beyond it (a 25.69 um PMOS drew less than an 11.75 um one at one bias).
+FINGER_MAX = 10e-6
+L_STARTUP = 10e-6
+
+
+def um(x):
+    return f"{x * 1e6:.2f}u"
+
+
+def fingers(w):
+    n = max(1, math.ceil(w / FINGER_MAX - 1e-9))
+    return n, qbpf.snap(w / n)
+
+
+def split(w):
+    """A width as fingers of FINGER_MAX and one of the rest; none for zero."""
+    if w < qbpf.GRID:
+        return []
+    whole = int(w / FINGER_MAX + 1e-9)
+    rest = qbpf.snap(w - whole * FINGER_MAX)
+    return [FINGER_MAX] * whole + ([rest] if rest >= 0.15e-6 else [])
+
+
+def bias_variables(bias):
+    """cgbias's template variables from its numbers: widths and lengths in m."""
+    n_p, w_p = fingers(bias["w_pmirror"])
+    return {"w_unit": um(bias["w_unit"]), "l_mirror": um(bias["l_mirror"]),
+            "w_pmirror": um(w_p), "n_pmirror": n_p, "beta_ratio": int(bias["beta_ratio"]),
+            "r_w": um(bias["r_w"]), "r_l": um(bias["r_l"]), "l_startup": um(L_STARTUP),
+            "w_vbin": um(bias["w_vbin"]), "l_core": um(qbpf.L_CORE), "r_vbin_l": um(bias["r_vbin_l"])}
+
+
+def variables(sizing):
+    """{cell: template variables} from the sizing's figures."""
+    def v(block, key):
+        return sizing[block][key]["value"]
+
+    bias = {k: v("cgbias", k) for k in ("w_unit", "w_pmirror", "beta_ratio", "r_w", "r_l",
+                                         "w_vbin", "r_vbin_l")}
+    bias["l_mirror"] = v("taildac", "l_unit")
+    reference = {"w_unit": um(v("cgbias", "w_unit")), "l_mirror": um(v("taildac", "l_unit"))}
+    n_pair, w_pair = fingers(v("ccpair", "w"))
+    n_gate_n, gate_n = fingers(qbpf.GATE_SWITCH[0])
+    n_gate_p, gate_p = fingers(qbpf.GATE_SWITCH[1])
+    n_in, w_in = fingers(v("gmstage", "w"))
+    return {
+        "cgbias": bias_variables(bias),
+        "taildac": {"w_unit": um(v("taildac", "w_unit")), "l_mirror": um(v("taildac", "l_unit")),
+                    "base_fingers": [um(w) for w in split(v("taildac", "w_unit")
+                                                          * v("taildac", "base_units"))],
+                    "bleed_fingers": [um(w) for w in split(v("taildac", "w_pmirror")
+                                                           * v("taildac", "bleed_units"))],
+                    "bit_fingers": [[um(w) for w in split(v("taildac", "w_unit") * 2 ** bit)]
+                                    for bit in range(4)],
+                    "switch_fingers": [[um(w) for w in split(v("taildac", "w_switch") * 2 ** bit)]
+                                       for bit in range(4)],
+                    "l_core": um(qbpf.L_CORE)},
+        "ccpair": {"fingers": n_pair, "w_finger": um(w_pair), "l": um(v("ccpair", "l"))},
+        "gmstage": {**reference, "fingers": n_in, "w_finger": um(w_in), "l": um(v("gmstage", "l")),
+                    "tail_fingers": [um(w) for w in split(v("cgbias", "w_unit")
+                                                          * v("gmstage", "tail_units"))],
+                    "w_gate_n": um(gate_n), "n_gate_n": n_gate_n,
+                    "w_gate_p": um(gate_p), "n_gate_p": n_gate_p},
+        "capbank": {"mim_fix_side": um(v("capbank", "mim_fix_side")),
+                    "mim_sides": [um(qbpf.snap(qbpf.mim_side(v("capbank", "c_unit") * 2 ** bit)))
+                                  for bit in range(4)],
+                    "switch_fingers": [[um(w) for w in split(v("capbank", "w_switch_unit") * 2 ** bit)]
+                                       for bit in range(4)],
+                    "l": um(qbpf.L_CORE),
+                    "r_w": um(0.5e-6), "r_l": um(0.5e-6 * v("capbank", "bias_squares"))},
+        "presc": {k: f["value"] for k, f in sizing["presc"].items()},
+        "qbpf": {},
+    }
+
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def render_all(sizing, header):
+    """{cell: SPICE text}; a variable missing from a template's inputs is an error."""
+    env = environment()
+    values = variables(sizing)
+    return {cell: env.get_template(f"{cell}.spice.j2").render(header=header, **values[cell])
+            for cell in CELLS}
+
+
+def presc_figures():
+    """The prescaler's sizes, as its stand-alone test holds them."""
+    return {k: qbpf.figure(value, "", "the prescaler's sizes, held by tests/test_presc.py")
+            for k, value in presc.DEFAULTS.items()}

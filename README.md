@@ -2,8 +2,9 @@
 
 dowlq sizes inductor-based RF filters on IHP SG13G2 with 1.2 V sg13_lv devices. It rates rectangular
 spiral inductors (Greenhouse sum, pi model) and searches for the spiral of an inductance, de-embeds
-Touchstone two-ports, builds gm/ID tables of the 1.2 V transistors, draws the tank spiral with
-klayout.db, extracts it and hands it to `signoff`. The filter block comes later; what is not built
+Touchstone two-ports, builds gm/ID tables of the 1.2 V transistors, sizes the Q-enhanced LC
+bandpass core and renders its schematics, draws the tank spiral with klayout.db, extracts it and
+hands it to `signoff`. The core's calibration, layout and sign-off come later; what is not built
 yet is listed in `signoff/pending`.
 
 ## Two commands
@@ -105,6 +106,24 @@ log, and nothing is written. `make gmid` writes the six committed tables, and `m
 their section of `doc/gmid.md`. In Python, `dowlq.gmid.lookup(device, corner, l, gm_id=...,
 vds=...)` interpolates a table.
 
+## The filter core
+
+    .venv/bin/dowlq size qbpf --f0 2.4G --bw 100M [--gain 12]
+
+sizes the core from the tank spiral's model and the gm/ID tables and writes `cells/qbpf.json`
+(every figure with the equation that made it, and each corner's expected threshold code) and the
+cells' schematics `cells/{cgbias,taildac,ccpair,gmstage,capbank,presc,qbpf}.spice`, rendered from
+the Jinja2 templates in `dowlq/size/templates`. A target the core can't meet (a bandwidth outside
+the bandwidth row, a centre the bank can't reach, a gain the supply row can't feed, thresholds
+outside the calibration's bounds) exits 2 with one line and writes nothing. `make cells` reruns it;
+a test holds the committed files to a rerun.
+
+`make tuning` runs the core on its schematic at fixed codes with CAL_EN low at the three corners
+(`benches/tuning.sp.j2`): the centre at each cap code, bandwidth and gain against the tail code at
+cap 8, the threshold code from the bandwidth and from kicked transients, idd, and at tt a 1 us
+transient with the prescaler running for its cost. It takes a few minutes on 8 cores and writes
+`build/tuning/results.json`; `make qbpf-doc` writes the results into `doc/datasheet-qbpf.md`.
+
 ## The spiral's own checks
 
     .venv/bin/dowlq check layout build/gds/spiral.gds spiral
@@ -141,6 +160,7 @@ until what it names is built and passes; it may add only rows whose reason start
   study's 1 to 6 nH and Q below 5, and the spiral search's runs.
 - `doc/deembed.md`: `dowlq deembed` on the synthetic structures, against scikit-rf.
 - `doc/gmid.md`: the gm/ID tables of both transistors at the three corners, with their plots.
+- `doc/datasheet-qbpf.md`: the core's sizing and its tuning bench at three corners.
 - `doc/lvs-spiral.md`: what the kit's LVS deck measures on a rectangular spiral, trial by trial.
 - `doc/design_review.rst`: the review table, a row for each finding of the design review and each
   case of the second review, with its severity, its fix and the test or pending row that covers it.
