@@ -130,7 +130,10 @@ CAL_EN high, cap 8, tail at the transient threshold + MARGIN, 1 us of simulated 
 ## What the bench leaves open
 
 - The fast corner's threshold is 6 and the slow corner's 12, both on the bounds of BR1 with no
-  code to spare.
+  code to spare. A code counts as oscillating here when the amplitude of its kicked transient grows
+  1.5 times or more from 5-15 ns to 70-80 ns. At fast_cold, code 5 grows too, but only 1.34 times,
+  and its bandwidth extrapolates to zero at 5.38, so code 5 lies within a fraction of a code of the
+  threshold.
 - At fast_cold the calibrated code (2) lies below the bleed, so the pair is off and the bandwidth
   is the tank's own, 162.1 MHz, over the bandwidth row's 160 MHz.
 - At tt the calibrated bandwidth is 151.5 MHz, so the gain is 8.31 dB, under the gain row's 9 dB.
