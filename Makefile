@@ -9,7 +9,7 @@ DOWLQ    := $(VENV)/bin/dowlq
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: qbpf venv test lock models spiral-layout check-spiral extract datasheet signoff signoff-spiral check-model test-model test-search check-deembed deembed-cases deembed-doc gmid gmid-doc cells tuning qbpf-doc study clean
+.PHONY: qbpf venv test lock models spiral-layout check-spiral extract datasheet signoff signoff-spiral check-model test-model test-search check-deembed deembed-cases deembed-doc gmid gmid-doc cells tuning qbpf-doc cal-vectors cal cal-doc study clean
 
 qbpf: signoff
 
@@ -82,6 +82,17 @@ tuning: venv
 
 qbpf-doc: venv
 	$(PY) -m dowlq.qbpfdoc doc/datasheet-qbpf.md
+
+# The calibration state machine: the model's vectors (a test holds them to a rerun), the Icarus
+# run against them with lint and coverage, and the vectors section of doc/calibration.md.
+cal-vectors: venv
+	$(PY) -m dowlq.calmodel tests/cases/cal
+
+cal: venv
+	$(PY) -m dowlq.calrun --coverage
+
+cal-doc: venv
+	$(PY) -m dowlq.calrun --doc doc/calibration.md
 
 # The search's own limits and ranking; the search's fault names this.
 test-search: venv

@@ -78,8 +78,9 @@ hold has none.
    * - DR9. Q was backed off from the threshold of the wrong cap code.
      - high
      - The threshold is found again at the kept cap code before the backoff.
-     - Icarus against the Python model with a loss that depends on the cap code, pending as
-       ``dowlq:cal-fsm-icarus``.
+     - ``tests/test_cal.py``: Icarus against ``dowlq/calmodel.py`` on vectors whose threshold
+       moves with the cap code (``moves_by_1`` to ``moves_by_3``), and the planted fault
+       ``cal_backoff_step1`` that they catch.
    * - DR10. Equation (1) overstates the Q that sign-off judges by 1/(1 - (f/f_SR)^2).
      - high
      - The search, the datasheet and sign-off use -Im(Y11)/Re(Y11) of the pi model.
@@ -92,8 +93,9 @@ hold has none.
      - high
      - The bench prints f0_ghz and cal_fail, a failed calibration voids the run, a binding row holds
        the centre, and codes 0 and 15 are reachable.
-     - Icarus vectors at and beyond both ends of the range, pending as ``dowlq:cal-fsm-icarus``.
-       The centre row is pending as ``qbpf:centre-from-ac``.
+     - ``tests/test_cal.py``: Icarus vectors at and beyond both ends of the range and a tank that
+       never oscillates. The bench's figures and the centre row are pending as
+       ``qbpf:centre-from-ac``.
    * - BR1. The tail DAC cannot hold the threshold inside its codes at both extreme corners.
      - high
      - About 24 MHz of bandwidth a code, BACKOFF 4, MARGIN 2, a constant-gm bias, and the
@@ -104,13 +106,13 @@ hold has none.
    * - BR2. The first count of the cap search can start before the tank oscillates.
      - high
      - One detection window of start-up before the cap search, which must see DIV edges or fail.
-     - An Icarus vector with a quiet tank at the start of step 2, pending as
-       ``dowlq:cal-fsm-icarus``.
+     - ``tests/test_cal.py``: the Icarus vector ``quiet_at_step_2`` fails the calibration with
+       cap 8.
    * - BR3. Re-finding the threshold by one code is too narrow.
      - high
      - A full successive approximation of tail at the kept cap code.
-     - Icarus vectors whose threshold moves by 1, 2 and 3 codes, and one at 15, pending as
-       ``dowlq:cal-fsm-icarus``.
+     - ``tests/test_cal.py``: Icarus vectors whose threshold moves by 1, 2 and 3 codes, and one at
+       15.
    * - BR4. The CI budget rested on a simulator speed that nothing had measured.
      - high
      - A 100 ns count window, the two-tone in its own bench at the corners, one analog prescaler

@@ -1,0 +1,289 @@
+"""The calibration state machine of rtl/qbpf_cal.v, cycle by cycle, and a tank to drive it.
+
+The tank oscillates at cap code c and tail code t when t reaches the threshold of c. It starts
+ceil(K / (t - threshold + 1)) REF cycles after it got there, so later the nearer the tail is to the
+threshold, and from then gives a fixed number of DIV edges each REF cycle at that cap code. A tail
+below the threshold stops it at once. The vectors that drive rtl/qbpf_cal.v under Icarus are
+written from here: python -m dowlq.calmodel tests/cases/cal (make cal-vectors).
+"""
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+WD = 5
+W = 4
+BACKOFF = 4
+MARGIN = 2
+DETECT = 16
+NEVER = 16  # a threshold no tail code reaches
+
+IDLE, QUENCH, DETECT_W, STARTUP, COUNT, NEIGHBOUR = range(6)
+
+
+@dataclass
+class Tank:
+    thresholds: list        # per cap code, 0 to 15, or NEVER
+    edges: list             # DIV edges a REF cycle per cap code while oscillating
+    startup: int = 2        # K of the start-up time
+    quiet_from: int = -1    # a cycle from which the tank never oscillates again, or -1
+    age: int = 0
+
+    def cycle(self, cap, tail, n):
+        """DIV edges in REF cycle n at these codes."""
+        threshold = self.thresholds[cap]
+        quiet = 0 <= self.quiet_from <= n
+        above = threshold != NEVER and tail >= threshold and not quiet
+        self.age = self.age + 1 if above else 0
+        if not above:
+            return 0
+        wait = math.ceil(self.startup / (tail - threshold + 1))
+        return self.edges[cap] if self.age > wait else 0
+
+
+@dataclass
+class Machine:
+    """rtl/qbpf_cal.v's registers; step() is one rising edge of REF."""
+    state: int = IDLE
+    second: bool = False
+    bit_index: int = 0
+    timer: int = 0
+    mark: int = 0
+    sar: int = 0
+    trial: int = 0
+    count_low: int = 0
+    low_known: bool = False
+    count_high: int = 0
+    last_kept: bool = False
+    cap: int = 8
+    tail: int = 0
+    cal_en: bool = False
+    done: bool = False
+    fail: bool = False
+
+    def reset(self):
+        self.__init__()
+
+    def outputs(self):
+        return (self.cap, self.tail, int(self.cal_en), int(self.done), int(self.fail))
+
+    def _failed(self, new):
+        new.update(tail=0, cal_en=False, done=True, fail=True, state=IDLE)
+
+    def step(self, start, edges, target):
+        """One rising edge of REF; edges is the counters' sum mod 1024 at that edge."""
+        window = (edges - self.mark) % 1024
+        oscillates = window >= DETECT
+        high_freq = window > target
+        highest_quiet = self.sar if oscillates else self.trial
+        threshold = highest_quiet + 1
+        low_now = window if (not self.last_kept and not self.low_known) else self.count_low
+        high_now = window if (self.last_kept and self.sar != 15) else self.count_high
+        new = {}
+
+        if self.state == IDLE:
+            if start:
+                new.update(cap=8, cal_en=True, done=False, fail=False, second=False, sar=0,
+                           bit_index=3, tail=0, state=QUENCH)
+
+        elif self.state == QUENCH:
+            trial = self.sar | (1 << self.bit_index)
+            new.update(trial=trial, tail=trial, mark=edges, timer=WD - 1, state=DETECT_W)
+
+        elif self.state == DETECT_W:
+            if self.timer != 0:
+                new.update(timer=self.timer - 1)
+            else:
+                if not oscillates:
+                    new.update(sar=self.trial)
+                new.update(tail=0)
+                if self.bit_index != 0:
+                    new.update(bit_index=self.bit_index - 1, state=QUENCH)
+                elif not oscillates and self.trial == 15:
+                    self._failed(new)
+                elif not self.second:
+                    new.update(tail=min(threshold + MARGIN, 15), mark=edges, timer=WD - 1,
+                               state=STARTUP)
+                elif threshold < BACKOFF:
+                    self._failed(new)
+                else:
+                    new.update(tail=threshold - BACKOFF, cal_en=False, done=True, state=IDLE)
+
+        elif self.state == STARTUP:
+            if self.timer != 0:
+                new.update(timer=self.timer - 1)
+            elif not oscillates:
+                self._failed(new)
+            else:
+                new.update(sar=0, bit_index=3, low_known=False, cap=8, trial=8, mark=edges,
+                           timer=W - 1, state=COUNT)
+
+        elif self.state == COUNT:
+            if self.timer != 0:
+                new.update(timer=self.timer - 1)
+            else:
+                new.update(last_kept=high_freq)
+                if high_freq:
+                    new.update(sar=self.trial, count_low=window, low_known=True)
+                elif self.bit_index == 0:
+                    new.update(count_high=window)
+                new.update(mark=edges, timer=W - 1)
+                if self.bit_index != 0:
+                    base = self.trial if high_freq else self.sar
+                    trial = base | (1 << (self.bit_index - 1))
+                    new.update(bit_index=self.bit_index - 1, trial=trial, cap=trial)
+                else:
+                    if high_freq:
+                        trial = 15 if self.trial == 15 else self.trial + 1
+                    else:
+                        trial = self.sar
+                    new.update(trial=trial, cap=trial, state=NEIGHBOUR)
+
+        elif self.state == NEIGHBOUR:
+            if self.timer != 0:
+                new.update(timer=self.timer - 1)
+            elif self.sar == 15 and low_now > target:
+                new.update(cap=15)
+                self._failed(new)
+            elif self.sar == 0 and low_now < target:
+                new.update(cap=0)
+                self._failed(new)
+            else:
+                # Unsigned 10-bit distances, as the RTL compares them
+                nearer_high = (target - high_now) % 1024 < (low_now - target) % 1024
+                new.update(cap=self.sar + 1 if nearer_high else self.sar, second=True, sar=0,
+                           bit_index=3, tail=0, state=QUENCH)
+
+        for key, value in new.items():
+            setattr(self, key, value)
+
+
+@dataclass
+class Case:
+    name: str
+    tank: Tank
+    target: int
+    cycles: int = 90
+    resets: list = field(default_factory=lambda: [0])  # cycles held in reset, the first at least
+    starts: list = field(default_factory=lambda: [1])  # cycles with start high
+    expect: tuple = ()      # (cap, tail, done, fail) at the end, worked by hand
+    about: str = ""
+
+
+def run(case):
+    """[(rst_n, start) a cycle], [outputs a cycle]: the machine as the Icarus bench drives it.
+    A cycle's inputs are applied half a cycle before its rising edge, its outputs are read just
+    after it, and the tank's edges fall in the first half of the cycle."""
+    machine, tank = Machine(), Tank(list(case.tank.thresholds), list(case.tank.edges),
+                                    case.tank.startup, case.tank.quiet_from)
+    total = 0
+    inputs, outputs = [], []
+    for n in range(case.cycles):
+        in_reset = n in case.resets
+        start = n in case.starts
+        if in_reset:
+            machine.reset()
+            tank.age = 0
+        else:
+            machine.step(start, total % 1024, case.target)
+        inputs.append((0 if in_reset else 1, int(start)))
+        outputs.append(machine.outputs())
+        total += tank.cycle(machine.cap, machine.tail, n)
+        # The counters are held at zero through a reset cycle, its edges with them
+        if in_reset:
+            total = 0
+    return inputs, outputs
+
+
+def vector_text(case):
+    inputs, outputs = run(case)
+    lines = [f"{case.target} {case.tank.startup} {case.tank.quiet_from} {case.cycles}",
+             " ".join(str(t) for t in case.tank.thresholds),
+             " ".join(str(e) for e in case.tank.edges)]
+    for (rst_n, start), out in zip(inputs, outputs):
+        lines.append(f"{rst_n} {start} " + " ".join(str(v) for v in out))
+    return "\n".join(lines) + "\n"
+
+
+# THE CASES
+# Edges a REF cycle at each cap code: 66 at code 0 (2.64 GHz) down to 51 at code 15 (2.04 GHz).
+EDGES = [66 - k for k in range(16)]
+FLAT8 = [8] * 16
+
+
+def moving(step):
+    """Thresholds of 10 at cap 8 that move by `step` codes for every two cap codes."""
+    return [min(max(10 + math.floor(step * (c - 8) / 2), 0), 15) for c in range(16)]
+
+
+# Each case's final cap, tail, done and fail, worked by hand from the tank:
+# - the threshold is found at cap 8, and the cap search lands on 6, where 4 x 60 = 240 = target;
+# - the threshold found again at cap 6, less BACKOFF, is the tail.
+CASES = [
+    Case("nominal", Tank(FLAT8, EDGES), 240, expect=(6, 4, 1, 0),
+         about="threshold 8 at every cap code, target at cap 6"),
+    # Every trial oscillates, so the threshold reads 1, under BACKOFF: fail at the end
+    Case("oscillates_at_tail_0", Tank([0] * 16, EDGES), 240, expect=(6, 0, 1, 1),
+         about="oscillation at tail 0: the threshold reads 1, under BACKOFF"),
+    # Quiet at 15 in step 1: fail with cap 8
+    Case("never_oscillates", Tank([NEVER] * 16, EDGES), 240, expect=(8, 0, 1, 1),
+         about="never oscillating: quiet at 15 in step 1"),
+    # Threshold 15: step 2 runs at 15 (saturated), and 15 - 4 = 11
+    Case("threshold_15", Tank([15] * 16, EDGES), 240, expect=(6, 11, 1, 0),
+         about="threshold 15: step 2 at tail 15, saturated"),
+    # At cap 6 the threshold is 10 - 1, 10 - 2 and 10 - 3
+    Case("moves_by_1", Tank(moving(1), EDGES), 240, expect=(6, 5, 1, 0),
+         about="threshold 1 code lower at the kept cap code than at cap 8"),
+    Case("moves_by_2", Tank(moving(2), EDGES), 240, expect=(6, 4, 1, 0),
+         about="2 codes lower"),
+    Case("moves_by_3", Tank(moving(3), EDGES), 240, expect=(6, 3, 1, 0),
+         about="3 codes lower"),
+    # The tank goes quiet as step 2 begins (cycle 25): its start-up window sees no edges
+    Case("quiet_at_step_2", Tank(FLAT8, EDGES, quiet_from=25), 240, expect=(8, 0, 1, 1),
+         about="a tank quiet from the start of step 2"),
+    # 200 is under code 15's 204 and 270 over code 0's 264: each end, with fail
+    Case("target_below_code_15", Tank(FLAT8, EDGES), 200, expect=(15, 0, 1, 1),
+         about="target under code 15's count"),
+    Case("target_above_code_0", Tank(FLAT8, EDGES), 270, expect=(0, 0, 1, 1),
+         about="target over code 0's count"),
+    # Threshold 3, under BACKOFF 4
+    Case("threshold_below_backoff", Tank([3] * 16, EDGES), 240, expect=(6, 0, 1, 1),
+         about="threshold 3, under BACKOFF"),
+    # Targets exactly at the ends are reached without fail
+    Case("target_at_code_15", Tank(FLAT8, EDGES), 204, expect=(15, 4, 1, 0),
+         about="target equal to code 15's count"),
+    Case("target_at_code_0", Tank(FLAT8, EDGES), 264, expect=(0, 4, 1, 0),
+         about="target equal to code 0's count"),
+    # A reset in each step, then a new start that runs to the end
+    Case("reset_in_step_1", Tank(FLAT8, EDGES), 240, cycles=110, resets=[0, 12, 13],
+         starts=[1, 20], expect=(6, 4, 1, 0),
+         about="reset in step 1, then a new start"),
+    Case("reset_in_step_2", Tank(FLAT8, EDGES), 240, cycles=120, resets=[0, 35], starts=[1, 40],
+         expect=(6, 4, 1, 0),
+         about="reset in step 2, then a new start"),
+    Case("reset_in_step_3", Tank(FLAT8, EDGES), 240, cycles=140, resets=[0, 60], starts=[1, 62],
+         expect=(6, 4, 1, 0),
+         about="reset in step 3, then a new start"),
+    Case("reset_in_step_4", Tank(FLAT8, EDGES), 240, cycles=160, resets=[0, 74], starts=[1, 80],
+         expect=(6, 4, 1, 0),
+         about="reset in step 4, then a new start"),
+    # Start again while busy (cycles 2 and 30) is not taken; after done (cycle 90) it is
+    Case("start_twice", Tank(FLAT8, EDGES), 240, cycles=170, starts=[1, 2, 30, 90],
+         expect=(6, 4, 1, 0),
+         about="start while busy, and again after done"),
+]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0] if argv else "tests/cases/cal")
+    folder.mkdir(parents=True, exist_ok=True)
+    for case in CASES:
+        path = folder / f"{case.name}.vec"
+        path.write_text(vector_text(case))
+        print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,120 @@
+"""The calibration state machine: rtl/qbpf_cal.v under Icarus against dowlq/calmodel.py on every
+output of every cycle, each vector's final codes against a hand-worked expectation, Verilator's
+lint, the planted faults, and the coverage figure."""
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from dowlq import calmodel, calrun, section
+
+ROOT = Path(__file__).resolve().parent.parent
+VECTORS = ROOT / "tests" / "cases" / "cal"
+FAULTS = ["cal_no_neighbour", "cal_backoff_step1", "cal_window_short"]
+CASES = {case.name: case for case in calmodel.CASES}
+
+
+def vector_paths():
+    return sorted(VECTORS.glob("*.vec"))
+
+
+def test_vectors_are_the_models(tmp_path):
+    calmodel.main([str(tmp_path)])
+    made = sorted(p.name for p in tmp_path.glob("*.vec"))
+    assert made == sorted(p.name for p in vector_paths()) and len(made) == len(calmodel.CASES)
+    for name in made:
+        assert (tmp_path / name).read_text() == (VECTORS / name).read_text(), name
+
+
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_model_ends_where_worked_by_hand(name):
+    case = CASES[name]
+    _, outputs = calmodel.run(case)
+    cap, tail, cal_en, done, fail = outputs[-1]
+    assert (cap, tail, done, fail) == case.expect and cal_en == 0
+
+
+def test_a_calibration_takes_73_cycles():
+    inputs, outputs = calmodel.run(CASES["nominal"])
+    assert inputs[1] == (1, 1)
+    assert [n for n, o in enumerate(outputs) if o[3]][0] == 1 + 73
+
+
+def test_a_start_while_busy_is_not_taken():
+    _, outputs = calmodel.run(CASES["start_twice"])
+    done = [n for n, o in enumerate(outputs) if o[3]]
+    assert done[0] == 74 and outputs[89][3] == 1 and outputs[91][3] == 0
+
+
+@pytest.mark.parametrize("k,threshold,tail,edges", [
+    (2, 8, 8, [0, 0, 66, 66]),   # ceil(2/1) = 2 cycles of start-up
+    (2, 8, 9, [0, 66, 66, 66]),  # ceil(2/2) = 1
+    (2, 8, 7, [0, 0, 0, 0]),     # under the threshold
+])
+def test_tank_start_up(k, threshold, tail, edges):
+    tank = calmodel.Tank([threshold] * 16, [66] * 16, startup=k)
+    assert [tank.cycle(0, tail, n) for n in range(4)] == edges
+
+
+@pytest.fixture(scope="module")
+def icarus():
+    return calrun.icarus(vector_paths())
+
+
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_rtl_matches_the_model_every_cycle(icarus, name):
+    result = icarus[name]
+    assert result["verdict"] == "PASS", result["output"]
+    assert result["final"] == CASES[name].expect
+
+
+def test_lint_is_clean():
+    clean, text = calrun.lint()
+    assert clean, text
+
+
+@pytest.mark.parametrize("fault", FAULTS)
+def test_planted_fault_is_caught(tmp_path, fault):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    for source in calrun.RTL:
+        shutil.copy(source, rtl / source.name)
+    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
+    assert patch.read_text().startswith("Deliberate test bug:")
+    p = subprocess.run(["git", "apply", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert (rtl / "qbpf_cal.v").read_text() != calrun.RTL[0].read_text()
+    results = calrun.icarus(vector_paths(), rtl=[rtl / s.name for s in calrun.RTL])
+    caught = sorted(n for n, r in results.items() if r["verdict"] != "PASS")
+    print(f"{fault}: caught by {len(caught)} of {len(results)} vectors: {', '.join(caught)}")
+    assert caught
+
+
+def test_a_garbled_vector_gives_no_verdict(tmp_path):
+    bad = tmp_path / "garbled.vec"
+    bad.write_text("240 2 -1 90\n" + "8 " * 16 + "\n" + "60 " * 16 + "\n0 0 8 0 x\n")
+    with pytest.raises(calrun.CalError, match="no verdict"):
+        calrun.icarus([bad])
+    with pytest.raises(calrun.CalError, match="no verdict"):
+        calrun.icarus([tmp_path / "absent.vec"])
+
+
+@pytest.fixture(scope="module")
+def cover():
+    return calrun.coverage(vector_paths())
+
+
+def test_committed_section_is_a_rerun(icarus, cover):
+    doc = ROOT / "doc" / "calibration.md"
+    text = doc.read_text()
+    clean, _ = calrun.lint()
+    lines = calrun.section(icarus, clean, cover)
+    assert section.splice(text, lines, str(doc), calrun.BEGIN, calrun.END) == text
+
+
+def test_coverage_is_counted(cover):
+    print("coverage of the RTL: " + ", ".join(f"{k} {h}/{n}" for k, (h, n) in sorted(cover.items())))
+    for kind in ("line", "branch", "toggle"):
+        hit, points = cover[kind]
+        assert 0 < hit <= points

@@ -4,8 +4,9 @@ dowlq sizes inductor-based RF filters on IHP SG13G2 with 1.2 V sg13_lv devices. 
 spiral inductors (Greenhouse sum, pi model) and searches for the spiral of an inductance, de-embeds
 Touchstone two-ports, builds gm/ID tables of the 1.2 V transistors, sizes the Q-enhanced LC
 bandpass core and renders its schematics, draws the tank spiral with klayout.db, extracts it and
-hands it to `signoff`. The core's calibration, layout and sign-off come later; what is not built
-yet is listed in `signoff/pending`.
+hands it to `signoff`. It has the calibration's state machine in Verilog with its Python model. The
+core's calibrated bench, layout and sign-off come later; what is not built yet is listed in
+`signoff/pending`.
 
 ## Two commands
 
@@ -23,7 +24,8 @@ stage's minutes and `signoff/pending`, and fails if the whole run takes over the
 ## What the project needs on the machine
 
 - The IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`).
-- ngspice 45, Magic, KLayout and GNU Make on PATH; Python 3.11 or newer.
+- ngspice 45, Magic, KLayout, Icarus Verilog, Verilator 5 and GNU Make on PATH; Python 3.11 or
+  newer.
 - `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/spiral.toml`.
   Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
   that failed is on the list of open items, `signoff/pending`, with its reason.
@@ -124,6 +126,15 @@ cap 8, the threshold code from the bandwidth and from kicked transients, idd, an
 transient with the prescaler running for its cost. It takes a few minutes on 8 cores and writes
 `build/tuning/results.json`; `make qbpf-doc` writes the results into `doc/datasheet-qbpf.md`.
 
+## The calibration state machine
+
+`rtl/qbpf_cal.v` (with `rtl/ripple10.v`) calibrates the core's tail and cap codes against a count
+target; `dowlq/calmodel.py` is the same machine cycle by cycle with a tank to drive it, and writes
+the vectors in `tests/cases/cal` (`make cal-vectors`). `make cal` runs the RTL against every vector
+under Icarus, comparing every output of every cycle, lints it with Verilator and prints its
+coverage; `make cal-doc` writes the vector list into `doc/calibration.md`. Icarus and Verilator
+are on PATH for the tests, and `.ci/run` installs them where they are missing.
+
 ## The spiral's own checks
 
     .venv/bin/dowlq check layout build/gds/spiral.gds spiral
@@ -161,6 +172,7 @@ until what it names is built and passes; it may add only rows whose reason start
 - `doc/deembed.md`: `dowlq deembed` on the synthetic structures, against scikit-rf.
 - `doc/gmid.md`: the gm/ID tables of both transistors at the three corners, with their plots.
 - `doc/datasheet-qbpf.md`: the core's sizing and its tuning bench at three corners.
+- `doc/calibration.md`: the calibration's ports, steps and vectors.
 - `doc/lvs-spiral.md`: what the kit's LVS deck measures on a rectangular spiral, trial by trial.
 - `doc/design_review.rst`: the review table, a row for each finding of the design review and each
   case of the second review, with its severity, its fix and the test or pending row that covers it.
