@@ -9,7 +9,7 @@ DOWLQ    := $(VENV)/bin/dowlq
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: qbpf venv test lock models spiral-layout check-spiral extract datasheet signoff signoff-spiral check-model test-model test-search check-deembed deembed-cases deembed-doc gmid gmid-doc cells tuning qbpf-doc cal-vectors cal cal-doc study clean
+.PHONY: qbpf venv test lock models spiral-layout check-spiral extract datasheet signoff signoff-spiral signoff-qbpf check-model test-model test-search check-deembed deembed-cases deembed-doc gmid gmid-doc cells tuning qbpf-doc cal-vectors cal cal-check cal-doc benches cosim study clean
 
 qbpf: signoff
 
@@ -91,8 +91,27 @@ cal-vectors: venv
 cal: venv
 	$(PY) -m dowlq.calrun --coverage
 
+cal-check: venv
+	$(PY) -m dowlq.calrun
+
 cal-doc: venv
 	$(PY) -m dowlq.calrun --doc doc/calibration.md
+
+# The qbpf sign-off decks from benches/qbpf.sp.j2 (a test holds them to a rerun).
+benches: venv
+	$(PY) -m dowlq.benches
+
+# The same RTL as a Verilator library for ngspice's d_cosim, built by ngspice's vlnggen script in
+# build/cosim (it leaves its work folder there). vlnggen exits 0 when Verilator or g++ fails, so the
+# old library is removed first and the new one must exist at the end.
+COSIM_RTL := rtl/qbpf_cal.v rtl/ripple10.v
+
+cosim: build/cosim/qbpf_cal.so
+build/cosim/qbpf_cal.so: $(COSIM_RTL)
+	rm -rf build/cosim/qbpf_cal_obj_dir $@
+	mkdir -p build/cosim
+	cd build/cosim && ngspice -n vlnggen -- --top-module qbpf_cal $(addprefix $(CURDIR)/,$(COSIM_RTL))
+	test -f $@ && test -f build/cosim/qbpf_cal_obj_dir/inputs.h && test -f build/cosim/qbpf_cal_obj_dir/outputs.h
 
 # The search's own limits and ranking; the search's fault names this.
 test-search: venv
@@ -124,10 +143,15 @@ build/datasheet/datasheet-spiral.md: doc/datasheet-spiral.md $(SWEEP_BY) | $(VEN
 	$(PY) -m dowlq.datasheet $(SWEEP_IN) $@ build/datasheet/datasheet-spiral.png
 
 # SIGNOFF OPEN exits 0 only when everything that failed is in signoff/pending.
-signoff: signoff-spiral
+signoff: signoff-spiral signoff-qbpf
 
 signoff-spiral: check-spiral build/datasheet/datasheet-spiral.md build/gds/spiral.gds build/extracted/spiral.spice models/spiral.lib
 	signoff run signoff/spiral.toml
+
+# The filter core on its schematic until its layout exists: the calibration runs in the benches
+# through d_cosim. Rows that need the layout are in signoff/pending.
+signoff-qbpf: build/cosim/qbpf_cal.so build/gds/spiral.gds build/extracted/spiral.spice models/spiral.lib | $(VENV)/.done
+	signoff run signoff/qbpf.toml
 
 # Developers only: copies the specification's lock in. CI never calls it.
 # -c compares content: rsync's quick check by size and time skipped a changed file of equal size.

@@ -41,13 +41,16 @@ hold has none.
      - high
      - Each figure is two locked rows, one over the three corners and one over 30 mismatch samples
        at tt.
-     - ``signoff lock`` holds the rows to the specification. The filter bench over corners and
-       samples is pending as ``qbpf:*`` and ``qbpf:mismatch-30``.
+     - ``signoff lock`` holds the rows to the specification. ``signoff run signoff/qbpf.toml``
+       (2026-12-25) runs the filter bench at the three corners and over 30 samples at tt on the
+       schematic. Bandwidth and gain miss at tt there, and every row waits for the layout, in
+       ``signoff/pending`` under ``qbpf:spec``.
    * - DR4. The calibration did not fit its 4 us, nor the sign-off its time.
      - high
      - Superseded by BR4: a calibration of 1.83 us and a lean extracted netlist.
-     - The stage minutes that ``.ci/run`` prints. The filter bench's seconds per simulated us are
-       pending as ``qbpf:*``.
+     - The stage minutes that ``.ci/run`` prints. One filter run takes 131 CPU seconds, the
+       calibration's 2.12 us at 56.6 s per simulated us (doc/datasheet-qbpf.md), pending in
+       ``dowlq:size-qbpf``.
    * - DR5. The geometry study's trend sweep has a negative inner opening.
      - medium
      - The sweep holds the inner opening and derives dout. An inner opening of zero or less exits
@@ -66,7 +69,7 @@ hold has none.
    * - DR7. One filter bench run would hold 7 to 12 GB.
      - high
      - The deck saves only the vectors that its measures read.
-     - Peak memory under 2 GiB with ``/usr/bin/time -v``, pending as ``qbpf:*``.
+     - ``/usr/bin/time -v`` on one filter run at tt (2026-12-25): 157 MiB peak, under the 2 GiB.
    * - DR8. The Q-optimal spiral makes the area row unreachable.
      - medium
      - The search's ``--objective area --qmin 9 --corner slow_hot`` finds the smallest spiral that
@@ -94,8 +97,10 @@ hold has none.
      - The bench prints f0_ghz and cal_fail, a failed calibration voids the run, a binding row holds
        the centre, and codes 0 and 15 are reachable.
      - ``tests/test_cal.py``: Icarus vectors at and beyond both ends of the range and a tank that
-       never oscillates. The bench's figures and the centre row are pending as
-       ``qbpf:centre-from-ac``.
+       never oscillates. The filter bench prints cal_fail, and every later figure rests on the
+       time at which done rose without fail, so a failed calibration voids the run (the doubled
+       tail at fast_cold, doc/datasheet-qbpf.md). The centre row is met on the schematic and waits
+       for the layout as ``qbpf:spec:centre``.
    * - BR1. The tail DAC cannot hold the threshold inside its codes at both extreme corners.
      - high
      - About 24 MHz of bandwidth a code, BACKOFF 4, MARGIN 2, a constant-gm bias, and the
@@ -117,15 +122,19 @@ hold has none.
      - high
      - A 100 ns count window, the two-tone in its own bench at the corners, one analog prescaler
        stage, and the schematic bench measured before any layout.
-     - The stage minutes that ``.ci/run`` prints. The schematic bench's seconds per simulated us
-       (``make tuning``, 2026-12-25): 203 with 157 PSP instances, over the 40 it is held to,
-       pending as ``qbpf:transient-cost``.
+     - The stage minutes that ``.ci/run`` prints. The filter bench's calibration transient costs
+       56.6 s per simulated us on one core with 60 PSP instances (2026-12-25), over the 40 it is
+       held to, pending in ``dowlq:size-qbpf``. The two-tone runs inside the filter bench, because
+       the specification's row reads ``filter.iip3_dbm``.
    * - BR5. A doubled tail cannot make the calibrated tank oscillate, so the quiet row may not
        catch that planted fault.
      - medium
      - None to the design, which is not weakened to catch a fault. A second fault entry runs
        against the bandwidth row.
-     - Both entries are pending as ``qbpf:fault-tail-doubled``.
+     - ``tests/faults/tail_doubled.patch``, run once on the schematic at the three corners
+       (doc/datasheet-qbpf.md): quiet stays under 0.2 mV at tt and slow_hot, bandwidth reaches
+       222.8 and 263.4 MHz, and at fast_cold the calibration fails. Both entries wait for the
+       layout, pending as ``dowlq:qbpf-fault-tail-doubled``.
    * - S1. The tail DAC has no room below the fast corner's threshold for the backoff.
      - high
      - Code 0 sits about 100 MHz of bandwidth below the fast corner's threshold, and the
@@ -134,11 +143,15 @@ hold has none.
    * - S2. An input tone during calibration is counted as oscillation.
      - high
      - While CAL_EN is high the input pair's gates are cut from INP/INN and held at their bias.
-     - A calibration with an in-band tone, pending as ``qbpf:cal-input-isolation``.
+     - ``benches/caltone.sp`` and the row ``caltone_codes`` of ``signoff/qbpf.toml``: with a
+       -20 dBm tone at 2.4 GHz the codes equal the quiet calibration's at the three corners on the
+       schematic (2026-12-25).
    * - S3. The centre row measured the calibration's oscillation, not the filter.
      - high
      - f0_ghz is the peak of the ac response at the calibrated codes with CAL_EN low.
-     - Pending as ``qbpf:centre-from-ac``.
+     - ``benches/filter.sp`` prints f0_ghz from the ac peak at the held codes and the oscillation's
+       frequency in the start-up window as f_osc_ghz; the count target holds the tuning bench's
+       4.6 MHz offset (``tests/test_benches.py``).
    * - S4. The reset before the ac analyses may draw a new mismatch sample.
      - none
      - None needed. ngspice 45 draws the sample once and keeps it across reset and alterparam.

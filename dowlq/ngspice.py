@@ -13,14 +13,16 @@ class SetupError(Exception):
 
 
 def prepare(folder):
-    """(ngspice's path, the environment) for a run in folder, with the kit's .spiceinit copied in."""
+    """(ngspice's path, the environment) for a run in folder, with the kit's .spiceinit copied in
+    and one thread set."""
     exe = shutil.which("ngspice")
     if exe is None:
         raise SetupError("ngspice is not on PATH")
     init = kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
     if not init.is_file():
         raise SetupError(f"{init}: no such file; the kit's ngspice set-up is needed")
-    shutil.copy(init, Path(folder) / ".spiceinit")
+    # ngspice's OpenMP build otherwise evaluates devices on two threads
+    (Path(folder) / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
     return exe, dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
 
 

@@ -18,7 +18,8 @@ LIMITS = Path(__file__).parent.parent / "signoff" / "qbpf.limits.toml"
 BENCH = jinja2.Environment(loader=jinja2.FileSystemLoader(CASES), undefined=jinja2.StrictUndefined,
                            keep_trailing_newline=True).get_template("presc_tb.sp.j2")
 CORNERS = {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
-AMP = 0.05
+AMP = 0.1
+QUIET_AMP = 0.005
 FREQS = (2.3e9, 2.5e9)
 LOW_KEYS = ("idd_static", "idd_avg", "div_max", "div_min")
 HIGH_KEYS = LOW_KEYS + ("edges", "f_div")
@@ -66,14 +67,15 @@ def ngspice(folder, deck, keys):
 
 
 def bench(folder, corner, freq, cal_en, amp=AMP):
+    """cal_en True with amp QUIET_AMP counts no edges, which would fail the DIV measures."""
     c = CORNERS[corner]
     folder.mkdir(parents=True, exist_ok=True)
     cell = presc.render("presc with DEFAULTS: written by tests/test_presc.py")
     (folder / "presc.spice").write_text(cell)
     deck = BENCH.render(cell="presc.spice", corner=corner, process=c["process"], cap=c["cap"],
                         res=c["res"], temp=c["temp"], vdd=c["vdd"], freq=freq, amp=amp,
-                        cal_en=cal_en)
-    return ngspice(folder, deck, HIGH_KEYS if cal_en else LOW_KEYS)
+                        cal_en=cal_en, count=amp != QUIET_AMP)
+    return ngspice(folder, deck, HIGH_KEYS if cal_en and amp != QUIET_AMP else LOW_KEYS)
 
 
 # RUNS
@@ -83,6 +85,8 @@ def runs(tmp_path_factory):
     jobs = {(corner, freq, True): root / f"{corner}_{freq / 1e9:g}GHz_on"
             for corner in CORNERS for freq in FREQS}
     jobs.update({(corner, 2.4e9, False): root / f"{corner}_off" for corner in CORNERS})
+    jobs.update({(corner, freq, True, QUIET_AMP): root / f"{corner}_{freq / 1e9:g}GHz_quiet"
+                 for corner in CORNERS for freq in FREQS})
     with ThreadPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
         futures = {key: pool.submit(bench, folder, *key) for key, folder in jobs.items()}
         yield futures
@@ -95,6 +99,13 @@ def test_divides_by_two(runs, corner, freq):
     assert r["f_div"] == pytest.approx(freq / 2, rel=0.01), r
     vdd = CORNERS[corner]["vdd"]
     assert r["div_max"] > 0.9 * vdd and r["div_min"] < 0.1 * vdd, r
+
+
+@pytest.mark.parametrize("freq", FREQS)
+@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
+def test_div_still_with_a_quiet_tank(runs, corner, freq):
+    r = runs[(corner, freq, True, QUIET_AMP)].result()
+    assert r["div_max"] - r["div_min"] < 0.1, r
 
 
 @pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
@@ -131,7 +142,7 @@ def test_cell_uses_kit_devices_only():
 # FAILED RUNS
 def test_missing_include_is_reported(tmp_path):
     deck = BENCH.render(cell="nowhere.spice", corner="tt", process="tt", cap="typ", res="typ",
-                        temp=27, vdd=1.2, freq=2.4e9, amp=AMP, cal_en=True)
+                        temp=27, vdd=1.2, freq=2.4e9, amp=AMP, cal_en=True, count=True)
     with pytest.raises(SimulationError, match="Could not find include file nowhere.spice"):
         ngspice(tmp_path, deck, HIGH_KEYS)
 

@@ -66,7 +66,7 @@ def test_cells_hold_kit_devices_and_own_cells_only(cell):
 def test_a_variable_left_out_is_an_error(committed):
     env = cells.environment()
     values = cells.variables({k: v for k, v in committed.items() if k != "command"})["ccpair"]
-    del values["w_finger"]
+    del values["pair"]
     with pytest.raises(jinja2.exceptions.UndefinedError):
         env.get_template("ccpair.spice.j2").render(header="h", **values)
 

@@ -8,7 +8,7 @@ from dowlq.size import presc, qbpf
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 CELLS = ("cgbias", "taildac", "ccpair", "gmstage", "capbank", "presc", "qbpf")
-# Widest finger, the gm/ID tables' width: wider devices are repeated instances. The PSP models
+# Widest finger, the gm/ID tables' width: wider devices take the kit device's ng. The PSP models
 # bend per unit width beyond it (a 25.69 um PMOS drew less than an 11.75 um one at one bias).
 FINGER_MAX = 10e-6
 L_STARTUP = 10e-6
@@ -23,20 +23,29 @@ def fingers(w):
     return n, qbpf.snap(w / n)
 
 
-def split(w):
-    """A width as fingers of FINGER_MAX and one of the rest; none for zero."""
+def device(w):
+    """One instance of equal fingers, none for zero: {"w": total width, "ng": fingers}.
+
+    One instance of ng fingers is one PSP evaluation where repeated instances were one each, and
+    the transient's cost grows with the count (the calibration transient ran at 203 s per
+    simulated us with 157 instances)."""
     if w < qbpf.GRID:
-        return []
-    whole = int(w / FINGER_MAX + 1e-9)
-    rest = qbpf.snap(w - whole * FINGER_MAX)
-    return [FINGER_MAX] * whole + ([rest] if rest >= 0.15e-6 else [])
+        return None
+    n, finger = fingers(w)
+    return {"w": um(n * finger), "ng": n}
+
+
+def units(w, count):
+    """count unit devices of width w as one instance, so that binary weights stay exact."""
+    n, finger = fingers(w)
+    return {"w": um(count * n * finger), "ng": count * n}
 
 
 def bias_variables(bias):
     """cgbias's template variables from its numbers: widths and lengths in m."""
-    n_p, w_p = fingers(bias["w_pmirror"])
     return {"w_unit": um(bias["w_unit"]), "l_mirror": um(bias["l_mirror"]),
-            "w_pmirror": um(w_p), "n_pmirror": n_p, "beta_ratio": int(bias["beta_ratio"]),
+            "pmirror": device(bias["w_pmirror"]), "beta_ratio": int(bias["beta_ratio"]),
+            "w_beta": um(bias["w_unit"] * int(bias["beta_ratio"])),
             "r_w": um(bias["r_w"]), "r_l": um(bias["r_l"]), "l_startup": um(L_STARTUP),
             "w_vbin": um(bias["w_vbin"]), "l_core": um(qbpf.L_CORE), "r_vbin_l": um(bias["r_vbin_l"])}
 
@@ -50,33 +59,22 @@ def variables(sizing):
                                          "w_vbin", "r_vbin_l")}
     bias["l_mirror"] = v("taildac", "l_unit")
     reference = {"w_unit": um(v("cgbias", "w_unit")), "l_mirror": um(v("taildac", "l_unit"))}
-    n_pair, w_pair = fingers(v("ccpair", "w"))
-    n_gate_n, gate_n = fingers(qbpf.GATE_SWITCH[0])
-    n_gate_p, gate_p = fingers(qbpf.GATE_SWITCH[1])
-    n_in, w_in = fingers(v("gmstage", "w"))
     return {
         "cgbias": bias_variables(bias),
         "taildac": {"w_unit": um(v("taildac", "w_unit")), "l_mirror": um(v("taildac", "l_unit")),
-                    "base_fingers": [um(w) for w in split(v("taildac", "w_unit")
-                                                          * v("taildac", "base_units"))],
-                    "bleed_fingers": [um(w) for w in split(v("taildac", "w_pmirror")
-                                                           * v("taildac", "bleed_units"))],
-                    "bit_fingers": [[um(w) for w in split(v("taildac", "w_unit") * 2 ** bit)]
-                                    for bit in range(4)],
-                    "switch_fingers": [[um(w) for w in split(v("taildac", "w_switch") * 2 ** bit)]
-                                       for bit in range(4)],
+                    "base": device(v("taildac", "w_unit") * v("taildac", "base_units")),
+                    "bleed": device(v("taildac", "w_pmirror") * v("taildac", "bleed_units")),
+                    "bits": [units(v("taildac", "w_unit"), 2 ** bit) for bit in range(4)],
+                    "switches": [units(v("taildac", "w_switch"), 2 ** bit) for bit in range(4)],
                     "l_core": um(qbpf.L_CORE)},
-        "ccpair": {"fingers": n_pair, "w_finger": um(w_pair), "l": um(v("ccpair", "l"))},
-        "gmstage": {**reference, "fingers": n_in, "w_finger": um(w_in), "l": um(v("gmstage", "l")),
-                    "tail_fingers": [um(w) for w in split(v("cgbias", "w_unit")
-                                                          * v("gmstage", "tail_units"))],
-                    "w_gate_n": um(gate_n), "n_gate_n": n_gate_n,
-                    "w_gate_p": um(gate_p), "n_gate_p": n_gate_p},
+        "ccpair": {"pair": device(v("ccpair", "w")), "l": um(v("ccpair", "l"))},
+        "gmstage": {**reference, "pair": device(v("gmstage", "w")), "l": um(v("gmstage", "l")),
+                    "tail": device(v("cgbias", "w_unit") * v("gmstage", "tail_units")),
+                    "gate_n": device(qbpf.GATE_SWITCH[0]), "gate_p": device(qbpf.GATE_SWITCH[1])},
         "capbank": {"mim_fix_side": um(v("capbank", "mim_fix_side")),
                     "mim_sides": [um(qbpf.snap(qbpf.mim_side(v("capbank", "c_unit") * 2 ** bit)))
                                   for bit in range(4)],
-                    "switch_fingers": [[um(w) for w in split(v("capbank", "w_switch_unit") * 2 ** bit)]
-                                       for bit in range(4)],
+                    "switches": [units(v("capbank", "w_switch_unit"), 2 ** bit) for bit in range(4)],
                     "l": um(qbpf.L_CORE),
                     "r_w": um(0.5e-6), "r_l": um(0.5e-6 * v("capbank", "bias_squares"))},
         "presc": {k: f["value"] for k, f in sizing["presc"].items()},

@@ -13,7 +13,7 @@ DEFAULTS = {
     # SQUARING, 0.5 um fingers throughout
     "c_couple2_w": "5u", "c_couple2_l": "5u",       # about 38 fF
     "r_bias2_l": "40u",                             # about 20 kOhm
-    "rep_wn": "1u", "rep_wp": "2u", "rep_ng": 2,
+    "rep_wn": "1.2u", "rep_wp": "2u", "rep_ng": 2,   # skewed: the dead zone
     "inv2_wn": "2u", "inv2_wp": "4u", "inv2_ng": 4,
     "inv3_wn": "1u", "inv3_wp": "2u", "inv3_ng": 2,
     # DIVIDER AND OUTPUT

@@ -25,7 +25,7 @@ meas tran div_max max v(div) from=10n to=30n
 meas tran div_min min v(div) from=10n to=30n
 echo "div_max = $&div_max"
 echo "div_min = $&div_min"
-{% if cal_en %}
+{% if cal_en and count %}
 
 * DIV FREQUENCY over the last 20 ns
 * An edge is counted at the first sample above VDD/2. That sample can sit a rounding error

@@ -7,13 +7,11 @@
 XCFP OUTP VSS cap_cmim w={{ mim_fix_side }} l={{ mim_fix_side }}
 XCFN OUTN VSS cap_cmim w={{ mim_fix_side }} l={{ mim_fix_side }}
 
-* SWITCHED PAIRS: bit k is a MIM of 2^k units on each side and its switch, in fingers
+* SWITCHED PAIRS: bit k is a MIM of 2^k units on each side and its switch
 {% for bit in range(4) -%}
 XCP{{ bit }} OUTP A{{ bit }} cap_cmim w={{ mim_sides[bit] }} l={{ mim_sides[bit] }}
 XCN{{ bit }} OUTN B{{ bit }} cap_cmim w={{ mim_sides[bit] }} l={{ mim_sides[bit] }}
-{% for w in switch_fingers[bit] -%}
-XS{{ bit }}_{{ loop.index0 }} A{{ bit }} CAP{{ bit }} B{{ bit }} VSS sg13_lv_nmos w={{ w }} l={{ l }}
-{% endfor -%}
+XS{{ bit }} A{{ bit }} CAP{{ bit }} B{{ bit }} VSS sg13_lv_nmos w={{ switches[bit].w }} l={{ l }} ng={{ switches[bit].ng }}
 XRA{{ bit }} A{{ bit }} VSS VSS rppd w={{ r_w }} l={{ r_l }}
 XRB{{ bit }} B{{ bit }} VSS VSS rppd w={{ r_w }} l={{ r_l }}
 {% endfor -%}

@@ -1,8 +1,6 @@
 * {{ header }}
-* Cross-coupled NMOS pair, {{ fingers }} fingers a side.
+* Cross-coupled NMOS pair, {{ pair.ng }} fingers a side.
 .subckt ccpair OUTP OUTN TAIL VSS
-{% for f in range(fingers) -%}
-XMP{{ f }} OUTP OUTN TAIL VSS sg13_lv_nmos w={{ w_finger }} l={{ l }}
-XMN{{ f }} OUTN OUTP TAIL VSS sg13_lv_nmos w={{ w_finger }} l={{ l }}
-{% endfor -%}
+XMP OUTP OUTN TAIL VSS sg13_lv_nmos w={{ pair.w }} l={{ l }} ng={{ pair.ng }}
+XMN OUTN OUTP TAIL VSS sg13_lv_nmos w={{ pair.w }} l={{ l }} ng={{ pair.ng }}
 .ends ccpair

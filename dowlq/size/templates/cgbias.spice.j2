@@ -4,14 +4,10 @@
 .subckt cgbias VDD VSS NB PG VBIN
 
 * REFERENCE
-{% for f in range(n_pmirror) -%}
-XMP1_{{ f }} PG PG VDD VDD sg13_lv_pmos w={{ w_pmirror }} l={{ l_mirror }}
-XMP2_{{ f }} NB PG VDD VDD sg13_lv_pmos w={{ w_pmirror }} l={{ l_mirror }}
-{% endfor -%}
+XMP1 PG PG VDD VDD sg13_lv_pmos w={{ pmirror.w }} l={{ l_mirror }} ng={{ pmirror.ng }}
+XMP2 NB PG VDD VDD sg13_lv_pmos w={{ pmirror.w }} l={{ l_mirror }} ng={{ pmirror.ng }}
 XM1 NB NB VSS VSS sg13_lv_nmos w={{ w_unit }} l={{ l_mirror }}
-{% for k in range(beta_ratio) -%}
-XM2_{{ k }} PG NB SR VSS sg13_lv_nmos w={{ w_unit }} l={{ l_mirror }}
-{% endfor -%}
+XM2 PG NB SR VSS sg13_lv_nmos w={{ w_beta }} l={{ l_mirror }} ng={{ beta_ratio }}
 XR1 SR VSS VSS rppd w={{ r_w }} l={{ r_l }}
 
 * START-UP
@@ -22,9 +18,7 @@ XMSN SU NB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMSK PG SU NB VSS sg13_lv_nmos w=1u l=0.13u
 
 * INPUT BIAS
-{% for f in range(n_pmirror) -%}
-XMP3_{{ f }} VBIN PG VDD VDD sg13_lv_pmos w={{ w_pmirror }} l={{ l_mirror }}
-{% endfor -%}
+XMP3 VBIN PG VDD VDD sg13_lv_pmos w={{ pmirror.w }} l={{ l_mirror }} ng={{ pmirror.ng }}
 XMVB VBIN VBIN SB VSS sg13_lv_nmos w={{ w_vbin }} l={{ l_core }}
 XR2 SB VSS VSS rppd w={{ r_w }} l={{ r_vbin_l }}
 .ends cgbias

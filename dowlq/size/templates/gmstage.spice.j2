@@ -8,25 +8,19 @@ XMIP CALB CAL_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMIN CALB CAL_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * GATE SWITCHES
-{% for f in range(n_gate_n) -%}
-XT1N_{{ f }} INP CALB GP VSS sg13_lv_nmos w={{ w_gate_n }} l=0.13u
-XT2N_{{ f }} VBIN CAL_EN GP VSS sg13_lv_nmos w={{ w_gate_n }} l=0.13u
-XT3N_{{ f }} INN CALB GN VSS sg13_lv_nmos w={{ w_gate_n }} l=0.13u
-XT4N_{{ f }} VBIN CAL_EN GN VSS sg13_lv_nmos w={{ w_gate_n }} l=0.13u
-{% endfor -%}
-{% for f in range(n_gate_p) -%}
-XT1P_{{ f }} INP CAL_EN GP VDD sg13_lv_pmos w={{ w_gate_p }} l=0.13u
-XT2P_{{ f }} VBIN CALB GP VDD sg13_lv_pmos w={{ w_gate_p }} l=0.13u
-XT3P_{{ f }} INN CAL_EN GN VDD sg13_lv_pmos w={{ w_gate_p }} l=0.13u
-XT4P_{{ f }} VBIN CALB GN VDD sg13_lv_pmos w={{ w_gate_p }} l=0.13u
-{% endfor %}
+XT1N INP CALB GP VSS sg13_lv_nmos w={{ gate_n.w }} l=0.13u ng={{ gate_n.ng }}
+XT2N VBIN CAL_EN GP VSS sg13_lv_nmos w={{ gate_n.w }} l=0.13u ng={{ gate_n.ng }}
+XT3N INN CALB GN VSS sg13_lv_nmos w={{ gate_n.w }} l=0.13u ng={{ gate_n.ng }}
+XT4N VBIN CAL_EN GN VSS sg13_lv_nmos w={{ gate_n.w }} l=0.13u ng={{ gate_n.ng }}
+XT1P INP CAL_EN GP VDD sg13_lv_pmos w={{ gate_p.w }} l=0.13u ng={{ gate_p.ng }}
+XT2P VBIN CALB GP VDD sg13_lv_pmos w={{ gate_p.w }} l=0.13u ng={{ gate_p.ng }}
+XT3P INN CAL_EN GN VDD sg13_lv_pmos w={{ gate_p.w }} l=0.13u ng={{ gate_p.ng }}
+XT4P VBIN CALB GN VDD sg13_lv_pmos w={{ gate_p.w }} l=0.13u ng={{ gate_p.ng }}
+
 * PAIR
-{% for f in range(fingers) -%}
-XMA{{ f }} OUTN GP ST VSS sg13_lv_nmos w={{ w_finger }} l={{ l }}
-XMB{{ f }} OUTP GN ST VSS sg13_lv_nmos w={{ w_finger }} l={{ l }}
-{% endfor %}
+XMA OUTN GP ST VSS sg13_lv_nmos w={{ pair.w }} l={{ l }} ng={{ pair.ng }}
+XMB OUTP GN ST VSS sg13_lv_nmos w={{ pair.w }} l={{ l }} ng={{ pair.ng }}
+
 * TAIL
-{% for w in tail_fingers -%}
-XMT{{ loop.index0 }} ST NB VSS VSS sg13_lv_nmos w={{ w }} l={{ l_mirror }}
-{% endfor -%}
+XMT ST NB VSS VSS sg13_lv_nmos w={{ tail.w }} l={{ l_mirror }} ng={{ tail.ng }}
 .ends gmstage

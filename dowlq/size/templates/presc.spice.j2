@@ -21,7 +21,9 @@ XMnd DIV enb VSS VSS sg13_lv_nmos w={{ pulldown_w }} l={{ l }} ng=1
 * The second inverter is AC-coupled, because its trip point on the header's supply is not the
 * first one's. It is biased by a replica of itself, since a feedback resistor would load both of
 * its nodes with a Miller-multiplied conductance.
-* Replica, second and third inverters share one finger width so that their trip points match.
+* The replica's NMOS is 20% wider than the ratio of the second inverter, so in2 rests below that
+* inverter's trip point and CLK stays low for a tank of a few mV. Without the offset the chain
+* turned the tank's thermal noise into DIV edges, and a quiet tank counted as oscillating.
 XC2 lim in2 cap_cmim w={{ c_couple2_w }} l={{ c_couple2_l }}
 XR2 vrep in2 VSS rppd w={{ r_bias_w }} l={{ r_bias2_l }}
 XMnr vrep vrep VSS VSS sg13_lv_nmos w={{ rep_wn }} l={{ l }} ng={{ rep_ng }}

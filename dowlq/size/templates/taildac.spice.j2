@@ -4,19 +4,15 @@
 .subckt taildac TAIL NB PG TAIL3 TAIL2 TAIL1 TAIL0 VDD VSS
 
 * BASE AND BLEED
-{% for w in base_fingers -%}
-XMB{{ loop.index0 }} TAIL NB VSS VSS sg13_lv_nmos w={{ w }} l={{ l_mirror }}
-{% endfor -%}
-{% for w in bleed_fingers -%}
-XMX{{ loop.index0 }} TAIL PG VDD VDD sg13_lv_pmos w={{ w }} l={{ l_mirror }}
-{% endfor %}
-* BITS: bit k is 2^k unit widths and its switch, in fingers
+{% if base -%}
+XMB TAIL NB VSS VSS sg13_lv_nmos w={{ base.w }} l={{ l_mirror }} ng={{ base.ng }}
+{% endif -%}
+{% if bleed -%}
+XMX TAIL PG VDD VDD sg13_lv_pmos w={{ bleed.w }} l={{ l_mirror }} ng={{ bleed.ng }}
+{% endif %}
+* BITS: bit k is 2^k unit widths and its switch
 {% for bit in range(4) -%}
-{% for w in bit_fingers[bit] -%}
-XMU{{ bit }}_{{ loop.index0 }} D{{ bit }} NB VSS VSS sg13_lv_nmos w={{ w }} l={{ l_mirror }}
-{% endfor -%}
-{% for w in switch_fingers[bit] -%}
-XSW{{ bit }}_{{ loop.index0 }} TAIL TAIL{{ bit }} D{{ bit }} VSS sg13_lv_nmos w={{ w }} l={{ l_core }}
-{% endfor -%}
+XMU{{ bit }} D{{ bit }} NB VSS VSS sg13_lv_nmos w={{ bits[bit].w }} l={{ l_mirror }} ng={{ bits[bit].ng }}
+XSW{{ bit }} TAIL TAIL{{ bit }} D{{ bit }} VSS sg13_lv_nmos w={{ switches[bit].w }} l={{ l_core }} ng={{ switches[bit].ng }}
 {% endfor -%}
 .ends taildac

@@ -1,0 +1,78 @@
+"""The qbpf sign-off benches (filter and caltone) from benches/qbpf.sp.j2; a test holds the
+committed decks to a rerun."""
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import jinja2
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "benches" / "qbpf.sp.j2"
+SIZING = ROOT / "cells" / "qbpf.json"
+
+F0 = 2.4e9
+COUNT_WINDOW = 100e-9       # W = 4 REF cycles; both DIV edges, so one count a tank period
+# The oscillation at threshold + MARGIN against the small-signal peak at cap 8, tt (make tuning,
+# 2026-12-25): the count that the state machine compares is the oscillation's.
+OSCILLATION_OFFSET = 4.59e6
+TONES = (2.395e9, 2.405e9)
+TONE_VOLTS = 0.01           # each tone, differential, -30 dBm referred to 50 Ohm
+CALTONE_VOLTS = 0.0316      # -20 dBm referred to 50 Ohm
+
+
+def target():
+    return round((F0 + OSCILLATION_OFFSET) * COUNT_WINDOW)
+
+
+def sources(vcm, first, second=None, ac=False):
+    """Input sources on sp and sn: a tone of the parameter tone (differential amplitude, zero
+    until the run raises it) at first, optionally a second, and the ac drive on the first."""
+    lines = []
+    for side, phase in (("P", 0), ("N", 180)):
+        node = f"s{side.lower()}"
+        drive = f" ac 0.5{' 180' if phase else ''}" if ac else ""
+        if second is None:
+            lines.append(f"VIN{side} {node} 0 dc {vcm}{drive} sin({vcm} {{tone/2}} {first:g} 0 0 {phase})")
+        else:
+            lines.append(f"VIN{side} {node} x{side.lower()} dc 0{drive} sin(0 {{tone/2}} {first:g} 0 0 {phase})")
+            lines.append(f"VIN{side}2 x{side.lower()} 0 dc {vcm} sin(0 {{tone/2}} {second:g} 0 0 {phase})")
+    return "\n".join(lines)
+
+
+def decks(sizing):
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATE.parent),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    template = env.get_template(TEMPLATE.name)
+    vcm = f"{sizing['cgbias']['vcm']['value']:.4f}"
+    common = {"target": target(), "vcm": vcm}
+    benches = {
+        "filter": {"title": "the qbpf core calibrated to 2.4 GHz through d_cosim, then measured at "
+                            "the codes found, two tones 10 MHz apart last",
+                   "params": [("tone", 0)], "tone": TONE_VOLTS,
+                   "inputs": sources(vcm, *TONES, ac=True)},
+        "caltone": {"title": "calibration quiet and again with a -20 dBm tone at 2.4 GHz on the "
+                             "input; the codes must not move",
+                    "params": [("tone", 0)], "tone": CALTONE_VOLTS, "inputs": sources(vcm, F0)},
+    }
+    out = {}
+    for name, values in benches.items():
+        values = {"tone": 0, **common, **values}
+        out[name] = template.render(bench=name, **values)
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m dowlq.benches", description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "benches"))
+    args = parser.parse_args(argv)
+    sizing = json.loads(SIZING.read_text())
+    for name, text in decks(sizing).items():
+        path = Path(args.out) / f"{name}.sp"
+        path.write_text(text)
+        print(f"written: {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -4,29 +4,31 @@ dowlq sizes inductor-based RF filters on IHP SG13G2 with 1.2 V sg13_lv devices. 
 spiral inductors (Greenhouse sum, pi model) and searches for the spiral of an inductance, de-embeds
 Touchstone two-ports, builds gm/ID tables of the 1.2 V transistors, sizes the Q-enhanced LC
 bandpass core and renders its schematics, draws the tank spiral with klayout.db, extracts it and
-hands it to `signoff`. It has the calibration's state machine in Verilog with its Python model. The
-core's calibrated bench, layout and sign-off come later; what is not built yet is listed in
-`signoff/pending`.
+hands it to `signoff`. It has the calibration's state machine in Verilog with its Python model,
+and benches that calibrate the core on its schematic through ngspice's d_cosim and measure every
+row of the filter's specification. The core's layout comes later; what is not built or not met yet
+is listed in `signoff/pending`.
 
 ## Two commands
 
 On a fresh machine, from a clone:
 
-    make qbpf     # the main job: venv, spiral model, layout, extraction, sign-off
+    make qbpf     # the main job: venv, spiral model, layout, extraction, d_cosim build, sign-off
     make test     # the tests
 
 Both make the virtual environment `.venv` on first use: numpy, scipy, optuna, jinja2, klayout and
 matplotlib from PyPI, and pytest, docutils and scikit-rf for the tests. `.ci/run` installs the
-Debian packages that the tests use, runs `make test`, then `make signoff-spiral`, prints each
-stage's minutes and `signoff/pending`, and fails if the whole run takes over the specification's
-60 minutes.
+Debian packages that the tests and the d_cosim build use, runs `make test`, then
+`make signoff-spiral` and `make signoff-qbpf`, prints each stage's minutes and `signoff/pending`,
+and fails if the whole run takes over the specification's 60 minutes.
 
 ## What the project needs on the machine
 
 - The IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`).
-- ngspice 45, Magic, KLayout, Icarus Verilog, Verilator 5 and GNU Make on PATH; Python 3.11 or
-  newer.
-- `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/spiral.toml`.
+- ngspice 45 (with its vlnggen script), Magic, KLayout, Icarus Verilog, Verilator 5, g++ and GNU
+  Make on PATH; Python 3.11 or newer.
+- `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/spiral.toml`
+  and `signoff run signoff/qbpf.toml`.
   Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
   that failed is on the list of open items, `signoff/pending`, with its reason.
 - pdftotext (Debian's poppler-utils), with which a test reads the kit's process specification.
@@ -132,8 +134,23 @@ transient with the prescaler running for its cost. It takes a few minutes on 8 c
 target; `dowlq/calmodel.py` is the same machine cycle by cycle with a tank to drive it, and writes
 the vectors in `tests/cases/cal` (`make cal-vectors`). `make cal` runs the RTL against every vector
 under Icarus, comparing every output of every cycle, lints it with Verilator and prints its
-coverage; `make cal-doc` writes the vector list into `doc/calibration.md`. Icarus and Verilator
-are on PATH for the tests, and `.ci/run` installs them where they are missing.
+coverage; `make cal-doc` writes the vector list into `doc/calibration.md`. `make cosim` builds the
+same RTL with ngspice's vlnggen script (Verilator and g++) into `build/cosim/qbpf_cal.so` for
+ngspice's d_cosim, and `python -m dowlq.cosim VECTOR...` runs vectors through it, comparing every
+output of every cycle. Icarus and Verilator are on PATH for the tests, and `.ci/run` installs them
+where they are missing.
+
+## The filter benches
+
+`benches/filter.sp` and `benches/caltone.sp` are written by `make benches` from
+`benches/qbpf.sp.j2`. Each calibrates the core to 2.4 GHz through the d_cosim build, the tank
+started from seeded noise. `filter` then holds the codes found and measures quiet, idd, the ac
+response, the noise, the sixteen cap codes and a two-tone transient; `dowlq/filterpost.py` turns
+its files into the figures. `caltone` calibrates quiet and again with a -20 dBm tone at 2.4 GHz
+and prints how far the codes moved. While the core has no layout, its rows are judged on the
+schematic:
+
+    signoff sim signoff/qbpf.toml filter --schematic --samples 0
 
 ## The spiral's own checks
 

@@ -95,3 +95,64 @@ Lint (verilator --lint-only -Wall): clean.
 
 Coverage of the RTL over the vectors (a Verilator build of the same bench): branch 34 of 36, expr 42 of 42, line 22 of 23, toggle 399 of 436.
 <!-- end of the vectors section -->
+
+## The d_cosim build
+
+The filter benches run the same RTL inside ngspice through the d_cosim code model, with the
+tank producing DIV. `make cosim` builds the library with ngspice's vlnggen script, run in
+build/cosim as `ngspice -n vlnggen -- --top-module qbpf_cal rtl/qbpf_cal.v rtl/ripple10.v` (the
+paths absolute), which verilates both files and links them with ngspice's shim into
+build/cosim/qbpf_cal.so. It is remade only when either RTL file changes. The shim orders the ports
+as Verilator's header lists them (ref_clk, rst_n, div, start, target, then cap, tail, cal_en,
+done, fail, every bus most significant bit first) and not as the module declares them, so
+`dowlq/cosim.py` reads the order from the build's inputs.h and outputs.h.
+
+`tests/test_cosim.py` runs the vectors nominal, moves_by_2, quiet_at_step_2, target_below_code_15
+and reset_in_step_3 through a deck written by `dowlq/cosim.py`:
+
+- the d_cosim instance between an adc_bridge and a dac_bridge, both switching at 0.6 V
+- REF as a 40 MHz pulse, rst_n and start as PWL sources that change at the start of each cycle,
+  and target as DC levels
+- DIV as a PWL edge train, each cycle's edges placed as `tests/qbpf_cal_tb.v` places them
+
+The bench takes each cycle's DIV edges from the codes it has just read, while the deck takes them
+from the vector's codes. The two agree up to the first cycle that differs, and that cycle fails in
+both. Every output of every cycle is read 1 ns after REF rises and must equal the vector. The test
+also requires a garbled or short vector, a missing or unloadable library, an unread line of
+ngspice's output and one altered output of a vector to fail.
+
+In our run of 2026-12-25 (`make cosim`, then `python -m dowlq.cosim --jobs 1` on all 18 vectors)
+the build took 8.6 s and every vector matched on every cycle. One vector took 0.1 to 1.0 s of
+ngspice on one thread (0.4 s for nominal). In nominal and reset_in_step_3 the outputs crossed
+0.6 V 43 ps after REF rose, well ahead of the check. The three planted faults, each built with
+vlnggen from the patched RTL, failed as many vectors as under Icarus (13, 3 and 16 of 18).
+
+## In the filter benches
+
+`benches/filter.sp` and `benches/caltone.sp` (written by `python -m dowlq.benches` from
+`benches/qbpf.sp.j2`) close the loop: the library drives the core's code pins on its schematic, and
+the prescaler's DIV drives the library. REF starts at 12.5 ns, reset is released at 25 ns and start
+is high for one cycle from 50 ns, so done rises at 1.8875 us. The tank starts from a seeded Gaussian
+current at its thermal level (trrandom), as silicon starts from noise. Once the calibration is done
+the code pins are moved from the state machine to sources holding the codes found (alterparam and
+reset), and the rest of the run measures the core with CAL_EN low. A failed calibration voids the
+run, since the quiet window and every later figure are placed from the time at which done rose
+without fail.
+
+The first closed-loop run failed at every corner. With the tank at its thermal level (about
+0.2 mV) the prescaler still gave about 50 DIV edges a REF cycle, because its self-biased chain has
+enough gain to square the noise. Every tail code then counted as oscillating, the threshold came
+out at 1 and the cap search ran to code 0. The replica that biases the second squaring inverter is
+now skewed (its NMOS 20% wider), so the chain rests with CLK low below a few mV. The prescaler's
+test now requires DIV to stay still with 5 mV at the input and to divide with 100 mV, at every
+corner and at 2.3 and 2.5 GHz.
+
+In our runs of 2026-12-25 (`signoff sim signoff/qbpf.toml filter --schematic --samples 0`, and the
+same for caltone) the calibration ended without fail at every corner:
+
+| corner | cap | tail | threshold | codes with a -20 dBm tone at 2.4 GHz on the input |
+| --- | --- | --- | --- | --- |
+| tt | 7 | 4 | 8 | 7, 4 |
+| slow_hot | 4 | 7 | 11 | 4, 7 |
+| fast_cold | 9 | 2 | 6 | 9, 2 |
+
