@@ -1,8 +1,4 @@
-"""The filter benches' figures from what their decks wrote: the ac response at the calibrated codes
-and at the sixteen cap codes, the input-referred noise, and the two-tone transient.
-
-Run by signoff after each run of a deck (post = ...), in the run's folder $SIGNOFF_DIR; prints
-"name = number" lines and exits 1 on a file that is missing or can't be read."""
+"""The filter bench's figures from the files its deck wrote in $SIGNOFF_DIR, as name = number lines."""
 import argparse
 import math
 import os

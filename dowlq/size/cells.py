@@ -24,11 +24,8 @@ def fingers(w):
 
 
 def device(w):
-    """One instance of equal fingers, none for zero: {"w": total width, "ng": fingers}.
-
-    One instance of ng fingers is one PSP evaluation where repeated instances were one each, and
-    the transient's cost grows with the count (the calibration transient ran at 203 s per
-    simulated us with 157 instances)."""
+    """One instance of equal fingers, none for zero: {"w": total width, "ng": fingers}. The kit's
+    PSP model takes ng as NF, so a wide device costs the transient one evaluation, not one a finger."""
     if w < qbpf.GRID:
         return None
     n, finger = fingers(w)
