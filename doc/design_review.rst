@@ -124,8 +124,9 @@ hold has none.
        stage, and the schematic bench measured before any layout.
      - The stage minutes that ``.ci/run`` prints. The filter bench's calibration transient costs
        56.6 s per simulated us on one core with 60 PSP instances (2026-12-25), over the 40 it is
-       held to, pending in ``dowlq:size-qbpf``. The two-tone runs inside the filter bench, because
-       the specification's row reads ``filter.iip3_dbm``.
+       held to, pending in ``dowlq:size-qbpf``. ``.ci/run`` held to 2 cores took 54.2 minutes,
+       50.9 of them in the qbpf sign-off, over its 42 (commit 56424e3). The two-tone runs inside
+       the filter bench, because the specification's row reads ``filter.iip3_dbm``.
    * - BR5. A doubled tail cannot make the calibrated tank oscillate, so the quiet row may not
        catch that planted fault.
      - medium

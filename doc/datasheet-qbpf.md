@@ -180,7 +180,7 @@ One filter run at tt on one core of this machine (the run's deck, `/usr/bin/time
 
 The whole sign-off run (three corners, 30 samples, caltone at the three corners, three planted
 faults) took 16.0 minutes on 8 cores and 6,034 CPU seconds (`/usr/bin/time -v signoff run
-signoff/qbpf.toml`, 2026-12-25). On 2 cores that is 43 to 50 minutes: a run alone took 131 s against 155 s on average under the 8-way load. The transient runs at 56.6 s per
+signoff/qbpf.toml`, 2026-12-25). `.ci/run` on a clean clone held to 2 cores (`taskset -c 0,1`, commit 56424e3) took 54.2 minutes in all, 50.9 of them in this sign-off, over the plan's 42 and within the specification's 60 by 5.8 minutes. The transient runs at 56.6 s per
 simulated us, over the 40 that the plan holds the schematic bench to. Three changes were tried:
 
 - One instance with the kit's ng for every device (60 PSP instances, from 157) and one thread took
@@ -230,7 +230,8 @@ when the layout lands.
 - The largest step, 48.9 MHz, leaves 1.1 MHz to the tuning_step row. The sizing predicted 42.2 MHz,
   since its off capacitance counts a finger's own diffusions, and ng fingers share theirs.
 - The centre at fast_cold, 2.4348 GHz, is 0.2 MHz inside its bound.
-- The transient's cost is over the plan's 40 s per simulated us, and a CI run on 2 cores takes
-  an estimated 43 to 50 minutes in this sign-off alone.
+- The transient's cost is over the plan's 40 s per simulated us, and on 2 cores this sign-off
+  takes 50.9 minutes of CI's 54.2, over the plan's 42 and 5.8 minutes inside the specification's
+  60.
 - The prescaler loads OUTP with about 21 fF and 265 uS at tt, and 3.7 fF more while CAL_EN is low,
   from its stand-alone test before the dead zone; this was not measured again.
