@@ -17,9 +17,9 @@ CLN outn 0 50f
 
 * TANK NOISE
 * The tank starts from noise as in silicon: a seeded Gaussian current at the tank's thermal level,
-* 4kT/R at 2.4 GHz with R 802 Ohm across the tank (tt's open bandwidth) and T 300 K. Each 100 ps
-* hold is a breakpoint, and a 14 ps hold cost three times the points; the variance is raised by
-* 1/sinc^2 of the hold at 2.4 GHz (0.83).
+* 4kT/R at 2.4 GHz with R 802 Ohm across the tank (tt's open bandwidth) and T 300 K. Each hold is
+* a breakpoint, so the hold is 100 ps and not the 14 ps step; the variance is raised by 1/sinc^2 of
+* the hold at 2.4 GHz (0.83).
 ITN outp outn dc 0 trrandom(2 100p 0 0.353u 0)
 
 XDUT vdd 0 inp inn outp outn cap3 cap2 cap1 cap0 tail3 tail2 tail1 tail0 cal_en div qbpf

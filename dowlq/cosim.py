@@ -5,9 +5,7 @@ import concurrent.futures
 import os
 import re
 import shutil
-import subprocess
 import sys
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -293,26 +291,20 @@ def run_vector(path, library=LIBRARY, runs=RUNS):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     try:
-        exe, env = ngspice.prepare(folder)
+        log, seconds, _ = ngspice.run(folder, "cal.sp", deck(vector, library.resolve(), inputs, outputs),
+                                      vector.name, TIME_LIMIT_S, LOG_LINES)
     except ngspice.SetupError as e:
         raise CosimError(str(e)) from None
-    (folder / "cal.sp").write_text(deck(vector, library.resolve(), inputs, outputs))
-    began = time.monotonic()
-    try:
-        p = subprocess.run([exe, "-b", "cal.sp"], cwd=folder, capture_output=True, text=True,
-                           env=env, timeout=TIME_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise CosimError(f"{vector.name}: ngspice ran over {TIME_LIMIT_S} s") from None
-    seconds = time.monotonic() - began
-    log = p.stdout + p.stderr
-    (folder / "ngspice.log").write_text(log)
+    except ngspice.RunError as e:
+        log, failure = (folder / "ngspice.log").read_text(), str(e)
+    else:
+        failure = None
     # ngspice runs on with a d_cosim that failed to load, its outputs held at 0
     trouble = [line.strip() for line in log.splitlines() if COSIM_TROUBLE.search(line)]
     if trouble:
-        raise CosimError(f"{vector.name}: d_cosim: {trouble[0]}")
-    if ngspice.failed(p.returncode, log):
-        tail = "\n".join(log.strip().splitlines()[-LOG_LINES:])
-        raise CosimError(f"{vector.name}: ngspice exit {p.returncode}; the log ends:\n{tail}")
+        raise CosimError(f"{vector.name}: d_cosim: {'; '.join(trouble[:3])}")
+    if failure:
+        raise CosimError(failure)
 
     got = read_outputs(folder / "outputs.txt", vector, outputs)
     mismatches = [n for n, (a, b) in enumerate(zip(got, vector.outputs)) if a != b]

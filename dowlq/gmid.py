@@ -12,7 +12,6 @@ import dataclasses
 import functools
 import io
 import os
-import subprocess
 import tempfile
 import tomllib
 import zipfile
@@ -102,23 +101,15 @@ def _wrdata(path, columns):
 def sweep(device, corner, length, folder):
     """One ngspice run in folder: {quantity: (VDS, VGS) array} and the VGS grid, magnitudes."""
     folder = Path(folder)
-    try:
-        exe, env = ngspice.prepare(folder)
-    except ngspice.SetupError as e:
-        raise GmidError(str(e)) from None
-    (folder / "gmid.sp").write_text(deck(device, corner, length))
     label = f"{device} {corner.name} L {length * 1e6:g} um"
     try:
-        p = subprocess.run([exe, "-b", "gmid.sp"], cwd=folder, capture_output=True, text=True,
-                           env=env, timeout=TIME_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise GmidError(f"{label}: ngspice ran over {TIME_LIMIT_S} s") from None
-    (folder / "ngspice.log").write_text(p.stdout + p.stderr)
+        ngspice.run(folder, "gmid.sp", deck(device, corner, length), label, TIME_LIMIT_S, LOG_LINES)
+    except (ngspice.SetupError, ngspice.RunError) as e:
+        raise GmidError(str(e)) from None
     files = [folder / f"sweep{k}.txt" for k in range(len(vds_list(corner)))]
-    failed = ngspice.failed(p.returncode, p.stderr) or not all(f.is_file() for f in files)
-    if failed:
-        tail = "\n".join((p.stdout + p.stderr).strip().splitlines()[-LOG_LINES:])
-        raise GmidError(f"{label}: ngspice exit {p.returncode}; the log ends:\n{tail}")
+    missing = [f.name for f in files if not f.is_file()]
+    if missing:
+        raise GmidError(f"{label}: ngspice wrote no {', '.join(missing)}")
     data = [_wrdata(f, 1 + len(QUANTITIES)) for f in files]
     vgs = np.abs(data[0][:, 0])
     if any(d.shape != data[0].shape for d in data):

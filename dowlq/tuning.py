@@ -11,7 +11,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
 import time
@@ -79,32 +78,11 @@ def threshold_runs(predicted):
 # RUNS
 
 def run_deck(text, folder, label):
-    """ngspice on a deck in its own folder: (stdout, CPU seconds, peak memory in bytes)."""
-    folder = Path(folder)
+    """ngspice on a deck in its own folder: (log, CPU seconds, peak memory in bytes)."""
     try:
-        exe, env = ngspice.prepare(folder)
-    except ngspice.SetupError as e:
+        return ngspice.run(folder, "deck.sp", text, label, TIME_LIMIT_S, LOG_LINES)
+    except (ngspice.SetupError, ngspice.RunError) as e:
         raise BenchError(str(e)) from None
-    (folder / "deck.sp").write_text(text)
-    with open(folder / "ngspice.log", "w") as log:
-        p = subprocess.Popen([exe, "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                             env=env)
-        start = time.monotonic()
-        while True:
-            pid, status, usage = os.wait4(p.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() - start > TIME_LIMIT_S:
-                p.kill()
-                os.wait4(p.pid, 0)
-                raise BenchError(f"{label}: ngspice ran over {TIME_LIMIT_S} s")
-            time.sleep(0.05)
-    code = os.waitstatus_to_exitcode(status)
-    text_out = (folder / "ngspice.log").read_text()
-    if ngspice.failed(code, text_out):
-        tail = "\n".join(text_out.strip().splitlines()[-LOG_LINES:])
-        raise BenchError(f"{label}: ngspice exit {code}; the log ends:\n{tail}")
-    return text_out, usage.ru_utime + usage.ru_stime, usage.ru_maxrss * 1024
 
 
 def read_columns(path, columns):

@@ -1,8 +1,6 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,7 +8,7 @@ from pathlib import Path
 import jinja2
 import pytest
 
-from dowlq import kit
+from dowlq import ngspice as runner
 from dowlq.size import presc
 
 CASES = Path(__file__).parent / "cases"
@@ -31,22 +29,11 @@ class SimulationError(Exception):
 
 def ngspice(folder, deck, keys):
     """Run deck in folder with the kit's init file; the echoed `key = value` lines as floats."""
-    exe = shutil.which("ngspice")
-    if exe is None:
-        raise SimulationError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        p = subprocess.run([exe, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                           env=env, timeout=120)
-        log = p.stdout + p.stderr
-        problem = f"exit status {p.returncode}" if p.returncode else None
-    except subprocess.TimeoutExpired as e:
-        log = (e.stdout or b"").decode() + (e.stderr or b"").decode()
-        problem = "timed out after 120 s"
-    (folder / "ngspice.log").write_text(log)
+        log, _, _ = runner.run(folder, "deck.sp", deck, str(folder / "deck.sp"), 120, 20)
+    except (runner.SetupError, runner.RunError) as e:
+        raise SimulationError(str(e)) from None
 
     values = {}
     for key in keys:
@@ -56,13 +43,8 @@ def ngspice(folder, deck, keys):
         except (AttributeError, ValueError):
             values[key] = math.nan
         if not math.isfinite(values[key]):
-            problem = problem or f"no number for {key}"
-    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
-    if problem is None and errors:
-        problem = errors[0].strip()
-    if problem:
-        tail = "\n".join(log.splitlines()[-20:])
-        raise SimulationError(f"{folder / 'deck.sp'}: {problem}\n{tail}")
+            tail = "\n".join(log.splitlines()[-20:])
+            raise SimulationError(f"{folder / 'deck.sp'}: no number for {key}\n{tail}")
     return values
 
 

@@ -2,7 +2,6 @@
 cell. The tables can't solve this loop: its two NMOS sit at different VDS, and the rppd's corner and
 temperature move it, so it is simulated."""
 import re
-import subprocess
 import tempfile
 from pathlib import Path
 
@@ -35,19 +34,15 @@ def currents(cgbias_text, corners):
     out = {}
     for name, c in corners.items():
         with tempfile.TemporaryDirectory(prefix=f"cgbias_{name}.") as folder:
-            folder = Path(folder)
+            (Path(folder) / "cgbias.spice").write_text(cgbias_text)
+            deck = DECK.format(corner=name, process=c.process, res=c.res, temp=f"{c.temp:g}",
+                               vdd=f"{c.vdd:g}")
             try:
-                exe, env = ngspice.prepare(folder)
-            except ngspice.SetupError as e:
+                log, _, _ = ngspice.run(folder, "deck.sp", deck, f"cgbias at {name}", TIME_LIMIT_S)
+            except (ngspice.SetupError, ngspice.RunError) as e:
                 raise BiasError(str(e)) from None
-            (folder / "cgbias.spice").write_text(cgbias_text)
-            (folder / "deck.sp").write_text(DECK.format(corner=name, process=c.process, res=c.res,
-                                                        temp=f"{c.temp:g}", vdd=f"{c.vdd:g}"))
-            p = subprocess.run([exe, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                               env=env, timeout=TIME_LIMIT_S)
-            found = re.search(r"^bias (\S+) (\S+)", p.stdout, re.M)
-            if ngspice.failed(p.returncode, p.stdout + p.stderr) or not found:
-                tail = "\n".join((p.stdout + p.stderr).strip().splitlines()[-12:])
-                raise BiasError(f"cgbias at {name}: ngspice exit {p.returncode}; the log ends:\n{tail}")
+            found = re.search(r"^bias (\S+) (\S+)", log, re.M)
+            if not found:
+                raise BiasError(f"cgbias at {name}: no bias line in the log")
             out[name] = (float(found.group(1)), float(found.group(2)))
     return out

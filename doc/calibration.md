@@ -139,7 +139,9 @@ reset), and the rest of the run measures the core with CAL_EN low. A failed cali
 run, since the quiet window and every later figure are placed from the time at which done rose
 without fail.
 
-The first closed-loop run failed at every corner. With the tank at its thermal level (about
+The first closed-loop run, at tt (`signoff sim signoff/qbpf.toml filter --schematic --corner tt
+--samples 0`, 2026-12-25, and a 1.3 us rerun of its deck for the waveforms), failed with cap 0 and
+tail 0. With the tank at its thermal level (about
 0.2 mV) the prescaler still gave about 50 DIV edges a REF cycle, because its self-biased chain has
 enough gain to square the noise. Every tail code then counted as oscillating, the threshold came
 out at 1 and the cap search ran to code 0. The replica that biases the second squaring inverter is

@@ -184,16 +184,21 @@ signoff/qbpf.toml`, 2026-12-25). `.ci/run` on a clean clone held to 2 cores (`ta
 simulated us, over the 40 that the plan holds the schematic bench to. Three changes were tried:
 
 - One instance with the kit's ng for every device (60 PSP instances, from 157) and one thread took
-  the kicked tuning transient from 203 CPU seconds per us on two threads to 63 on one.
-- The tank noise's hold set the step: a 14 ps hold gave three times the points of a 100 ps one, and
-  200 ps saved under 5% more, so 100 ps stays.
-- The prescaler is about half of the transient's cost: without it the kicked transient ran at 32.5
-  s per us. It was not changed beyond the dead zone below, which leaves it still while the tank is
-  quiet.
+  the kicked tuning transient from 203 CPU seconds per us on two threads to 63 on one (make tuning,
+  2026-12-25, both).
+- Each hold of the tank noise is a breakpoint. In a 400 ns hand run of the calibration deck at tt
+  (2026-12-25, before the dead zone) a 100 ps hold took 40,556 points against 28,933 with no noise
+  source. In a hand run of the filter deck's calibration at tt a 200 ps hold went about 5% faster
+  over the 1.99 us it ran, so 100 ps stays.
+- The prescaler is about half of the transient's cost. In 400 ns hand runs of the tuning bench's
+  cost deck at tt on one thread (2026-12-25, before the dead zone) the kicked transient ran at 61 s
+  per us with it and 32.5 without it. It was not changed beyond the dead zone below, which leaves
+  it still while the tank is quiet.
 
 ### The prescaler's dead zone
 
-In the first closed-loop run every corner failed its calibration. The prescaler gave DIV edges
+The first closed-loop run, at tt (`signoff sim signoff/qbpf.toml filter --schematic --corner tt
+--samples 0`, 2026-12-25), failed its calibration. The prescaler gave DIV edges
 from the tank's thermal noise, about 0.2 mV, so every tail code counted as oscillating. The replica
 that biases the second squaring inverter now has an NMOS 20% wider than the inverter's ratio, so
 the chain rests with CLK low. Its stand-alone test (tests/test_presc.py) holds DIV still with 5 mV
