@@ -180,8 +180,12 @@ One filter run at tt on one core of this machine (the run's deck, `/usr/bin/time
 
 The whole sign-off run (three corners, 30 samples, caltone at the three corners, three planted
 faults) took 16.0 minutes on 8 cores and 6,034 CPU seconds (`/usr/bin/time -v signoff run
-signoff/qbpf.toml`, 2026-12-25). `.ci/run` on a clean clone held to 2 cores (`taskset -c 0,1`, commit 56424e3) took 54.2 minutes in all, 50.9 of them in this sign-off, over the plan's 42 and within the specification's 60 by 5.8 minutes. The transient runs at 56.6 s per
-simulated us, over the 40 that the plan holds the schematic bench to. Three changes were tried:
+signoff/qbpf.toml`, 2026-12-25). `.ci/run` on a clean clone of commit 56424e3, held to 2 cores
+(`taskset -c 0,1`), took 54.2 minutes in all, 50.9 of them in this sign-off. That is over the
+plan's 42 minutes for the sign-off, and within the specification's 60 for all of CI by 5.8 minutes.
+
+The calibration transient costs 56.6 CPU seconds per simulated microsecond (the table above), over
+the 40 that the plan allows the schematic bench. Three changes were tried:
 
 - One instance with the kit's ng for every device (60 PSP instances, from 157) and one thread took
   the kicked tuning transient from 203 CPU seconds per us on two threads to 63 on one (make tuning,
