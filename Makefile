@@ -62,11 +62,12 @@ deembed-cases: venv
 deembed-doc: venv
 	$(PY) -m dowlq.deembeddoc doc/deembed.md
 
-# The gm/ID tables of both 1.2 V transistors at the three corners (data/gmid), and their section of
-# doc/gmid.md. A test holds the committed tables to a rerun.
+# The gm/ID tables of both 1.2 V transistors at the three corners, and their section of doc/gmid.md.
+# The sizing reads data/gmid, which only this target writes (dowlq gmid itself writes build/gmid).
+# A test holds the committed tables to a rerun.
 gmid: venv
 	for device in sg13_lv_nmos sg13_lv_pmos; do for corner in tt slow_hot fast_cold; do \
-	    $(DOWLQ) gmid $$device --corner $$corner || exit 1; done; done
+	    $(DOWLQ) gmid $$device --corner $$corner -o data/gmid || exit 1; done; done
 
 gmid-doc: venv
 	$(PY) -m dowlq.gmiddoc doc/gmid.md

@@ -37,3 +37,23 @@ def write_all(items):
                 os.unlink(tmp)
             except OSError:
                 pass
+
+
+def check_folder(folder):
+    """Raise WriteError unless folder is a directory or can be made as one: the first part of the
+    path that exists must be a directory that can be written."""
+    folder = Path(folder)
+    probe = folder
+    while not probe.exists() and probe.parent != probe:
+        probe = probe.parent
+    if not probe.is_dir():
+        raise WriteError(folder, f"{probe} is not a directory")
+    if not os.access(probe, os.W_OK | os.X_OK):
+        raise WriteError(folder, f"{probe} can't be written")
+
+
+def make_folder(folder):
+    try:
+        Path(folder).mkdir(parents=True, exist_ok=True)
+    except OSError as e:
+        raise WriteError(folder, e.strerror or type(e).__name__) from None

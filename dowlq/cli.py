@@ -35,9 +35,8 @@ def _number(text):
 
 
 def _lengths(text):
+    # The kit's range is checked with the device, in gm_id
     values = [_number(part) for part in text.split(",")]
-    if not values or not all(0 < v <= 10e-6 for v in values):
-        raise argparse.ArgumentTypeError(f"{text!r}: lengths above 0 and up to 10u")
     if len(set(values)) != len(values):
         raise argparse.ArgumentTypeError(f"{text!r}: a length twice")
     return tuple(sorted(values))
@@ -94,17 +93,24 @@ def _parser():
     gm.add_argument("device", help="sg13_lv_nmos or sg13_lv_pmos")
     gm.add_argument("--corner", default="tt", help="tt, slow_hot or fast_cold (tt)")
     gm.add_argument("--l", type=_lengths, default=None,
-                    help="lengths, comma-separated (0.13u,0.25u,0.5u,1u)")
+                    help="lengths, comma-separated, within the kit's 0.13u to 10u "
+                         "(0.13u,0.25u,0.5u,1u)")
+    gm.add_argument("--w", type=_number, default=None,
+                    help="width of the one-finger device, within the kit's 0.15u to 10u (10u)")
     gm.add_argument("-j", "--jobs", type=int, default=None,
                     help="ngspice runs at once, one thread each (all cores)")
-    gm.add_argument("-o", "--out", default="data/gmid", help="folder of the files (data/gmid)")
+    gm.add_argument("-o", "--out", default="build/gmid",
+                    help="folder of the files (build/gmid); make gmid alone writes the sizing's "
+                         "tables in data/gmid")
 
     sz = sub.add_parser("size", help="size the filter core and write its schematics",
                         description="Size the Q-enhanced LC bandpass core from the tank spiral and "
                                     "the gm/ID tables; write the sizing and the cells' schematics.")
     sz.add_argument("block", choices=("qbpf",))
-    sz.add_argument("--f0", type=_number, required=True, help="centre frequency, e.g. 2.4G")
-    sz.add_argument("--bw", type=_number, required=True, help="bandwidth, e.g. 100M")
+    sz.add_argument("--f0", type=_number, required=True,
+                    help="centre frequency within the tuning rows, e.g. 2.4G")
+    sz.add_argument("--bw", type=_number, required=True,
+                    help="bandwidth within the bandwidth row, e.g. 100M")
     sz.add_argument("--gain", type=_number, default=12.0, help="gain in dB (12)")
     sz.add_argument("-o", "--out", default="cells", help="folder of qbpf.json and the cells (cells)")
 
@@ -314,8 +320,26 @@ def deembed(a, argv):
     return 0
 
 
+def _out_folder(name, folder):
+    """Refuse an -o that can't be made before any run, so a refusal writes nothing."""
+    try:
+        atomic.check_folder(folder)
+    except atomic.WriteError as e:
+        raise BadInput(f"dowlq {name}: argument -o: {e}") from None
+
+
+def _write_into(name, folder, outputs):
+    try:
+        atomic.make_folder(folder)
+        atomic.write_all(outputs)
+    except atomic.WriteError as e:
+        raise BadInput(f"dowlq {name}: argument -o: {e}") from None
+
+
 def gm_id(a, argv):
     """Exit 0 with the summary; 2 on bad input or a failed run, writing nothing."""
+    lengths = a.l or gmid.LENGTHS
+    width = gmid.WIDTH if a.w is None else a.w
     try:
         gmid.check_device(a.device)
         corner_set = gmid.corners()
@@ -323,22 +347,20 @@ def gm_id(a, argv):
             raise gmid.GmidError(f"corner {a.corner}: one of {', '.join(corner_set)}")
         if a.jobs is not None and a.jobs < 1:
             raise gmid.GmidError(f"-j {a.jobs}: one or more")
+        gmid.check_sizes(a.device, lengths, width)
+        _out_folder("gmid", a.out)
         corner = corner_set[a.corner]
-        t = gmid.rounded(gmid.table(a.device, corner, a.l or gmid.LENGTHS, a.jobs))
+        t = gmid.rounded(gmid.table(a.device, corner, lengths, a.jobs, width))
         lines = gmid.summary(a.device, corner, t)
         png = gmid.plot(a.device, corner, t)
     except (gmid.GmidError, kit.KitError) as e:
         raise BadInput(f"dowlq gmid: {e}") from None
-    command = "dowlq " + shlex.join(argv)
-    out = Path(a.out)
-    stem = out / gmid.stem(a.device, a.corner)
+    command = gmid.command(a.device, a.corner, a.l, a.w)
+    stem = Path(a.out) / gmid.stem(a.device, a.corner)
     outputs = [(stem.with_suffix(".npz"), gmid.npz_bytes(t, command)),
                (stem.with_suffix(".csv"), gmid.csv_text(t, command)),
                (stem.with_suffix(".png"), png)]
-    try:
-        atomic.write_all(outputs)
-    except atomic.WriteError as e:
-        raise BadInput(f"dowlq gmid: argument -o: {e}") from None
+    _write_into("gmid", a.out, outputs)
     print("\n".join(lines + [f"written: {', '.join(str(p) for p, _ in outputs)}"]))
     return 0
 
@@ -347,6 +369,8 @@ def size_block(a, argv):
     """Exit 0 with the thresholds; 2 on a target the core can't meet, writing nothing."""
     command = "dowlq " + shlex.join(argv)
     try:
+        size_qbpf.check_target(a.f0, a.bw)
+        _out_folder("size qbpf", a.out)
         sizing = size_qbpf.size(a.f0, a.bw, a.gain)
     except (size_qbpf.SizingError, gmid.GmidError) as e:
         raise BadInput(f"dowlq size qbpf: {e}") from None
@@ -357,18 +381,17 @@ def size_block(a, argv):
     outputs = [(out / "qbpf.json", json.dumps(record, indent=1) + "\n")]
     outputs += [(out / f"{cell}.spice", text)
                 for cell, text in size_cells.render_all(sizing, header).items()]
-    try:
-        atomic.write_all(outputs)
-    except atomic.WriteError as e:
-        raise BadInput(f"dowlq size qbpf: argument -o: {e}") from None
+    _write_into("size qbpf", a.out, outputs)
     d = sizing["taildac"]
     lines = [f"qbpf: f0 {a.f0 / 1e9:g} GHz, bw {a.bw / 1e6:g} MHz, gain {a.gain:g} dB; tail unit "
              f"{d['i_unit']['value'] * 1e6:.1f} uA at tt, {d['bleed_units']['value']:g} bleed and "
              f"{d['base_units']['value']:g} base units",
-             f"{'corner':<10} {'open bw':>8} {'threshold':>9} {'tail':>5} {'bw there':>9}"]
+             f"{'corner':<10} {'open bw (MHz)':>13} {'threshold code':>14} {'tail code':>9} "
+             f"{'bw there (MHz)':>14}"]
     for name, c in sizing["corners"].items():
-        lines.append(f"{name:<10} {c['bw_open']['value'] / 1e6:>8.1f} {c['threshold']['value']:>9.2f} "
-                     f"{int(c['tail_cal']['value']):>5} {c['bw_cal']['value'] / 1e6:>9.1f}")
+        lines.append(f"{name:<10} {c['bw_open']['value'] / 1e6:>13.1f} "
+                     f"{c['threshold']['value']:>14.2f} {int(c['tail_cal']['value']):>9} "
+                     f"{c['bw_cal']['value'] / 1e6:>14.1f}")
     lines.append(f"written: {', '.join(str(p) for p, _ in outputs)}")
     print("\n".join(lines))
     return 0

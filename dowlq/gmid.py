@@ -2,7 +2,7 @@
 
 Each device, corner and length is one ngspice run in a folder of its own, with the kit's models at
 the corner's process and temperature: VGS from 0 to the corner's supply in 10 mV steps, at VDS 0.1,
-0.3 and 0.6 V and the supply, one width, the source and bulk at ground. A PMOS is swept with
+0.3 and 0.6 V and the supply, one width of one finger, the source and bulk at ground. A PMOS is swept with
 negative voltages and tabled in magnitudes. The model's gate capacitances leave out the overlaps,
 which are added back (cgs and cgsol, cgd and cgdol), so fT = gm/(2 pi cgg) is the PSP model's own
 fug.
@@ -20,7 +20,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from dowlq import ngspice, wrdata
+from dowlq import kit, ngspice, wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "qbpf.limits.toml"
@@ -76,17 +76,44 @@ def check_device(device):
     return device
 
 
+def _um(value):
+    return f"{value * 1e6:g}u"
+
+
+def check_sizes(device, lengths, width):
+    """Refuse a length or the width outside the kit's range for the device's PCell (one finger)."""
+    sizes = kit.read_mos_sizes(device)
+    for length in lengths:
+        if not sizes.l_min * (1 - 1e-9) <= length <= sizes.l_max * (1 + 1e-9):
+            raise GmidError(f"L {_um(length)}: {device} takes lengths from {_um(sizes.l_min)} up "
+                            f"to {_um(sizes.l_max)} (the kit's PCell parameters)")
+    if not sizes.w_min * (1 - 1e-9) <= width <= sizes.w_max * (1 + 1e-9):
+        raise GmidError(f"W {_um(width)}: {device} takes widths of one finger from "
+                        f"{_um(sizes.w_min)} up to {_um(sizes.w_max)} (the kit's PCell parameters)")
+
+
+def command(device, corner_name, lengths=None, width=None):
+    """The command line a table records. -o and -j leave the table as it is, so they are left out
+    and a table reads the same wherever it is written."""
+    words = ["dowlq", "gmid", device, "--corner", corner_name]
+    if lengths is not None:
+        words += ["--l", ",".join(_um(length) for length in lengths)]
+    if width is not None:
+        words += ["--w", _um(width)]
+    return " ".join(words)
+
+
 def vds_list(corner):
     return [*VDS_FIXED, corner.vdd]
 
 
-def deck(device, corner, length):
+def deck(device, corner, length, width=WIDTH):
     sign = DEVICES[device]
     template = jinja2.Template(TEMPLATE.read_text(), undefined=jinja2.StrictUndefined,
                                keep_trailing_newline=True)
     return template.render(
         device=device, corner=corner.name, lib=f"mos_{corner.process}", temp=f"{corner.temp:g}",
-        l_um=f"{length * 1e6:g}", w=f"{WIDTH:.6g}", l=f"{length:.6g}", quantities=QUANTITIES,
+        l_um=f"{length * 1e6:g}", w=f"{width:.6g}", l=f"{length:.6g}", quantities=QUANTITIES,
         vds_list=[f"{sign * v:g}" for v in vds_list(corner)],
         vgs_stop=f"{sign * corner.vdd:g}", vgs_step=f"{sign * VGS_STEP:g}")
 
@@ -98,12 +125,12 @@ def _wrdata(path, columns):
         raise GmidError(str(e)) from None
 
 
-def sweep(device, corner, length, folder):
+def sweep(device, corner, length, folder, width=WIDTH):
     """One ngspice run in folder: {quantity: (VDS, VGS) array} and the VGS grid, magnitudes."""
     folder = Path(folder)
     label = f"{device} {corner.name} L {length * 1e6:g} um"
     try:
-        ngspice.run(folder, "gmid.sp", deck(device, corner, length), label, TIME_LIMIT_S, LOG_LINES)
+        ngspice.run(folder, "gmid.sp", deck(device, corner, length, width), label, TIME_LIMIT_S, LOG_LINES)
     except (ngspice.SetupError, ngspice.RunError) as e:
         raise GmidError(str(e)) from None
     files = [folder / f"sweep{k}.txt" for k in range(len(vds_list(corner)))]
@@ -118,9 +145,10 @@ def sweep(device, corner, length, folder):
     return vgs, out
 
 
-def table(device, corner, lengths=LENGTHS, jobs=None, progress=None):
+def table(device, corner, lengths=LENGTHS, jobs=None, width=WIDTH):
     """The table of one device at one corner: a dict of arrays, shaped (L, VDS, VGS)."""
     check_device(device)
+    check_sizes(device, lengths, width)
     jobs = jobs or os.cpu_count() or 1
     with tempfile.TemporaryDirectory(prefix="gmid.") as tmp:
         folders = []
@@ -128,15 +156,15 @@ def table(device, corner, lengths=LENGTHS, jobs=None, progress=None):
             folders.append(Path(tmp) / f"run{k}")
             folders[-1].mkdir()
         with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-            runs = list(pool.map(lambda a: sweep(device, corner, *a), zip(lengths, folders)))
+            runs = list(pool.map(lambda a: sweep(device, corner, *a, width), zip(lengths, folders)))
     vgs = runs[0][0]
     per_w = {q: np.array([r[1][q] for r in runs]) for q in QUANTITIES}
     t = {"l": np.array(lengths), "vds": np.array(vds_list(corner)), "vgs": vgs,
-         "w": np.array(WIDTH), "vdd": np.array(corner.vdd), "temp": np.array(corner.temp),
-         "id": per_w["ids"] / WIDTH, "gm": per_w["gm"] / WIDTH, "gds": per_w["gds"] / WIDTH,
-         "cgg": (per_w["cgg"] + per_w["cgsol"] + per_w["cgdol"]) / WIDTH,
-         "cgs": (per_w["cgs"] + per_w["cgsol"]) / WIDTH,
-         "cgd": (per_w["cgd"] + per_w["cgdol"]) / WIDTH, "vth": per_w["vth"],
+         "w": np.array(width), "vdd": np.array(corner.vdd), "temp": np.array(corner.temp),
+         "id": per_w["ids"] / width, "gm": per_w["gm"] / width, "gds": per_w["gds"] / width,
+         "cgg": (per_w["cgg"] + per_w["cgsol"] + per_w["cgdol"]) / width,
+         "cgs": (per_w["cgs"] + per_w["cgsol"]) / width,
+         "cgd": (per_w["cgd"] + per_w["cgdol"]) / width, "vth": per_w["vth"],
          "fug": per_w["fug"]}
     return derive(t)
 
@@ -202,7 +230,9 @@ def load(device, corner_name, folder=TABLES):
     check_device(device)
     path = Path(folder) / f"{stem(device, corner_name)}.npz"
     if not path.is_file():
-        raise GmidError(f"{path}: no such table; dowlq gmid {device} --corner {corner_name} writes it")
+        maker = ("make gmid" if Path(folder) == TABLES else
+                 f"dowlq gmid {device} --corner {corner_name} -o {folder}")
+        raise GmidError(f"{path}: no such table; {maker} writes it")
     try:
         with np.load(path) as data:
             t = {k: np.asarray(data[k], dtype=np.float64) for k in GRID + TABLED}
@@ -307,7 +337,7 @@ SUMMARY_GM_ID = 10.0
 def summary(device, corner, t):
     out = [f"{device} at {corner.name}: mos_{corner.process}, {corner.temp:g} C, VGS 0 to "
            f"{corner.vdd:g} V in {VGS_STEP * 1e3:g} mV, VDS {', '.join(f'{v:g}' for v in t['vds'])} V, "
-           f"W {WIDTH * 1e6:g} um, {len(t['l'])} lengths",
+           f"W {float(t['w']) * 1e6:g} um, {len(t['l'])} lengths",
            f"at VDS {SUMMARY_VDS:g} V; the last four at gm/ID {SUMMARY_GM_ID:g} /V:",
            f"{'L (um)':>7} {'vth (V)':>8} {'gm/ID max':>10} {'VGS (V)':>8} {'ID/W (uA/um)':>13} "
            f"{'fT (GHz)':>9} {'gm/gds':>7}"]

@@ -2,6 +2,7 @@
 
 Metal stack (thickness, height over the substrate, sheet resistance): the kit's ITF file.
 Layout rules (TM2.a, TM2.b, TV2.a ...): the JSON of values that the kit's KLayout DRC deck reads.
+Transistor sizes (least and greatest L and W): the technology parameters of the kit's PCells.
 Temperature coefficients and the TopMetal2 spread are printed only in the process specification
 (section 2.13, a PDF); they stand here as constants with that citation, and a test reads the PDF.
 """
@@ -10,6 +11,8 @@ import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
+
+from dowlq import units
 
 EPS0 = 8.8541878128e-12  # F/m
 MU0 = 4e-7 * 3.141592653589793  # H/m
@@ -204,3 +207,47 @@ def rules():
     if _rules is None:
         _rules = read_rules()
     return _rules
+
+
+def pcell_params_path():
+    return (pdk_root() / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib"
+            / "sg13g2_tech.json")
+
+
+# The PCells' parameter prefix of each 1.2 V transistor
+_PCELL_PREFIX = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+
+@dataclass(frozen=True)
+class MosSizes:
+    l_min: float  # m
+    l_max: float
+    w_min: float  # m, one finger
+    w_max: float
+
+
+def read_mos_sizes(device, path=None):
+    """The PCell's least and greatest L and W of a 1.2 V transistor (nmos_minL, nmos_maxW ...)."""
+    path = Path(path) if path else pcell_params_path()
+    prefix = _PCELL_PREFIX.get(device)
+    if prefix is None:
+        raise KitError(f"{path}: no PCell parameters for {device}")
+    try:
+        params = json.loads(path.read_text())["techParams"]
+    except OSError as e:
+        raise KitError(f"{path}: can't read the PCell parameters ({e.strerror})") from None
+    except (ValueError, KeyError, TypeError) as e:
+        raise KitError(f"{path}: not the kit's PCell parameters ({type(e).__name__})") from None
+    values = []
+    for name in ("minL", "maxL", "minW", "maxW"):
+        key = f"{prefix}_{name}"
+        try:
+            values.append(units.parse(params[key]))
+        except (KeyError, TypeError):
+            raise KitError(f"{path}: no {key}") from None
+        except ValueError:
+            raise KitError(f"{path}: {key} is not a length: {params[key]!r}") from None
+    sizes = MosSizes(*values)
+    if not (0 < sizes.l_min < sizes.l_max and 0 < sizes.w_min < sizes.w_max):
+        raise KitError(f"{path}: {prefix}_minL to maxL or minW to maxW is not a range")
+    return sizes

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from dowlq import gmid
+from dowlq import gmid, units
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 SPIRAL_MODEL = ROOT / "models" / "spiral.lib"
@@ -340,21 +340,56 @@ def outside_row(plan, bw_low, bw_high):
     return [name for name, p in plan.items() if not bw_low <= p["bw_cal"] <= bw_high]
 
 
+# THE TARGET
+
+def _hz(value):
+    # units.format writes 100m; the message wants 100 mHz, so that a slip of prefix shows
+    text = units.format(value, digits=6)
+    number = text.rstrip("fpnumkMGT")
+    return f"{number} {text[len(number):]}Hz"
+
+
+def check_positive(f0, bw):
+    if not all(math.isfinite(v) and v > 0 for v in (f0, bw)):
+        raise SizingError(f"f0 {f0:g} Hz and bw {bw:g} Hz must be positive")
+
+
+def bw_row(specs):
+    return specs["bandwidth"]["min"] * 1e6, specs["bandwidth"]["max"] * 1e6
+
+
+def check_bw(bw, specs):
+    low, high = bw_row(specs)
+    if not low <= bw <= high:
+        raise SizingError(f"bw {_hz(bw)} lies outside the bandwidth row's {low / 1e6:g} to "
+                          f"{high / 1e6:g} MHz")
+
+
+def check_target(f0, bw, limits_path=LIMITS):
+    """The command's ranges, checked before any sizing: bw within the bandwidth row and f0 within
+    the tuning rows, the band that the specification asks the core to cover."""
+    check_positive(f0, bw)
+    _, specs = read_limits(limits_path)
+    low, high = specs["tuning_low"]["max"] * 1e9, specs["tuning_high"]["min"] * 1e9
+    if not low * (1 - 1e-9) <= f0 <= high * (1 + 1e-9):
+        raise SizingError(f"f0 {_hz(f0)} lies outside the tuning rows' {low / 1e9:g} to "
+                          f"{high / 1e9:g} GHz")
+    check_bw(bw, specs)
+
+
 # THE CORE
 
 def size(f0, bw, gain_db=12.0, spiral_path=SPIRAL_MODEL, limits_path=LIMITS, tables=gmid.TABLES,
          prescaler_current=0.0):
-    """The core's numbers as {block: {name: figure}} and each corner's loss and threshold code."""
-    if not all(math.isfinite(v) and v > 0 for v in (f0, bw)):
-        raise SizingError(f"f0 {f0:g} Hz and bw {bw:g} Hz must be positive")
+    """The core's numbers as {block: {name: figure}} and each corner's loss and threshold code.
+    f0 is not held to the tuning rows here (check_target does that for the command), so that the
+    bank's and the step's own refusals can be reached."""
+    check_positive(f0, bw)
     if not math.isfinite(gain_db):
         raise SizingError(f"gain {gain_db!r} dB must be a number")
     corners, specs = read_limits(limits_path)
-    bw_low, bw_high = specs["bandwidth"]["min"] * 1e6, specs["bandwidth"]["max"] * 1e6
-    if not bw_low <= bw <= bw_high:
-        raise SizingError(f"bw {bw / 1e6:g} MHz: the calibration backs off whole codes from the "
-                          f"threshold, which the bandwidth row holds to {bw_low / 1e6:g} to "
-                          f"{bw_high / 1e6:g} MHz")
+    check_bw(bw, specs)
+    bw_low, bw_high = bw_row(specs)
     sp = read_spiral(spiral_path)
     nmos = {name: gmid.load("sg13_lv_nmos", name, tables) for name in corners}
     pmos = {name: gmid.load("sg13_lv_pmos", name, tables) for name in corners}
