@@ -77,7 +77,8 @@ def check_device(device):
 
 
 def _um(value):
-    return f"{value * 1e6:g}u"
+    # A length given without its prefix reads in metres
+    return f"{value * 1e6:g}u" if 1e-9 <= abs(value) < 1e-3 else f"{value:g} m"
 
 
 def check_sizes(device, lengths, width):

@@ -1,4 +1,5 @@
 """The kit's facts as dowlq reads them, against the kit's own files."""
+import json
 import math
 import re
 import shutil
@@ -77,3 +78,58 @@ def test_constants_against_the_process_specification():
     assert re.search(r"RSTM2 m\S* 7\.5 11 14\.5", flat)
     assert kit.TC1["TopMetal2"] == 3800e-6 and kit.TC1["TopMetal1"] == 3700e-6
     assert kit.RSTM2_RANGE == (7.5e-3, 11e-3, 14.5e-3)
+
+
+# TRANSISTOR SIZES
+
+@pytest.mark.parametrize("device", ["sg13_lv_nmos", "sg13_lv_pmos"])
+def test_mos_sizes(device):
+    # The PCell parameters: nmos_minL 0.13u, nmos_maxL 10u, nmos_minW 0.15u, nmos_maxW 10u, the same
+    # for pmos
+    s = kit.read_mos_sizes(device)
+    assert math.isclose(s.l_min, 0.13e-6) and math.isclose(s.l_max, 10e-6)
+    assert math.isclose(s.w_min, 0.15e-6) and math.isclose(s.w_max, 10e-6)
+
+
+def test_least_sizes_against_the_layout_rules():
+    """The least L and W against the layout rules PDF: Gat.a1 and Gat.a2 (section 5.8, GatPoly
+    width for the channel length of the 1.2 V NFET and PFET) and Act.a (section 5.5)."""
+    exe = shutil.which("pdftotext")
+    assert exe, "pdftotext (poppler-utils) is needed to read the layout rules"
+    pdf = kit.pdk_root() / "libs.doc" / "doc" / "SG13G2_os_layout_rules.pdf"
+    text = subprocess.run([exe, "-layout", str(pdf), "-"], capture_output=True, text=True,
+                          check=True).stdout
+    flat = " ".join(text.split())
+    gate = {m[0]: float(m[1]) for m in re.findall(
+        r"(Gat\.a[12]) Min\. GatPoly width for channel length of 1\.2 V [NP]FET (\S+)", flat)}
+    active = re.search(r"Act\.a Min\. Activ width (\S+)", flat)
+    assert set(gate) == {"Gat.a1", "Gat.a2"} and active
+    for device, rule in (("sg13_lv_nmos", "Gat.a1"), ("sg13_lv_pmos", "Gat.a2")):
+        s = kit.read_mos_sizes(device)
+        assert math.isclose(s.l_min, gate[rule] * 1e-6)
+        assert math.isclose(s.w_min, float(active.group(1)) * 1e-6)
+
+
+def test_missing_or_garbled_pcell_parameters_fail(tmp_path):
+    def read(path):
+        return kit.read_mos_sizes("sg13_lv_nmos", path)
+    _one_line_error(tmp_path / "none.json", read)
+    bad = tmp_path / "bad.json"
+    bad.write_text("{not json")
+    _one_line_error(bad, read)
+    good = {"nmos_minL": "0.13u", "nmos_maxL": "10u", "nmos_minW": "0.15u", "nmos_maxW": "10u"}
+    for key, value, says in (("nmos_maxW", None, "no nmos_maxW"),
+                             ("nmos_minL", "0.13x", "nmos_minL is not a length"),
+                             ("nmos_minL", "20u", "not a range"),
+                             ("nmos_maxW", "0.1u", "not a range")):
+        params = dict(good)
+        if value is None:
+            del params[key]
+        else:
+            params[key] = value
+        bad.write_text(json.dumps({"techParams": params}))
+        assert says in _one_line_error(bad, read)
+    bad.write_text(json.dumps({"techParams": good}))
+    assert kit.read_mos_sizes("sg13_lv_nmos", bad).l_min == 0.13e-6
+    with pytest.raises(kit.KitError, match="nokit_lv_nmos"):
+        kit.read_mos_sizes("nokit_lv_nmos", bad)

@@ -127,12 +127,81 @@ def test_plan_bounds(case, says):
         assert says in why
 
 
+# THE COMMAND'S TABLE: units in the headers, and tt's open bandwidth by hand
+
+def test_table_names_its_units_and_the_command_makes_its_folder(capsys, tmp_path):
+    out = tmp_path / "new" / "cells"
+    assert cli.main(["size", "qbpf", "--f0", "2.4G", "--bw", "100M", "-o", str(out)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1].split() == ["corner", "open", "bw", "(MHz)", "threshold", "code", "tail",
+                                "code", "bw", "there", "(MHz)"]
+    sizing = json.loads((out / "qbpf.json").read_text())
+    tt = sizing["corners"]["tt"]
+    g_total = (tt["g_spiral"]["value"] + tt["g_bank"]["value"] + tt["g_devices"]["value"]
+               + qbpf.PRESCALER_G / 2)
+    by_hand = g_total / (2 * np.pi * tt["c_side"]["value"]) / 1e6
+    row = lines[2].split()
+    assert row[0] == "tt" and float(row[1]) == pytest.approx(by_hand, abs=0.06)
+    assert float(row[4]) == pytest.approx(tt["bw_cal"]["value"] / 1e6, abs=0.06)
+    assert 60 <= float(row[4]) <= 160
+
+
 # TARGETS THE CORE CAN'T MEET: exit 2, one line naming the limit, nothing written
+
+@pytest.fixture
+def sizings(monkeypatch):
+    calls = []
+
+    def size(*args, **kwargs):
+        calls.append(args)
+        raise qbpf.SizingError("the sizing was reached")
+    monkeypatch.setattr(qbpf, "size", size)
+    return calls
+
+
+@pytest.mark.parametrize("argv,says", [
+    (["--f0", "2.4G", "--bw", "100m"], "bw 100 mHz lies outside the bandwidth row's 60 to 160 MHz"),
+    (["--f0", "2.4", "--bw", "100M"], "f0 2.4 Hz lies outside the tuning rows' 2.3 to 2.5 GHz"),
+    (["--f0", "2.299G", "--bw", "100M"], "f0 2.299 GHz lies outside"),
+    (["--f0", "2.501G", "--bw", "100M"], "f0 2.501 GHz lies outside"),
+    (["--f0", "2.4G", "--bw", "59.9M"], "bw 59.9 MHz lies outside"),
+    (["--f0", "2.4G", "--bw", "160.1M"], "bw 160.1 MHz lies outside"),
+    (["--f0", "3.5G", "--bw", "100M"], "f0 3.5 GHz lies outside"),
+])
+def test_target_outside_the_rows_is_refused_before_sizing(capsys, tmp_path, sizings, argv, says):
+    out = tmp_path / "out"
+    rc = cli.main(["size", "qbpf"] + argv + ["-o", str(out)])
+    stdout, err = capsys.readouterr()
+    assert rc == 2 and stdout == "" and err.count("\n") == 1 and says in err, err
+    assert sizings == [] and not out.exists()
+
+
+@pytest.mark.parametrize("argv", [["--f0", "2.3G", "--bw", "100M"], ["--f0", "2.5G", "--bw", "100M"],
+                                  ["--f0", "2.4G", "--bw", "60M"], ["--f0", "2.4G", "--bw", "160M"]])
+def test_target_at_the_rows_edge_reaches_the_sizing(capsys, tmp_path, sizings, argv):
+    rc = cli.main(["size", "qbpf"] + argv + ["-o", str(tmp_path / "out")])
+    assert rc == 2 and "the sizing was reached" in capsys.readouterr().err and len(sizings) == 1
+
+
+def test_a_folder_that_cant_be_made_is_refused_before_sizing(capsys, tmp_path, sizings):
+    (tmp_path / "file").write_text("")
+    rc = cli.main(["size", "qbpf", "--f0", "2.4G", "--bw", "100M", "-o",
+                   str(tmp_path / "file" / "cells")])
+    stdout, err = capsys.readouterr()
+    assert rc == 2 and stdout == "" and err.count("\n") == 1
+    assert "argument -o" in err and "is not a directory" in err and sizings == []
+
+
+@pytest.mark.parametrize("f0,says", [(3.5e9, "over the tuning_step row's 50 MHz"),
+                                     (5e9, "no room for the bank")])
+def test_centre_the_bank_cant_serve(f0, says):
+    # Outside the tuning rows the command refuses first; the sizing's own refusals still hold
+    with pytest.raises(qbpf.SizingError, match=says):
+        qbpf.size(f0, 100e6)
+
 
 @pytest.mark.parametrize("argv,says", [
     (["--f0", "2.4G", "--bw", "10M"], "bandwidth row"),
-    (["--f0", "3.5G", "--bw", "100M"], "over the tuning_step row's 50 MHz"),
-    (["--f0", "5G", "--bw", "100M"], "no room for the bank"),
     (["--f0", "2.4G", "--bw", "100M", "--gain", "30"], "supply row"),
     (["--f0", "2.4G", "--bw", "0"], "must be positive"),
     (["--f0", "2.4x", "--bw", "100M"], "--f0"),

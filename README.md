@@ -100,15 +100,21 @@ structures of `tests/cases/deembed` (`make deembed-cases` reruns their ngspice d
 
 ## gm/ID tables
 
-    .venv/bin/dowlq gmid sg13_lv_nmos [--corner tt] [--l 0.13u,0.25u,0.5u,1u] [-j N] [-o data/gmid]
+    .venv/bin/dowlq gmid sg13_lv_nmos [--corner tt] [--l 0.13u,0.25u,0.5u,1u] [--w 10u] [-j N] [-o build/gmid]
 
 sweeps sg13_lv_nmos or sg13_lv_pmos in ngspice with the kit's models at a corner of the
 specification (its process, temperature and supply) and writes the table as `.npz` and `.csv`,
-with a plot, to `data/gmid`. Each length is one ngspice run of one thread in its own folder, up
-to `-j` at once (all cores by default). A failed run stops the command with the last lines of its
-log, and nothing is written. `make gmid` writes the six committed tables, and `make gmid-doc`
-their section of `doc/gmid.md`. In Python, `dowlq.gmid.lookup(device, corner, l, gm_id=...,
-vds=...)` interpolates a table.
+with a plot, to `build/gmid`. Each length is one ngspice run of one thread in its own folder, up
+to `-j` at once (all cores by default). A missing `-o` folder is made once the runs are done.
+A length or a width outside the range of the kit's PCell (one finger), an `-o` that can't be made
+as a folder and a failed run each stop the command with one line, a failed run adding the last
+lines of its log, and nothing is written.
+
+The sizing reads the six committed tables in `data/gmid`, and only `make gmid` writes them, so a
+sweep of one's own never replaces them. Each table records the command that made it without `-o`
+and `-j`, which leave the table as it is, so a rerun of `make gmid` writes the same bytes.
+`make gmid-doc` writes their section of `doc/gmid.md`. In Python, `dowlq.gmid.lookup(device,
+corner, l, gm_id=..., vds=...)` interpolates a table.
 
 ## The filter core
 
@@ -117,10 +123,15 @@ vds=...)` interpolates a table.
 sizes the core from the tank spiral's model and the gm/ID tables and writes `cells/qbpf.json`
 (every figure with the equation that made it, and each corner's expected threshold code) and the
 cells' schematics `cells/{cgbias,taildac,ccpair,gmstage,capbank,presc,qbpf}.spice`, rendered from
-the Jinja2 templates in `dowlq/size/templates`. A target the core can't meet (a bandwidth outside
-the bandwidth row, a centre the bank can't reach, a gain the supply row can't feed, thresholds
-outside the calibration's bounds) exits 2 with one line and writes nothing. `make cells` reruns it;
-a test holds the committed files to a rerun.
+the Jinja2 templates in `dowlq/size/templates`. It prints each corner's open bandwidth, threshold
+code, calibrated tail code and bandwidth there. A missing `-o` folder is made.
+
+Before any sizing, `--f0` must lie between the specification's tuning rows and `--bw` within its
+bandwidth row, so a slip of prefix (`--bw 100m` is 0.1 Hz) is refused by range, with the range in
+the message.
+A target the core can't meet (a gain the supply row can't feed, thresholds outside the
+calibration's bounds) or an `-o` that can't be made exits 2 with one line and writes nothing.
+`make cells` reruns it; a test holds the committed files to a rerun.
 
 `make tuning` runs the core on its schematic at fixed codes with CAL_EN low at the three corners
 (`benches/tuning.sp.j2`): the centre at each cap code, bandwidth and gain against the tail code at

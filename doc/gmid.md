@@ -19,8 +19,10 @@ the tables add the overlap capacitances back (cgsol to cgs, cgdol to cgd, both t
 the model's unity-gain frequency, fug. Each length is one ngspice run, one thread in its own
 folder, and `-j` runs them side by side.
 
-`dowlq gmid DEVICE --corner NAME` writes data/gmid/DEVICE_CORNER.npz, .csv and .png. `make gmid`
-writes all six, and `make gmid-doc` writes the section below from them. The .npz holds the tabled
+`dowlq gmid DEVICE --corner NAME` writes build/gmid/DEVICE_CORNER.npz, .csv and .png. The sizing
+reads the tables in data/gmid, which `make gmid` alone writes (`-o data/gmid`), and
+`make gmid-doc` writes the section below from them. Lengths and the width are held to the range
+of the kit's PCell, L 0.13 to 10 um and W 0.15 to 10 um of one finger. The .npz holds the tabled
 quantities in float32 and works the derived ones out again on loading. `gmid.lookup(device,
 corner, l, gm_id=..., vds=...)` interpolates a table for the sizing: along VGS above the peak of
 gm/ID, and linearly between the tabled lengths and VDS values. A request outside the table raises
