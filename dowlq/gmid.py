@@ -2,10 +2,10 @@
 
 Each device, corner and length is one ngspice run in a folder of its own, with the kit's models at
 the corner's process and temperature: VGS from 0 to the corner's supply in 10 mV steps, at VDS 0.1,
-0.3 and 0.6 V and the supply, one width of one finger, the source and bulk at ground. A PMOS is swept with
-negative voltages and tabled in magnitudes. The model's gate capacitances leave out the overlaps,
-which are added back (cgs and cgsol, cgd and cgdol), so fT = gm/(2 pi cgg) is the PSP model's own
-fug.
+0.3 and 0.6 V and the supply, one width of one finger, the source and bulk at ground. A PMOS is
+swept with negative voltages and tabled in magnitudes. The model's gate capacitances leave out the
+overlaps, which are added back (cgs and cgsol, cgd and cgdol), so fT = gm/(2 pi cgg) is the PSP
+model's own fug.
 """
 import concurrent.futures
 import dataclasses
@@ -131,7 +131,8 @@ def sweep(device, corner, length, folder, width=WIDTH):
     folder = Path(folder)
     label = f"{device} {corner.name} L {length * 1e6:g} um"
     try:
-        ngspice.run(folder, "gmid.sp", deck(device, corner, length, width), label, TIME_LIMIT_S, LOG_LINES)
+        ngspice.run(folder, "gmid.sp", deck(device, corner, length, width), label, TIME_LIMIT_S,
+                    LOG_LINES)
     except (ngspice.SetupError, ngspice.RunError) as e:
         raise GmidError(str(e)) from None
     files = [folder / f"sweep{k}.txt" for k in range(len(vds_list(corner)))]
