@@ -1,11 +1,13 @@
 import io
 import shlex
+from dataclasses import dataclass
 
 import numpy as np
 
 from dowlq.deembed import deembed, touchstone
 
-ROUTES_AGREE = 1e-9  # relative, the two routes of each method
+FLOAT_FLOOR = 1e-9  # relative, what float64 and the conversions leave between the routes
+ELEMENTS = ("11", "12", "21", "22")
 
 
 class DeembedError(Exception):
@@ -13,23 +15,82 @@ class DeembedError(Exception):
 
 
 class RoutesDisagree(Exception):
-    """The two routes of a method differ by more than ROUTES_AGREE; one line."""
+    """The two routes of a method differ by more than the files' digits allow; one line."""
+
+
+@dataclass(frozen=True)
+class Agreement:
+    method: str
+    f: float        # Hz, the point where gap over bound is greatest
+    gap: float      # relative, |subtraction - cascade| / |subtraction| of one Y element
+    bound: float    # relative, the same element's
+
+    @property
+    def holds(self):
+        return self.gap <= self.bound
 
 
 def _ghz(f):
     return f"{f / 1e9:.6g} GHz"
 
 
-def results(dut, open_, short=None):
-    """[(method, Y)] raw, open and, with a short, open-short; and the routes' worst relative gap."""
-    y_open = deembed.open_y(dut, open_)
-    gaps = [np.max(np.abs(deembed.cascade_open_y(dut, open_) - y_open) / np.abs(y_open))]
-    out = [("raw", dut.y), ("open", y_open)]
+def routes(dut, open_, short=None):
+    """{method: (Y by subtraction, Y by the cascade)} of open and, with a short, open-short."""
+    out = {"open": (deembed.open_y(dut, open_), deembed.cascade_open_y(dut, open_))}
     if short is not None:
-        z = deembed.open_short_z(dut, open_, short)
-        gaps.append(np.max(np.abs(deembed.cascade_open_short_z(dut, open_, short) - z) / np.abs(z)))
-        out.append(("open-short", np.linalg.inv(z)))
-    return out, float(max(gaps))
+        out["open-short"] = (deembed.open_short_y(dut, open_, short),
+                             deembed.cascade_open_short_y(dut, open_, short))
+    return out
+
+
+def results(dut, open_, short=None):
+    """[(method, Y)] raw, open and, with a short, open-short, the subtraction route's; and
+    routes()."""
+    both = routes(dut, open_, short)
+    return [("raw", dut.y)] + [(method, pair[0]) for method, pair in both.items()], both
+
+
+def spread(dut, open_, short, both):
+    """{method: (points, 2, 2)} how far each Y element can move with the files' rounding. Each
+    printed number in turn is raised by half a unit in its last digit and both routes rerun; the
+    moves of each route are summed in magnitude over the numbers, and the larger route's sum is
+    kept. This is the first-order worst case, and a file not read from text adds nothing."""
+    total = {method: np.zeros(pair[0].shape) for method, pair in both.items()}
+    files = [dut, open_, short]
+    for index, tp in enumerate(files):
+        if tp is None or tp.printed is None:
+            continue
+        for column in range(tp.printed.values.shape[1]):
+            moved = list(files)
+            moved[index] = tp.raised(column)
+            for method, (a, b) in routes(*moved).items():
+                ref_a, ref_b = both[method]
+                total[method] += np.maximum(np.abs(a - ref_a), np.abs(b - ref_b))
+    return total
+
+
+def agreement(f, both, moves):
+    """The routes' gap against its bound where their ratio is greatest, over every method, point
+    and Y element. The bound is the element's spread plus FLOAT_FLOOR, relative to the element.
+    DeembedError where a result is not finite or an element is zero within its spread."""
+    worst, worst_ratio = None, -1.0
+    for method, (a, b) in both.items():
+        move, size = moves[method], np.abs(a)
+        bad = ~(np.isfinite(a) & np.isfinite(b) & np.isfinite(move))
+        zero = ~bad & (size <= move)
+        for mask, why in ((bad, "Y is not finite"), (zero, "Y{} is zero within the files' digits")):
+            if mask.any():
+                k, i, j = np.argwhere(mask)[0]
+                raise DeembedError(f"the de-embedded network is singular at {_ghz(f[k])} "
+                                   f"({method}: {why.format(ELEMENTS[2 * i + j])})")
+        gap = np.abs(a - b) / size
+        bound = move / size + FLOAT_FLOOR
+        ratio = gap / bound
+        k, i, j = np.unravel_index(np.argmax(ratio), ratio.shape)
+        if ratio[k, i, j] > worst_ratio:
+            worst_ratio = ratio[k, i, j]
+            worst = Agreement(method, float(f[k]), float(gap[k, i, j]), float(bound[k, i, j]))
+    return worst
 
 
 def at(f, y, where):
@@ -44,7 +105,7 @@ def at(f, y, where):
     return (1 - t) * y[hi - 1] + t * y[hi], f"{_ghz(where)}, Y linear between {_ghz(f[hi - 1])} and {_ghz(f[hi])}"
 
 
-def report(names, dut, rows, gap, where):
+def report(names, dut, rows, agreed, where):
     out = [f"dut: {names['dut']}, {len(dut.f)} points from {_ghz(dut.f[0])} to {_ghz(dut.f[-1])}, "
            f"z0 {dut.z0:g} Ohm",
            f"open: {names['open']}" + (f"; short: {names['short']}" if names.get("short") else "")]
@@ -57,8 +118,9 @@ def report(names, dut, rows, gap, where):
             first = False
         L, R, Q = deembed.port2_shorted(y_at, where)
         out.append(f"{method:<11} {L * 1e9:>8.5f} {R:>8.4f} {Q:>8.3f}")
-    out.append(f"routes: subtraction against the geometry study's cascade, {gap:.2g} apart at most "
-               f"(relative)")
+    out.append(f"routes: subtraction against the geometry study's cascade, {agreed.gap:.2g} apart "
+               f"(relative) at {_ghz(agreed.f)} in {agreed.method}, where the files' digits allow "
+               f"{agreed.bound:.2g}")
     return out
 
 
@@ -108,10 +170,16 @@ def run(a, argv):
     dut, open_, short = load(a.dut, a.open, a.short)
     if not a.at > 0:
         raise DeembedError(f"--at {a.at:g} Hz: must be positive")
-    rows, gap = results(dut, open_, short)
-    text = report(names, dut, rows, gap, a.at)
-    if not gap <= ROUTES_AGREE:
-        raise RoutesDisagree(f"the two routes differ by {gap:.3g}, over {ROUTES_AGREE:g}")
+
+    # Singular inputs give inf and nan, which agreement() names; numpy's warnings stay quiet
+    with np.errstate(all="ignore"):
+        rows, both = results(dut, open_, short)
+        agreed = agreement(dut.f, both, spread(dut, open_, short, both))
+        text = report(names, dut, rows, agreed, a.at)
+    if not agreed.holds:
+        raise RoutesDisagree(f"the two routes of {agreed.method} differ by {agreed.gap:.3g} "
+                             f"(relative) at {_ghz(agreed.f)}, over the {agreed.bound:.3g} that "
+                             f"the files' digits allow")
     outputs = []
     method, y = rows[-1]
     if a.output:
@@ -121,5 +189,6 @@ def run(a, argv):
         outputs.append((a.output, body, "-o"))
         text.append(f"written: {a.output}, {method}")
     if a.plot:
-        outputs.append((a.plot, plot(dut, rows, f"{names['dut']}, de-embedded"), "--plot"))
+        with np.errstate(all="ignore"):
+            outputs.append((a.plot, plot(dut, rows, f"{names['dut']}, de-embedded"), "--plot"))
     return "\n".join(text), outputs

@@ -1,7 +1,7 @@
 """Open and open-short de-embedding of a two-port (Accurate De-embedding Scheme for RF MEMS
 Inductor, section 2-2), each by two routes: by subtraction of Y and Z, and by the geometry study's
 cascade (section II.2, figure 5), where the pads' shunts leave by inverse ABCD matrices and the
-rest by subtraction. The two routes are the same algebra and must agree to rounding."""
+rest by subtraction. The two routes are the same algebra, so they differ by rounding alone."""
 import numpy as np
 
 from dowlq.deembed import twoport
@@ -13,9 +13,15 @@ def open_y(meas, open_):
     return meas.y - open_.y
 
 
-def open_short_z(meas, open_, short):
-    """Z of the DUT: (Y_meas - Y_open)^-1 - (Y_short - Y_open)^-1."""
-    return np.linalg.inv(meas.y - open_.y) - np.linalg.inv(short.y - open_.y)
+def less_z(y, z):
+    """(y^-1 - z)^-1, worked as y (1 - z y)^-1. A device with no path to ground (a series element
+    alone) has a singular Y, and inverting it first would lose every digit of the result."""
+    return y @ twoport.inverse(np.eye(2) - z @ y)
+
+
+def open_short_y(meas, open_, short):
+    """Y of the DUT from its Z: ((Y_meas - Y_open)^-1 - (Y_short - Y_open)^-1)^-1."""
+    return less_z(meas.y - open_.y, twoport.inverse(short.y - open_.y))
 
 
 def cascade_open_y(meas, open_):
@@ -24,31 +30,30 @@ def cascade_open_y(meas, open_):
     yo = open_.y
     shunt1 = twoport.shunt(yo[:, 0, 0] + yo[:, 0, 1])
     shunt2 = twoport.shunt(yo[:, 1, 1] + yo[:, 1, 0])
-    inner = np.linalg.inv(shunt1) @ twoport.s_to_abcd(meas.s, meas.z0) @ np.linalg.inv(shunt2)
+    inner = twoport.inverse(shunt1) @ twoport.s_to_abcd(meas.s, meas.z0) @ twoport.inverse(shunt2)
     coupling = np.empty_like(yo)
     coupling[:, 0, 0], coupling[:, 0, 1] = -yo[:, 0, 1], yo[:, 0, 1]
     coupling[:, 1, 0], coupling[:, 1, 1] = yo[:, 1, 0], -yo[:, 1, 0]
     return twoport.abcd_to_y(inner) - coupling
 
 
-def cascade_open_short_z(meas, open_, short):
+def cascade_open_short_y(meas, open_, short):
     """The open-short by the cascade. After the open, the short is a tee: a series impedance at
     each port, which the inverse ABCD of each removes, and a branch common to both, subtracted as
     Z."""
-    zs = np.linalg.inv(cascade_open_y(short, open_))
+    zs = twoport.inverse(cascade_open_y(short, open_))
     series1 = twoport.series(zs[:, 0, 0] - zs[:, 0, 1])
     series2 = twoport.series(zs[:, 1, 1] - zs[:, 1, 0])
     opened = twoport.y_to_abcd(cascade_open_y(meas, open_))
-    inner = np.linalg.inv(series1) @ opened @ np.linalg.inv(series2)
+    inner = twoport.inverse(series1) @ opened @ twoport.inverse(series2)
     common = np.empty_like(zs)
     common[:, 0, 0], common[:, 0, 1] = zs[:, 0, 1], zs[:, 0, 1]
     common[:, 1, 0], common[:, 1, 1] = zs[:, 1, 0], zs[:, 1, 0]
-    return np.linalg.inv(twoport.abcd_to_y(inner)) - common
+    return less_z(twoport.abcd_to_y(inner), common)
 
 
-def as_twoport(like, y=None, z=None):
-    """A TwoPort on like's frequencies and z0 from Y or Z."""
-    y = np.linalg.inv(z) if y is None else y
+def as_twoport(like, y):
+    """A TwoPort on like's frequencies and z0 from Y."""
     return TwoPort(f=like.f, s=twoport.y_to_s(y, like.z0), z0=like.z0)
 
 

@@ -3,8 +3,10 @@
 Option line `# <Hz|kHz|MHz|GHz> <S|Y|Z> <RI|MA|DB> R <z0>` (defaults GHz S MA R 50), `!` comments,
 nine numbers a frequency in the order N11 N21 N12 N22, a record free to run over continuation lines
 but starting on a line of its own. Y and Z are normalised to z0, as version 1.0 writes them.
+Each number's resolution is kept as read, half a unit in its last printed digit.
 """
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,6 +18,8 @@ UNITS = {"HZ": 1.0, "KHZ": 1e3, "MHZ": 1e6, "GHZ": 1e9}
 KINDS = ("S", "Y", "Z")
 FORMATS = ("RI", "MA", "DB")
 RECORD = 9
+NUMBER = re.compile(r"[+-]?(?:\d+\.?(\d*)|\.(\d+))(?:[eE]([+-]?\d+))?")
+PORTS = re.compile(r"\.s(\d+)p", re.IGNORECASE)
 
 
 class TouchstoneError(ValueError):
@@ -23,10 +27,19 @@ class TouchstoneError(ValueError):
 
 
 @dataclass(frozen=True)
+class Printed:
+    values: np.ndarray      # (points, 8), the numbers after each frequency
+    half_unit: np.ndarray   # (points, 8), half a unit in each one's last printed digit
+    kind: str
+    form: str
+
+
+@dataclass(frozen=True)
 class TwoPort:
     f: np.ndarray       # Hz, rising
     s: np.ndarray       # (points, 2, 2) complex, referred to z0
     z0: float = 50.0
+    printed: Printed | None = None  # None when not read from a file
 
     @property
     def y(self):
@@ -34,7 +47,15 @@ class TwoPort:
 
     @property
     def z(self):
-        return np.linalg.inv(self.y)
+        return twoport.inverse(self.y)
+
+    def raised(self, column):
+        """A copy with the printed numbers of one column (0 to 7) half a unit higher."""
+        p = self.printed
+        values = p.values.copy()
+        values[:, column] += p.half_unit[:, column]
+        return TwoPort(self.f, _s(values, p.kind, p.form, self.z0), self.z0,
+                       Printed(values, p.half_unit, p.kind, p.form))
 
 
 def _options(tokens, where):
@@ -64,32 +85,56 @@ def _options(tokens, where):
 
 
 def _pairs(values, form):
-    a, b = values[0::2], values[1::2]
+    a, b = values[:, 0::2], values[:, 1::2]
     if form == "RI":
         return a + 1j * b
     mag = a if form == "MA" else 10 ** (a / 20)
     return mag * np.exp(1j * np.deg2rad(b))
 
 
+def _s(values, kind, form, z0):
+    """S from the eight printed numbers of each point."""
+    pairs = _pairs(values, form)
+    m = np.empty((len(values), 2, 2), dtype=complex)
+    m[:, 0, 0], m[:, 1, 0], m[:, 0, 1], m[:, 1, 1] = pairs.T
+    if kind == "Y":
+        return twoport.y_to_s(m / z0, z0)
+    if kind == "Z":
+        return twoport.y_to_s(twoport.inverse(m * z0), z0)
+    return m
+
+
+def _number(token, where):
+    """The value of a token and half a unit in its last printed digit."""
+    try:
+        value = float(token)
+    except ValueError:
+        value = None
+    if value is not None and not math.isfinite(value):
+        raise TouchstoneError(f"{where}: a number that is not finite")
+    match = NUMBER.fullmatch(token)
+    if match is None:
+        raise TouchstoneError(f"{where}: {token!r} is not a number")
+    decimals = len(match.group(1) or match.group(2) or "")
+    return value, 0.5 * 10.0 ** (int(match.group(3) or 0) - decimals)
+
+
 def parse(text, label):
     """The TwoPort in text; label names the file in errors."""
-    options, records, current, start = None, [], [], 0
+    options, records, current, start, widths = None, [], [], 0, set()
     for no, raw in enumerate(text.splitlines(), 1):
         line = raw.split("!", 1)[0].strip()
         if not line:
             continue
+        if line.startswith("["):
+            raise TouchstoneError(f"{label}:{no}: Touchstone 2.0 is not read "
+                                  f"({line.split()[0]})")
         if line.startswith("#"):
             if options is None:
                 options = _options(line[1:].split(), f"{label}:{no}")
             continue
-        numbers = []
-        for token in line.split():
-            try:
-                numbers.append(float(token))
-            except ValueError:
-                raise TouchstoneError(f"{label}:{no}: {token!r} is not a number") from None
-        if not all(math.isfinite(x) for x in numbers):
-            raise TouchstoneError(f"{label}:{no}: a number that is not finite")
+        numbers = [_number(token, f"{label}:{no}") for token in line.split()]
+        widths.add(len(numbers))
         if not current:
             start = no
         current += numbers
@@ -99,12 +144,17 @@ def parse(text, label):
         if len(current) == RECORD:
             records.append((start, current))
             current = []
+
+    # A one-port file read as a two-port would join three lines into a record
+    if widths == {3}:
+        raise TouchstoneError(f"{label} is a one-port (3 numbers a line); only two-ports are read")
     if current:
         raise TouchstoneError(f"{label}:{start}: short record, {len(current)} of {RECORD} numbers")
     if not records:
         raise TouchstoneError(f"{label}: no data")
     scale, kind, form, z0 = options or _options([], label)
-    data = np.array([r for _, r in records])
+    data = np.array([[x for x, _ in r] for _, r in records])
+    half_unit = np.array([[h for _, h in r[1:]] for _, r in records])
     f = data[:, 0] * scale
     for k in range(1, len(f)):
         if not f[k] > f[k - 1]:
@@ -112,20 +162,18 @@ def parse(text, label):
                                   f"above {data[k - 1, 0]:g}")
     if f[0] < 0:
         raise TouchstoneError(f"{label}:{records[0][0]}: a negative frequency")
-    n11, n21, n12, n22 = (_pairs(data[:, 1 + 2 * k: 3 + 2 * k].ravel(), form) for k in range(4))
-    m = np.empty((len(f), 2, 2), dtype=complex)
-    m[:, 0, 0], m[:, 1, 0], m[:, 0, 1], m[:, 1, 1] = n11, n21, n12, n22
-    if kind == "Y":
-        s = twoport.y_to_s(m / z0, z0)
-    elif kind == "Z":
-        s = twoport.y_to_s(np.linalg.inv(m * z0), z0)
-    else:
-        s = m
-    return TwoPort(f=f, s=s, z0=z0)
+    values = data[:, 1:]
+    return TwoPort(f=f, s=_s(values, kind, form, z0), z0=z0,
+                   printed=Printed(values, half_unit, kind, form))
 
 
 def read(path):
     path = Path(path)
+    ports = PORTS.fullmatch(path.suffix)
+    if ports and int(ports.group(1)) != 2:
+        count = int(ports.group(1))
+        kind = "a one-port" if count == 1 else f"a {count}-port"
+        raise TouchstoneError(f"{path} is {kind} ({path.suffix}); only two-ports are read")
     try:
         text = path.read_text()
     except FileNotFoundError:

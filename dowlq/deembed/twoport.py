@@ -64,3 +64,11 @@ def series(z):
     """ABCD of an impedance z in the line."""
     one, zero = np.ones_like(z), np.zeros_like(z)
     return _matrix(one, z, zero, one)
+
+
+def inverse(m):
+    """The inverse of each 2x2 matrix by its adjugate; a singular one gives inf or nan, not an
+    error, so that the caller can name the frequency."""
+    a, b, c, d = _parts(m)
+    det = a * d - b * c
+    return _matrix(d / det, -b / det, -c / det, a / det)
