@@ -49,7 +49,7 @@ method        L (nH)  R (Ohm)        Q
 raw          2.72400   3.7970   10.818
 open         2.62167   3.4626   11.418
 open-short   2.51413   3.0216   12.547
-routes: subtraction against the geometry study's cascade, 5.2e-14 apart at most (relative)
+routes: subtraction against the geometry study's cascade, 2.3e-12 apart (relative) at 0.7 GHz in open-short, where the files' digits allow 1e-09
 ```
 
 ![L and Q of the 100 um structure, raw, open and open-short](deembed.png)
