@@ -1,7 +1,8 @@
 """Open-short de-embedding of 1,001-point files, dowlq against scikit-rf in one run: each reads the
-three files and de-embeds, median of several runs, and the ratio of the two. The files are the
-synthetic structures of tests/cases/deembed (100 um feeds) with S interpolated linearly onto 1,001
-points from 0.5 to 10 GHz. Nothing here fails on time."""
+three files and de-embeds, median of several runs, and the ratio of the two. dowlq deembed's check
+of its two routes against the files' digits is timed apart. The files are the synthetic structures
+of tests/cases/deembed (100 um feeds) with S interpolated linearly onto 1,001 points from 0.5 to
+10 GHz. Nothing here fails on time."""
 import argparse
 import statistics
 import sys
@@ -37,6 +38,12 @@ def ours(dut, open_, short):
     return rows[-1][1]
 
 
+def checked(dut, open_, short):
+    networks = command.load(dut, open_, short)
+    rows, both = command.results(*networks)
+    return command.agreement(networks[0].f, both, command.spread(*networks, both))
+
+
 def theirs(dut, open_, short):
     method = OpenShort(dummy_open=skrf.Network(str(open_)), dummy_short=skrf.Network(str(short)))
     return method.deembed(skrf.Network(str(dut))).y
@@ -60,9 +67,11 @@ def main(argv=None):
         gap = np.max(np.abs(ours(*files) - theirs(*files)) / np.abs(theirs(*files)))
         t_ours = median_time(ours, files, args.runs)
         t_theirs = median_time(theirs, files, args.runs)
+        t_checked = median_time(checked, files, args.runs)
     print(f"open-short of {POINTS}-point files, reading included, median of {args.runs} runs:")
     print(f"dowlq {t_ours * 1e3:.2f} ms, scikit-rf {t_theirs * 1e3:.2f} ms, dowlq over scikit-rf "
           f"{t_ours / t_theirs:.2f}; results {gap:.2g} apart at most (relative)")
+    print(f"dowlq with the routes' check against the files' digits {t_checked * 1e3:.2f} ms")
     return 0
 
 

@@ -52,8 +52,8 @@ def test_every_case_reads():
     ("5.", 5.0, 0.5), ("-1.0E+02", -100.0, 5.0), ("+7.250000e-01", 0.725, 5e-8),
     ("1e+09", 1e9, 0.5e9)])
 def test_number_and_its_half_unit(token, value, half):
-    got, half_unit = touchstone._number(token, "hand")
-    assert got == value and half_unit == pytest.approx(half, rel=1e-12)
+    assert touchstone._numbers([token], "hand") == [value]
+    assert touchstone._half_unit(token) == pytest.approx(half, rel=1e-12)
 
 
 def test_half_units_follow_each_record():

@@ -8,6 +8,7 @@ Each number's resolution is kept as read, half a unit in its last printed digit.
 import math
 import re
 from dataclasses import dataclass
+from functools import cached_property
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +19,6 @@ UNITS = {"HZ": 1.0, "KHZ": 1e3, "MHZ": 1e6, "GHZ": 1e9}
 KINDS = ("S", "Y", "Z")
 FORMATS = ("RI", "MA", "DB")
 RECORD = 9
-NUMBER = re.compile(r"[+-]?(?:\d+\.?(\d*)|\.(\d+))(?:[eE]([+-]?\d+))?")
 PORTS = re.compile(r"\.s(\d+)p", re.IGNORECASE)
 
 
@@ -29,9 +29,15 @@ class TouchstoneError(ValueError):
 @dataclass(frozen=True)
 class Printed:
     values: np.ndarray      # (points, 8), the numbers after each frequency
-    half_unit: np.ndarray   # (points, 8), half a unit in each one's last printed digit
+    tokens: list            # the same as printed
     kind: str
     form: str
+
+    # Worked out on first use, to keep reading as fast as before
+    @cached_property
+    def half_unit(self):
+        """(points, 8) half a unit in each number's last printed digit."""
+        return np.array([[_half_unit(token) for token in record] for record in self.tokens])
 
 
 @dataclass(frozen=True)
@@ -55,7 +61,7 @@ class TwoPort:
         values = p.values.copy()
         values[:, column] += p.half_unit[:, column]
         return TwoPort(self.f, _s(values, p.kind, p.form, self.z0), self.z0,
-                       Printed(values, p.half_unit, p.kind, p.form))
+                       Printed(values, p.tokens, p.kind, p.form))
 
 
 def _options(tokens, where):
@@ -104,24 +110,36 @@ def _s(values, kind, form, z0):
     return m
 
 
-def _number(token, where):
-    """The value of a token and half a unit in its last printed digit."""
+def _numbers(tokens, where):
     try:
-        value = float(token)
+        # float() takes 1_000, Touchstone does not
+        if any("_" in token for token in tokens):
+            raise ValueError
+        numbers = [float(token) for token in tokens]
     except ValueError:
-        value = None
-    if value is not None and not math.isfinite(value):
+        bad = next(token for token in tokens if "_" in token or not _is_number(token))
+        raise TouchstoneError(f"{where}: {bad!r} is not a number") from None
+    if not all(map(math.isfinite, numbers)):
         raise TouchstoneError(f"{where}: a number that is not finite")
-    match = NUMBER.fullmatch(token)
-    if match is None:
-        raise TouchstoneError(f"{where}: {token!r} is not a number")
-    decimals = len(match.group(1) or match.group(2) or "")
-    return value, 0.5 * 10.0 ** (int(match.group(3) or 0) - decimals)
+    return numbers
+
+
+def _is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def _half_unit(token):
+    mantissa, _, exponent = token.lower().partition("e")
+    return 0.5 * 10.0 ** (int(exponent or 0) - len(mantissa.partition(".")[2]))
 
 
 def parse(text, label):
     """The TwoPort in text; label names the file in errors."""
-    options, records, current, start, widths = None, [], [], 0, set()
+    options, records, current, written, start, widths = None, [], [], [], 0, set()
     for no, raw in enumerate(text.splitlines(), 1):
         line = raw.split("!", 1)[0].strip()
         if not line:
@@ -133,17 +151,19 @@ def parse(text, label):
             if options is None:
                 options = _options(line[1:].split(), f"{label}:{no}")
             continue
-        numbers = [_number(token, f"{label}:{no}") for token in line.split()]
+        tokens = line.split()
+        numbers = _numbers(tokens, f"{label}:{no}")
         widths.add(len(numbers))
         if not current:
             start = no
         current += numbers
+        written += tokens
         if len(current) > RECORD:
             raise TouchstoneError(f"{label}:{no}: {len(current)} numbers in the record from line "
                                   f"{start}; a two-port record holds {RECORD}")
         if len(current) == RECORD:
-            records.append((start, current))
-            current = []
+            records.append((start, current, written[1:]))
+            current, written = [], []
 
     # A one-port file read as a two-port would join three lines into a record
     if widths == {3}:
@@ -153,8 +173,8 @@ def parse(text, label):
     if not records:
         raise TouchstoneError(f"{label}: no data")
     scale, kind, form, z0 = options or _options([], label)
-    data = np.array([[x for x, _ in r] for _, r in records])
-    half_unit = np.array([[h for _, h in r[1:]] for _, r in records])
+    data = np.array([numbers for _, numbers, _ in records])
+    tokens = [written for _, _, written in records]
     f = data[:, 0] * scale
     for k in range(1, len(f)):
         if not f[k] > f[k - 1]:
@@ -164,7 +184,7 @@ def parse(text, label):
         raise TouchstoneError(f"{label}:{records[0][0]}: a negative frequency")
     values = data[:, 1:]
     return TwoPort(f=f, s=_s(values, kind, form, z0), z0=z0,
-                   printed=Printed(values, half_unit, kind, form))
+                   printed=Printed(values, tokens, kind, form))
 
 
 def read(path):
