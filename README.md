@@ -90,13 +90,22 @@ rating and a search.
 reads Touchstone 1.0 two-ports (Hz to GHz; S, Y or Z; RI, MA or DB; any reference resistance),
 removes the open structure's Y and, with `--short`, the short structure's Z after it, and prints L,
 R and Q with port 2 shorted for the raw, open and open-short results at `--at`. `-o` writes the
-last of them, `--plot` draws L and Q against frequency. Each method runs by subtraction and by the
-geometry study's cascade of ABCD matrices; over 1e-9 apart, it exits 1. A file that can't be read
-(a frequency list that does not rise, a short record, a word that is not a number, an unknown
-option, files on different frequency lists) exits 2 with one line naming the file and line, and
-nothing is written. `make check-deembed` compares both methods with scikit-rf on the synthetic
-structures of `tests/cases/deembed` (`make deembed-cases` reruns their ngspice decks), and
-`make deembed-doc` rewrites `doc/deembed.md`.
+last of them, `--plot` draws L and Q against frequency.
+
+Each method runs by subtraction and by the geometry study's cascade of ABCD matrices, the same
+algebra, so their gap is rounding. The bound on it comes from the files' digits: each number is
+raised by half a unit in its last printed digit, both routes are rerun, and the moves are summed,
+plus 1e-9 for float64. The last line printed gives the gap and the bound where they are closest.
+Exit 1 means the gap is over the bound somewhere, and the line names both. Nothing is written then.
+
+A file that can't be read exits 2 with one line naming the file and line, and nothing is written.
+This covers a frequency list that does not rise, a short record, a word that is not a number, an
+unknown option, files on different frequency lists, a one-port (by its `.s1p` extension or its 3
+numbers a line) and Touchstone 2.0 (`[Version]`). A de-embedded network that is singular at some
+frequency, for instance with the device's file given as the open, exits 2 naming that frequency.
+`make check-deembed` compares both methods with scikit-rf on the synthetic structures of
+`tests/cases/deembed` and on their copies rounded to 9 and 6 digits (`make deembed-cases` reruns
+their ngspice decks), and `make deembed-doc` rewrites the generated section of `doc/deembed.md`.
 
 ## gm/ID tables
 

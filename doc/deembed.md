@@ -8,13 +8,41 @@ too (Accurate De-embedding Scheme for RF MEMS Inductor, section 2-2). It prints 
 port 2 shorted, Z11 = 1/Y11 and Q = -Im(Y11)/Re(Y11), for the raw, open and open-short results at
 `--at` (2.4 GHz by default), and `-o` writes the last of them as a Touchstone file.
 
+The Z subtraction is worked as Y = Ya (1 - Zs Ya)^-1, where Ya is the opened device's Y and Zs the
+opened short's Z. This equals (Ya^-1 - Zs)^-1, but the device's own Z is never formed. A device
+with no path to ground, such as a series inductor alone, has a singular Ya, and inverting it first
+leaves the result to the files' rounding. On the series case below that order put the routes of
+the 9-digit set 2.3e-5 apart and gave 0.99845 nH from the 15-digit set (dowlq deembed at commit
+a4a9b18, 2026-12-25).
+
 Each method is computed twice. The first route subtracts Y and Z. The second is the cascade of the
 geometry study (Investigation on the Electromagnetic Characteristics of CMOS Rectangular Spiral
 Inductors according to the Geometrical Change, section II.2, equations 2 to 21, figure 5), with
 its equation (8) read with the determinant, C = -(Y11 Y22 - Y12 Y21)/Y21. There the pads' shunts
 and the short's series parts leave by the inverse of their ABCD matrices, and what couples the
-two ports is subtracted. Both routes are the same algebra, so the command exits 1 when they differ
-by more than 1e-9 relative.
+two ports is subtracted. Both routes are the same algebra, so they differ only by rounding.
+
+## How the routes are compared
+
+The rounding that matters is the file's, not float64's. A VNA or another simulator writes 6 to 9
+significant digits, so we bound the routes' gap by what those digits leave open:
+
+- Each number read keeps half a unit in its last printed digit (0.5e-8 for `1.23456789e-01`,
+  0.05 for `0.5`). A writer that drops trailing zeros, as `%g` does, makes that number look
+  coarser than it is, which loosens the bound at its point only.
+- Each number of the three files in turn is raised by its half unit and both routes are rerun.
+  The moves of each Y element are summed in magnitude over all numbers, and the larger route's sum
+  is kept. This is the first-order worst case of the files' rounding.
+- The bound of an element at a point is that sum over the element's magnitude, plus 1e-9 for
+  float64. Frequencies do not enter the algebra and are not moved.
+
+The gap, |subtraction - cascade| / |subtraction|, must stay within the bound on every element at
+every point. The command prints the gap and the bound where their ratio is greatest, and exits 1
+naming both where the gap is over. Since the bound is worked out point by point, a record written
+with fewer digits than the rest sets the bound at its own frequency. An element of a result that is
+zero within its bound, or a result that is not finite, makes the de-embedded network singular at
+that frequency, and the command refuses it (exit 2). Giving the device's file as the open does
+this at the first frequency.
 
 ## The synthetic structures
 
@@ -66,15 +94,39 @@ The open-short result equals the model alone to the five digits printed, at both
 open result keeps the feed lines' 0.5 pH a micrometre in series, so its L grows with their length,
 as in the de-embedding paper's figure 6.
 
+## Rounded files and a series inductor
+
+`make deembed-cases` also writes the 100 um structures rounded to 9 and to 6 significant digits, in
+MA, RI and DB with the frequency in Hz and in GHz (`tests/cases/deembed/rounded`, twelve sets).
+`tests/cases/deembed/series_1n` holds a set in the style of another simulator: 1 nH with 1 Ohm in
+series between the pads behind 20 um feed lines, 10 points from 1 to 10 GHz, MA in Hz, written by
+`%.9g`, with the same set at 15 digits beside it.
+
+On the series set `dowlq deembed dut.s2p --open open.s2p --short short.s2p --at 2G` gives back
+1.00000 nH, 1.0000 Ohm and Q 12.566, which is 2 pi 2 GHz 1 nH / 1 Ohm, from both the 9-digit and
+the 15-digit files (test run of 2026-12-25).
+
+Every rounded set prints the same open-short L at 2.4 GHz as the 15-digit files, 2.51413 nH. The
+6-digit MA and DB sets print raw and open L of 2.72399 and 2.62166 nH against 2.72400 and 2.62167,
+since the 15-digit raw L sits 8e-7 nH above the fifth decimal's rounding edge. The test that asks
+for the same L on every row is kept as a listed miss for these four sets.
+
 ## Against scikit-rf
 
 `make check-deembed` holds dowlq's open and open-short results to scikit-rf's `Open` and
-`OpenShort` on every point of both structures, within 1e-6 relative on each Y element. In the run
-of 2026-12-25 the worst difference was 3.8e-14, open-short with 100 um feed lines (open: 1.4e-14).
-A planted fault that reads the short's file as the open and the open's as the short must fail it
-in sign-off's faults check.
+`OpenShort` on every point of both structures, within 1e-6 relative on each Y element. On each
+rounded set the two must agree in the same way on the same files. Against scikit-rf on the
+15-digit files, dowlq's error on the rounded files must stay within the summed moves that make the
+bound, and reach at least 0.3 of them on some element, so that the bound is neither too tight nor
+loose. A planted fault that reads the short's file as the open and the open's as the short must
+fail it in sign-off's faults check.
 
-`python benchmarks/deembed.py` (2026-12-25, one core of this 8-core host) de-embeds 1,001-point
-files, the 100 um structures with S interpolated onto 1,001 points, reading included. dowlq took
-21.05 ms and scikit-rf 47.25 ms, medians of 21 runs, a ratio of 0.45, with the results 8.7e-14
-apart at most.
+In `.venv/bin/python -m pytest -s tests/test_deembed_skrf.py` of 2026-12-25 the worst difference
+on the 15-digit files was 6.2e-14, open-short with 100 um feed lines (open: 1.4e-14). The error on
+the rounded files reached 0.44 (6-digit RI) to 0.76 (6-digit DB) of the summed moves.
+
+`python benchmarks/deembed.py` (2026-12-25, one core of this 8-core host, shared with other jobs)
+de-embeds 1,001-point files, the 100 um structures with S interpolated onto 1,001 points, reading
+included. dowlq took 37.60 ms and scikit-rf 68.89 ms, medians of 21 runs, a ratio of 0.55, with
+the results 6.2e-14 apart at most. The command's check of its routes against the files' digits,
+reading included, took 103.00 ms.
