@@ -449,31 +449,39 @@ def test_command_gap_just_inside_and_just_past_the_bound(capsys, tmp_path, monke
 
 
 MISSES = {
-    "6_ma_hz": "raw 2.72399 and open 2.62166 nH (2.7239919, 2.6216627 unrounded) against 2.72400 "
-               "and 2.62167 from 15 digits (2.7239958, 2.6216665); the spread 6 digits allow on L "
-               "is 7e-6 nH",
-    "6_db_hz": "raw 2.72399 and open 2.62166 nH (2.7239929, 2.6216636 unrounded) against 2.72400 "
-               "and 2.62167 from 15 digits (2.7239958, 2.6216665); the spread 6 digits allow on L "
-               "is 1e-5 nH",
+    "6_ma": "raw and open L print 2.72399 and 2.62166 nH, from 15 digits 2.72400 and 2.62167: the "
+            "15-digit L lie 8e-7 and 1.5e-6 nH above the fifth decimal's rounding edge, the 6-digit "
+            "MA ones 3.1e-6 and 2.3e-6 below it",
+    "6_db": "raw and open L print 2.72399 and 2.62166 nH, from 15 digits 2.72400 and 2.62167: the "
+            "15-digit L lie 8e-7 and 1.5e-6 nH above the fifth decimal's rounding edge, the 6-digit "
+            "DB ones 2.1e-6 and 1.4e-6 below it",
 }
-MISSES["6_ma_ghz"], MISSES["6_db_ghz"] = MISSES["6_ma_hz"], MISSES["6_db_hz"]
+
+
+def l_at(folder, dut="dut_100"):
+    dut, open_, short = command.load(folder / f"{dut}.s2p", folder / "open.s2p",
+                                     folder / "short_100.s2p")
+    rows, _ = command.results(dut, open_, short)
+    return {m: float(deembed.port2_shorted(command.at(dut.f, y, F_AT)[0], F_AT)[0]) * 1e9
+            for m, y in rows}
 
 
 @pytest.mark.parametrize("name", [pytest.param(n, marks=pytest.mark.xfail(strict=True,
-                                                                            reason=MISSES[n]))
-                                  if n in MISSES else n for n in ROUNDED])
+                                                                            reason=MISSES[n[:4]]))
+                                  if n[:4] in MISSES else n for n in ROUNDED])
 def test_rounded_files_print_the_same_l(capsys, tmp_path, name):
     folder = CASES / "rounded" / name
     argv = [str(folder / "dut_100.s2p"), "--open", str(folder / "open.s2p"), "--short",
             str(folder / "short_100.s2p")]
     rc, out, err, out_file, png = run(capsys, tmp_path, argv)
     assert rc == 0 and err == ""
-    rc, full, err, out_file, png = run(capsys, tmp_path, paths("dut_100", "open", "short_100")[:1]
+    rc, full, err, out_file, png = run(capsys, tmp_path, paths("dut_100")
                                        + ["--open", paths("open")[0], "--short",
                                           paths("short_100")[0]])
     assert rc == 0
     ours, theirs = table(out), table(full)
-    assert {m: row[0] for m, row in ours.items()} == {m: row[0] for m, row in theirs.items()}
+    assert {m: row[0] for m, row in ours.items()} == {m: row[0] for m, row in theirs.items()}, \
+        f"unrounded L (nH): {l_at(folder)} against {l_at(CASES)}"
 
 
 # REFUSED FILES, ONE LINE AND NOTHING WRITTEN

@@ -11,9 +11,9 @@ port 2 shorted, Z11 = 1/Y11 and Q = -Im(Y11)/Re(Y11), for the raw, open and open
 The Z subtraction is worked as Y = Ya (1 - Zs Ya)^-1, where Ya is the opened device's Y and Zs the
 opened short's Z. This equals (Ya^-1 - Zs)^-1, but the device's own Z is never formed. A device
 with no path to ground, such as a series inductor alone, has a singular Ya, and inverting it first
-leaves the result to the files' rounding. On the series case below that order put the routes of
-the 9-digit set 2.3e-5 apart and gave 0.99845 nH from the 15-digit set (dowlq deembed at commit
-a4a9b18, 2026-12-25).
+leaves the result to the files' rounding. On the series case below, `dowlq deembed` at commit
+a4a9b18, which worked in that order, put the routes 2.3e-5 apart on the 9-digit set and 3.6e-2
+apart on the 15-digit set, and exited 1 on both (2026-12-25).
 
 Each method is computed twice. The first route subtracts Y and Z. The second is the cascade of the
 geometry study (Investigation on the Electromagnetic Characteristics of CMOS Rectangular Spiral
