@@ -302,6 +302,15 @@ def test_bad_file_exits_2_naming_file_and_line(capsys, tmp_path, name, text, say
     assert sorted(p.name for p in tmp_path.iterdir()) == ["in"]
 
 
+@pytest.mark.parametrize("suffix,says", [(".s1p", "a one-port (.s1p)"), (".S4P", "a 4-port (.S4P)")])
+def test_port_count_from_the_extension(tmp_path, suffix, says):
+    path = tmp_path / f"dut{suffix}"
+    path.write_text(GOOD)
+    with pytest.raises(touchstone.TouchstoneError, match=None) as e:
+        touchstone.read(path)
+    assert f"dut{suffix} is {says}; only two-ports are read" in str(e.value)
+
+
 def test_missing_file_exits_2(capsys, tmp_path):
     rc, out, err, out_file, png = run(capsys, tmp_path, [str(tmp_path / "none.s2p"), "--open",
                                                          paths("open")[0]])

@@ -3,7 +3,8 @@
 Option line `# <Hz|kHz|MHz|GHz> <S|Y|Z> <RI|MA|DB> R <z0>` (defaults GHz S MA R 50), `!` comments,
 nine numbers a frequency in the order N11 N21 N12 N22, a record free to run over continuation lines
 but starting on a line of its own. Y and Z are normalised to z0, as version 1.0 writes them.
-Each number's resolution is kept as read, half a unit in its last printed digit.
+Each number's resolution is kept as read, half a unit in its last printed digit. One-port files
+and Touchstone 2.0 keywords are refused.
 """
 import math
 import re
@@ -29,11 +30,11 @@ class TouchstoneError(ValueError):
 @dataclass(frozen=True)
 class Printed:
     values: np.ndarray      # (points, 8), the numbers after each frequency
-    tokens: list            # the same as printed
+    tokens: list            # the file's text of each, for the half units
     kind: str
     form: str
 
-    # Worked out on first use, to keep reading as fast as before
+    # Worked out on first use, since reading alone does not need it
     @cached_property
     def half_unit(self):
         """(points, 8) half a unit in each number's last printed digit."""
