@@ -95,7 +95,8 @@ last of them, `--plot` draws L and Q against frequency.
 Each method runs by subtraction and by the geometry study's cascade of ABCD matrices, the same
 algebra, so their gap is rounding. The bound on it comes from the files' digits: each number is
 raised by half a unit in its last printed digit, both routes are rerun, and the moves are summed,
-plus 1e-9 for float64. The last line printed gives the gap and the bound where they are closest.
+plus 1e-9 for float64. The last line printed gives the gap and the bound where the gap comes closest to
+its bound.
 Exit 1 means the gap is over the bound somewhere, and the line names both. Nothing is written then.
 
 A file that can't be read exits 2 with one line naming the file and line, and nothing is written.
