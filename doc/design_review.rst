@@ -158,3 +158,15 @@ hold has none.
      - None needed. ngspice 45 draws the sample once and keeps it across reset and alterparam.
      - ``tests/test_mismatch_reset.py`` (one sg13_lv_nmos, seeds 7 and 8). The test stays, so a
        newer ngspice that redraws would fail it.
+   * - CR9. An open-short set with 9 printed digits is refused.
+     - high
+     - The routes' gap is held against the bound that the files' digits allow (each number moved
+       by half a unit in its last printed digit, both routes rerun), and open-short is worked
+       without forming the device's Z, whose inverse amplified the rounding of a series element.
+     - ``tests/cases/deembed/rounded`` (9 and 6 digits, MA, RI and DB, Hz and GHz) and
+       ``tests/cases/deembed/series_1n`` in ``tests/test_deembed.py``
+       (test_gap_just_inside_and_just_past_the_bound, test_least_precise_record_sets_the_bound,
+       test_series_inductor_from_another_simulator) and ``tests/test_deembed_skrf.py``
+       (test_rounded_files_within_their_digits_of_scikit_rf). Four 6-digit sets print the raw and
+       open L one unit off in the fifth decimal, a listed miss of
+       test_rounded_files_print_the_same_l.

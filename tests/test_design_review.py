@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "doc" / "design_review.rst"
 FINDINGS = ([f"DR{k}" for k in range(1, 12)] + [f"BR{k}" for k in range(1, 6)]
-            + [f"S{k}" for k in range(1, 5)])
+            + [f"S{k}" for k in range(1, 5)] + ["CR9"])
 SEVERITIES = {"high", "medium", "none"}
 
 
