@@ -2,6 +2,7 @@ import argparse
 import contextlib
 import io
 import json
+import re
 import shlex
 import sys
 from pathlib import Path
@@ -21,7 +22,16 @@ class BadInput(Exception):
     """One line for stderr; exit 2."""
 
 
+# A negative number with an SI prefix or unit ('-2n', '-1.5uH'), which argparse would take for an
+# option and answer "expected one argument".
+_NEGATIVE = re.compile(r"^-(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?(?:meg|[fpnumkMGT])?[A-Za-z]*$")
+
+
 class _Parser(argparse.ArgumentParser):
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self._negative_number_matcher = _NEGATIVE
+
     # argparse prints its usage over several lines; the project's rule is one line.
     def error(self, message):
         raise BadInput(f"{self.prog}: {message}")
@@ -59,7 +69,8 @@ def _parser():
                      help="the winding's metal (TopMetal2)")
     ind.add_argument("--substrate", action="store_true",
                      help="rate over the bare substrate, without the Metal1 shield")
-    ind.add_argument("--model", help="write the pi model as .subckt inductor2 to this file")
+    ind.add_argument("--model", help="write the pi model as .subckt inductor2 to this file (the "
+                                     "search writes it to build/ind/ by default)")
     ind.add_argument("--json", help="write the geometry and figures to this file")
     find = ind.add_argument_group("search", "the spiral of an inductance, L within 2% at --f")
     find.add_argument("--L", type=_number, help="inductance to reach, e.g. 2.5n")
@@ -129,7 +140,7 @@ _GEOMETRY_ARG = {"w": "--w", "s": "--s", "dout": "--dout", "turns": "--turns", "
 def _spiral(a):
     sp = geometry.Spiral(dout=a.dout, w=a.w, s=a.s, turns=a.turns, metal=a.metal)
     try:
-        return geometry.check_form(sp)
+        return geometry.check_form(geometry.check_range(sp))
     except geometry.GeometryError as e:
         word = str(e).split()[0].rstrip(",:")
         raise BadInput(f"dowlq ind: argument {_GEOMETRY_ARG.get(word, '--dout')}: {e}") from None
@@ -153,17 +164,7 @@ def _report(sp, f, pm, ratings, corner_set):
         out.append(f"{r.corner:<10} {c.temp:>4g} C {c.params['tm2_rs_scale']:>8.3f} "
                    f"{r.L_eff * 1e9:>7.4f} nH {r.R:>5.3f} Ohm {r.q:>7.3f} {r.q_eq1:>8.3f} "
                    f"{r.q / r.q_eq1:>10.4f} {dep:>11.4f} {_ghz(r.f_sr):>10}")
-    r_dc = ", ".join(f"{k} {v:.4g} Ohm" for k, v in pm.r_dc.items())
-    skin = ", ".join(f"{k} {v:.4f}" for k, v in pm.skin.items())
-    shunt = f"Cox {pm.Cox1 * 1e15:.4g} fF at each port"
-    if not pm.shielded:
-        shunt += f", then Rsi {pm.Rsi1:.4g} Ohm parallel Csi {pm.Csi1 * 1e15:.4g} fF"
-    layer, a, b = pm.winding
-    out += [f"pi model: L {pm.L * 1e9:.4f} nH, R {pm.R:.4f} Ohm (27 C, tm2_rs_scale 1, at "
-            f"{_ghz(f)}, held), Cs {pm.Cs * 1e15:.4g} fF, {shunt}",
-            f"R at DC: {r_dc}; {layer} skin and crowding (2-D solve): R_ac/R_dc {a:.4f} + "
-            f"{b:.4f}/sqrt(k), {a + b:.4f} at typical; skin factor: {skin}"]
-    return "\n".join(out)
+    return "\n".join(out + pimodel.describe(pm))
 
 
 def _json(command, sp, f, pm, ratings, corner_set, breaks):
@@ -197,8 +198,9 @@ def _no_model_on_topmetal1(a):
 
 
 def ind(a, argv):
-    if not a.f > 0:
-        raise BadInput(f"dowlq ind: argument --f: {a.f:g} Hz, must be positive")
+    if not a.f >= pimodel.F_LEAST:
+        raise BadInput(f"dowlq ind: argument --f: {a.f:g} Hz is under "
+                       f"{pimodel.F_LEAST / 1e6:g} MHz, the lowest frequency the model rates")
     _no_model_on_topmetal1(a)
     if a.L is not None:
         return find(a, argv)
@@ -228,6 +230,10 @@ def rate(a, argv):
     corner_set = corners.read()
     pm = pimodel.build(sp, a.f, shield=not a.substrate)
     ratings = [pimodel.rate(sp, a.f, c, pm) for c in corner_set.values()]
+    inductive = {name: pm.y11(a.f, c).imag < 0 for name, c in corner_set.items()}
+    why = pimodel.not_inductive(ratings, inductive)
+    if why:
+        raise BadInput(f"dowlq ind: argument --f: {why}")
     command = "dowlq " + shlex.join(argv)
     outputs, arg_of = [], {}
     if a.model:
@@ -264,9 +270,15 @@ def find(a, argv):
         raise BadInput("dowlq ind: argument --qmin: --objective area needs it")
     if objective == "q" and a.qmin is not None:
         raise BadInput("dowlq ind: argument --qmin: only --objective area uses it")
+    if not a.L > 0:
+        raise BadInput(f"dowlq ind: argument --L: {search.henry_text(a.L)}, L must be positive")
     target = search.Target(L=a.L, f=a.f, metal=a.metal,
-                           dmax=400e-6 if a.dmax is None else a.dmax, objective=objective,
+                           dmax=search.DMAX if a.dmax is None else a.dmax, objective=objective,
                            qmin=a.qmin, corner=a.corner or "tt", half_turns=a.half_turns)
+    for option, refusal in (("--dmax", search.dmax_refusal), ("--L", search.reach_refusal)):
+        why = refusal(target)
+        if why:
+            raise BadInput(f"dowlq ind: argument {option}: {why}")
     solver = a.solver or "scipy"
     seed = 1 if a.seed is None else a.seed
     counts = search.turn_counts(a.half_turns)
@@ -281,19 +293,39 @@ def find(a, argv):
     command = "dowlq " + shlex.join(argv)
     best = result.picks[0]
     outputs, arg_of = [], {}
-    if a.model:
+    model = a.model
+    if model is None and a.metal == "TopMetal2":
+        model = search.model_path(target)
+    if model:
         sp = best.spiral
-        outputs.append((a.model, spice.subckt(best.model, sp, argv, geometry.lvs_sizes(sp))))
-        arg_of[Path(a.model)] = "--model"
+        outputs.append((model, spice.subckt(best.model, sp, argv, geometry.lvs_sizes(sp))))
+        arg_of[Path(model)] = "--model"
     if a.json:
         outputs.append((a.json, searchview.as_json(result, target, solver, seed, command)))
         arg_of[Path(a.json)] = "--json"
     if a.plot:
         outputs.append((a.plot, searchview.plot(result, target, corner_set)))
         arg_of[Path(a.plot)] = "--plot"
-    _write(outputs, arg_of)
-    print(searchview.report(result, target, solver, seed, corner_set))
+    made = _folders(Path(model).parent) if model and not a.model else []
+    try:
+        _write(outputs, arg_of)
+    except BadInput:
+        for folder in reversed(made):
+            folder.rmdir()
+        raise
+    print(searchview.report(result, target, solver, seed, corner_set, model))
     return 0
+
+
+def _folders(folder):
+    """Make folder and its missing parents; the ones made, outermost first."""
+    missing = [f for f in [folder, *folder.parents] if not f.exists()][::-1]
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as e:
+        raise BadInput(f"dowlq ind: argument --model: {folder}: can't make the folder "
+                       f"({e.strerror or type(e).__name__})") from None
+    return missing
 
 
 def deembed(a, argv):

@@ -20,6 +20,17 @@ from dowlq import kit
 
 GRID = 0.01e-6  # the layout grid, 10 nm
 
+# RANGE
+# The kit's inductor cells and layout rules set least sizes only (TM2.a and TM2.b, 2.0 um), so the
+# range that the command rates is the model's. Lengths start at 1 um, half of those rules: a
+# geometry between that and a rule is rated with the rule's warning, as the geometry study's 1.5 um
+# space is, and a length under 1 um is taken for a wrong prefix. The model has no edge of its own
+# at large sizes; 1 mm keeps it near the sizes it has been run at (the study's 150 and 200 um, the
+# search's 400 um), so a length given without its unit, in metres, lies far outside. The crowding
+# solve grows with the cube of the turns, 1 s at 20 turns.
+LENGTH_RANGE = (1e-6, 1e-3)  # m, dout, w and s
+TURNS_RANGE = (1.5, 20)
+
 
 class GeometryError(ValueError):
     """A geometry the kit's rules or the spiral's own form refuse; the message is one line."""
@@ -75,6 +86,32 @@ def um_text(x):
     return text + "0" if text.endswith(".") else text
 
 
+def length_text(x):
+    """A length in um, mm or m, whichever keeps it readable: 258 um, 2 mm, 258 m."""
+    for scale, unit in ((1e-3, "um"), (1.0, "mm")):
+        if abs(x) < scale:
+            return f"{x / scale * 1e3:.4g} {unit}"
+    return f"{x:.4g} m"
+
+
+def length_range():
+    return f"{length_text(LENGTH_RANGE[0])} to {length_text(LENGTH_RANGE[1])}"
+
+
+def check_range(sp):
+    """Refuse a dout, w, s or turns outside the range that the model rates; GeometryError with one
+    line names the first such quantity and the range."""
+    low, high = LENGTH_RANGE
+    for name, v in (("dout", sp.dout), ("w", sp.w), ("s", sp.s)):
+        if not low <= v <= high:
+            raise GeometryError(f"{name} {length_text(v)} is outside {length_range()}, "
+                                f"the model's range")
+    if not TURNS_RANGE[0] <= sp.turns <= TURNS_RANGE[1]:
+        raise GeometryError(f"turns {sp.turns:g} is outside {TURNS_RANGE[0]:g} to "
+                            f"{TURNS_RANGE[1]:g}, the model's range")
+    return sp
+
+
 def check_form(sp):
     """Refuse a geometry that cannot exist or that the segment model cannot walk; GeometryError
     with one line names the reason. Kit rules are left to rule_breaks()."""
@@ -112,8 +149,8 @@ def rule_breaks(sp):
 
 
 def check(sp):
-    """What the model file and the layout take: a formed geometry that breaks no rule."""
-    check_form(sp)
+    """What the model file and the layout take: a formed geometry in range that breaks no rule."""
+    check_range(check_form(sp))
     breaks = rule_breaks(sp)
     if breaks:
         raise GeometryError(breaks[0])

@@ -18,6 +18,7 @@ from dowlq.inductor import crowding, geometry, greenhouse
 
 SHIELD = "Metal1"
 UNDERPASS_VIA = "TopVia2"
+F_LEAST = 10e6  # Hz, the lowest rating frequency: the self-resonance is looked for from here
 
 # The winding's resistance at the rating frequency comes from the 2-D solve of its cross-section
 # (crowding.py): skin and crowding together, fitted as R_dc (a k + b sqrt(k)) over the resistivity
@@ -93,7 +94,7 @@ class PiModel:
             c, r = self.Cs + self.Cox1, self.r(corner)
             w2 = 1.0 / (self.L * c) - (r / self.L) ** 2
             return math.sqrt(w2) / (2 * math.pi) if w2 > 0 else None
-        grid = [1e7 * 10 ** (k / 200) for k in range(1001)]
+        grid = [F_LEAST * 10 ** (k / 200) for k in range(1001)]
         for lo, hi in zip(grid, grid[1:]):
             if self.y11(lo, corner).imag < 0 <= self.y11(hi, corner).imag:
                 for _ in range(60):
@@ -161,6 +162,20 @@ def build(sp, f, stack=None, rules=None, shield=True, mesh=crowding.WINDING_MESH
                    Rsi1=rsi1, Csi1=csi1, Rroot=Rroot, winding=winding)
 
 
+def describe(pm):
+    """The pi model's elements in two lines, as the rating and the search print them."""
+    r_dc = ", ".join(f"{k} {v:.4g} Ohm" for k, v in pm.r_dc.items())
+    skin = ", ".join(f"{k} {v:.4f}" for k, v in pm.skin.items())
+    shunt = f"Cox {pm.Cox1 * 1e15:.4g} fF at each port"
+    if not pm.shielded:
+        shunt += f", then Rsi {pm.Rsi1:.4g} Ohm parallel Csi {pm.Csi1 * 1e15:.4g} fF"
+    layer, a, b = pm.winding
+    return [f"pi model: L {pm.L * 1e9:.4f} nH, R {pm.R:.4f} Ohm (27 C, tm2_rs_scale 1, at "
+            f"{pm.f_rating / 1e9:.3f} GHz, held), Cs {pm.Cs * 1e15:.4g} fF, {shunt}",
+            f"R at DC: {r_dc}; {layer} skin and crowding (2-D solve): R_ac/R_dc {a:.4f} + "
+            f"{b:.4f}/sqrt(k), {a + b:.4f} at typical; skin factor: {skin}"]
+
+
 @dataclass(frozen=True)
 class Rating:
     corner: str
@@ -171,6 +186,23 @@ class Rating:
     q: float       # -Im(Y11)/Re(Y11)
     q_eq1: float   # omega L / r_s
     f_sr: float    # Hz, or None
+
+
+def not_inductive(ratings, inductive):
+    """Why a rating at f cannot stand, or None: f at or above the lowest self-resonance over the
+    corners, or a corner with no self-resonance whose Y11 is not inductive at f. inductive maps a
+    corner name to Im(Y11) < 0 at f. One line."""
+    f = ratings[0].f
+    found = [r for r in ratings if r.f_sr is not None]
+    least = min(found, key=lambda r: r.f_sr, default=None)
+    if least is not None and f >= least.f_sr:
+        return (f"{f / 1e9:.4g} GHz is at or above the self-resonance, {least.f_sr / 1e9:.4g} GHz "
+                f"at {least.corner}; L and Q are rated only below it")
+    for r in ratings:
+        if r.f_sr is None and not inductive[r.corner]:
+            return (f"at {f / 1e9:.4g} GHz the spiral is not inductive at {r.corner} and has no "
+                    f"self-resonance from {F_LEAST / 1e6:g} MHz to 1 THz")
+    return None
 
 
 def rate(sp, f, corner, model=None):

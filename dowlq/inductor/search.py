@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from dowlq import corners, kit
-from dowlq.inductor import crowding, geometry, pimodel
+from dowlq.inductor import crowding, geometry, greenhouse, pimodel
 from dowlq.inductor.sheet import inductance as sheet_l
 
 # BOUNDS AND TARGETS
@@ -15,8 +15,12 @@ S_MAX = 10e-6
 TURNS_MAX = 8
 TOLERANCE = 0.02    # |L / target - 1|
 FSR_FACTOR = 3.0    # f_SR at every corner over the rating frequency
+# Im(Z11)/omega over the series L with f_SR at FSR_FACTOR f, 9/8: L / (1 - (f/f_SR)^2) and less
+BOOST = 1 / (1 - FSR_FACTOR ** -2)
 L_CORNER = "tt"     # L is Im(Z11)/omega at f here, LB grounded, as sign-off reads it
 KEEP = 5
+DMAX = 400e-6       # m, the largest dout unless asked
+MODEL_FOLDER = "build/ind"
 
 # The crowding solve on the model's own mesh takes 10 to 100 ms a rating, so the solvers screen on
 # a coarse mesh, 1.4% to 2.2% under the model's in R_ac/R_dc at 2.4 GHz. Each turn count scales the
@@ -38,7 +42,7 @@ class Target:
     L: float                # H
     f: float                # Hz
     metal: str = "TopMetal2"
-    dmax: float = 400e-6
+    dmax: float = DMAX
     objective: str = "q"    # q: the highest Q at the corner; area: the smallest dout with Q >= qmin
     qmin: float = None
     corner: str = "tt"
@@ -112,9 +116,69 @@ def _check(target, corner_set):
         if name not in corner_set:
             raise SearchError(f"corner {name}: one of {', '.join(corner_set)}")
     w_min, s_min = rules(target.metal)
-    if not (math.isfinite(target.dmax) and target.dmax > 0):
-        raise SearchError(f"dmax {target.dmax!r}: must be a positive number")
+    why = dmax_refusal(target) or reach_refusal(target)
+    if why:
+        raise SearchError(why)
     return w_min, s_min
+
+
+def dmax_refusal(target):
+    """One line when dmax lies outside the range of dout or holds no spiral, else None."""
+    low, high = geometry.LENGTH_RANGE
+    if not low <= target.dmax <= high:
+        return (f"dmax {geometry.length_text(target.dmax)} is outside {geometry.length_range()}, "
+                f"the model's range of dout")
+    if reach(target) is None:
+        return (f"dmax {geometry.length_text(target.dmax)} holds no spiral of "
+                f"{rules(target.metal)[0] * 1e6:g} um turns")
+    return None
+
+
+def model_path(target):
+    """Where the search writes the best's model file unless --model names one."""
+    name = f"spiral_{target.L * 1e9:g}nH_{target.f / 1e9:g}GHz"
+    return f"{MODEL_FOLDER}/{name}{'_area' if target.objective == 'area' else ''}.lib"
+
+
+def henry_text(x):
+    """An inductance in nH, uH, mH or H, whichever keeps it readable."""
+    for scale, unit in ((1e-6, "nH"), (1e-3, "uH"), (1.0, "mH")):
+        if abs(x) < scale:
+            return f"{x / scale * 1e3:.4g} {unit}"
+    return f"{x:.4g} H"
+
+
+def reach(target):
+    """(least, most) Im(Z11)/omega that the bounds can give, or None where no spiral fits in dmax.
+    The least is the Greenhouse L of the fewest turns at the least width and space around an
+    inner opening of one width; the most, that of the least width and space at dmax, at the turn
+    count that gives most, times BOOST. L falls with w and s and grows with dout and the turns."""
+    w, s = rules(target.metal)
+    dmax = _floor_grid(target.dmax)
+
+    def greenhouse_l(dout, n):
+        sp = geometry.Spiral(dout=dout, w=w, s=s, turns=n, metal=target.metal)
+        return greenhouse.inductance(geometry.segments(sp))
+
+    fits = [n for n in turn_counts(target.half_turns)
+            if _ceil_grid(2 * n * w + 2 * (n - 1) * s + w) <= dmax]
+    if not fits:
+        return None
+    n = fits[0]
+    least = greenhouse_l(_ceil_grid(2 * n * w + 2 * (n - 1) * s + w), n)
+    most = max(greenhouse_l(dmax, n) for n in fits)
+    return least, most * BOOST
+
+
+def reach_refusal(target):
+    """One line when the target's band lies wholly outside reach(target), else None (dmax_refusal
+    first)."""
+    least, most = reach(target)
+    if target.L * (1 + TOLERANCE) < least or target.L * (1 - TOLERANCE) > most:
+        return (f"L {henry_text(target.L)} is outside the search's reach, {least * 1e9:.4g} nH to "
+                f"{most * 1e9:.4g} nH on {target.metal} with dout up to "
+                f"{geometry.length_text(target.dmax)}")
+    return None
 
 
 class _Rater:

@@ -3,7 +3,7 @@ import json
 
 import numpy as np
 
-from dowlq.inductor import crowding, search
+from dowlq.inductor import crowding, pimodel, search
 
 PLOT_SPAN = (0.5e9, 10e9)
 PLOT_POINTS = 200
@@ -21,7 +21,13 @@ def _um(x):
     return f"{x * 1e6:.2f}"
 
 
-def report(result, target, solver, seed, corner_set):
+def lifted(L, f, f_sr):
+    """The series L as Im(Z11)/omega shows it below the self-resonance, L / (1 - (f/f_SR)^2): the
+    shunt C in parallel lifts it. Over the shield the two agree to order 1/Q^2."""
+    return L / (1 - (f / f_sr) ** 2)
+
+
+def report(result, target, solver, seed, corner_set, model=None):
     w_min, s_min = search.rules(target.metal)
     counts = search.turn_counts(target.half_turns)
     step = "whole and half" if target.half_turns else "whole"
@@ -57,7 +63,17 @@ def report(result, target, solver, seed, corner_set):
                    + " ".join(f"{c.q(n):>11.3f}" for n in names)
                    + f" {c.f_sr / 1e9:>6.2f} {c.area * 1e12:>7.0f}")
     out.append("area: dout squared; the cell adds its IND margins")
-    best = result.picks[0].spiral
+    pick = result.picks[0]
+    best, pm, tt = pick.spiral, pick.model, pick.ratings[search.L_CORNER]
+    out += [f"best's {line}" for line in pimodel.describe(pm)]
+    out.append(f"Im(Z11)/w is the pi model's L lifted by its shunt C below the self-resonance: "
+               f"{pm.L * 1e9:.4f} nH / (1 - ({target.f / 1e9:.4g} GHz / {tt.f_sr / 1e9:.4g} GHz)^2) "
+               f"= {lifted(pm.L, target.f, tt.f_sr) * 1e9:.4f} nH at {search.L_CORNER}, "
+               f"{tt.L_eff * 1e9:.4f} nH rated")
+    if model:
+        out.append(f"model: {model}, .subckt inductor2 of the best")
+    else:
+        out.append(f"model: none, the model file is for TopMetal2 spirals, not {target.metal}")
     out.append(f"rate it: dowlq ind --dout {_um(best.dout)}u --w {_um(best.w)}u "
                f"--s {_um(best.s)}u --turns {best.turns:g} --f {target.f / 1e9:.6g}G")
     return "\n".join(out)
