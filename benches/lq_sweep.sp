@@ -2,9 +2,10 @@
 * The run folder holds the corner as corner.inc (.param tm2_rs_scale, .temp), models/spiral.lib
 * as spiral.lib and the extracted netlist (build/extracted/spiral.spice) as spiral.spice.
 * A 1 A ac current into LA makes v(la) equal to Z11.
-.include corner.inc
+* corner.inc comes after spiral.lib, whose own tm2_rs_scale of 1 it must replace.
 .include spiral.lib
 .include spiral.spice
+.include corner.inc
 
 Xdut la 0 0 spiral
 Iin 0 la dc 0 ac 1

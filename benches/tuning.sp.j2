@@ -3,10 +3,11 @@
 .lib cornerCAP.lib cap_{{ cap }}
 .lib cornerRES.lib res_{{ res }}
 .temp {{ temp }}
-.param tm2_rs_scale={{ tm2_rs_scale }}
 {% for path in includes -%}
 .include {{ path }}
-{% endfor %}
+{% endfor -%}
+* The spiral's model sets tm2_rs_scale to 1; the corner's value must come after it.
+.param tm2_rs_scale={{ tm2_rs_scale }}
 * SUPPLY, CODES AND INPUTS
 VDD vdd 0 {{ vdd }}
 VCAL cal_en 0 {{ cal_en_v }}

@@ -199,8 +199,9 @@ def _no_model_on_topmetal1(a):
 
 def ind(a, argv):
     if not a.f >= pimodel.F_LEAST:
-        raise BadInput(f"dowlq ind: argument --f: {a.f:g} Hz is under "
-                       f"{pimodel.F_LEAST / 1e6:g} MHz, the lowest frequency the model rates")
+        said = f"{a.f / 1e6:.4g} MHz" if abs(a.f) >= 1e6 else f"{a.f:.4g} Hz"
+        raise BadInput(f"dowlq ind: argument --f: {said} is under {pimodel.F_LEAST / 1e6:g} MHz, "
+                       f"the lowest frequency the model rates")
     _no_model_on_topmetal1(a)
     if a.L is not None:
         return find(a, argv)

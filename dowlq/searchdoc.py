@@ -2,6 +2,7 @@
 spiral that keeps Q 9 at slow_hot, each by both solvers, run through the command line.
 python -m dowlq.searchdoc doc/inductor-study.md (make study).
 """
+import contextlib
 import json
 import shlex
 import sys
@@ -23,8 +24,9 @@ class SearchDocError(Exception):
 
 
 def run(line):
-    """(stdout, the --json record) of one command line."""
-    with tempfile.TemporaryDirectory() as tmp:
+    """(stdout, the --json record) of one command line, run in a folder of its own so that the
+    model file lands there under its default name."""
+    with tempfile.TemporaryDirectory() as tmp, contextlib.chdir(tmp):
         record = Path(tmp) / "search.json"
         code, out = cli.capture(shlex.split(line)[1:] + ["--json", str(record)])
         if code != 0:

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from dowlq import cli
+from dowlq.inductor import geometry, pimodel
 from dowlq.layout import spiral
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -146,3 +147,127 @@ def test_substrate_rating_and_model(capsys, tmp_path):
     assert "the shield (Metal1) at SUB" in out and "Rsi" not in out
     assert "Rsi1" not in model.read_text()
     assert json.loads(js.read_text())["geometry"]["shield"] is True
+
+
+# THE MODEL'S RANGE: each end just met and just missed, refused before any rating
+
+@pytest.mark.parametrize("name,value,ok", [
+    ("dout", 1e-3, True), ("dout", 1.00001e-3, False), ("dout", 1e-6, True), ("dout", 0.99e-6, False),
+    ("w", 1e-6, True), ("w", 0.99e-6, False), ("w", 1e-3, True), ("w", 1.00001e-3, False),
+    ("s", 1e-6, True), ("s", 0.99e-6, False), ("s", 1e-3, True), ("s", 1.00001e-3, False),
+    ("turns", 20, True), ("turns", 20.25, False), ("turns", 1.5, True), ("turns", 1.25, False),
+])
+def test_range_ends(name, value, ok):
+    values = {"dout": 300e-6, "w": 25e-6, "s": 2e-6, "turns": 2.5, name: value}
+    sp = geometry.Spiral(**values)
+    if ok:
+        assert geometry.check_range(sp) is sp
+    else:
+        with pytest.raises(geometry.GeometryError, match=f"^{name} .* is outside .* the model's range$"):
+            geometry.check_range(sp)
+
+
+def test_range_is_checked_before_the_form():
+    # 26 m turns in a 258 um spiral: the range is named, not the inner opening
+    with pytest.raises(geometry.GeometryError, match="^w 26 m is outside 1 um to 1 mm"):
+        geometry.check_range(geometry.Spiral(258e-6, 26.0, 2e-6, 4))
+
+
+# The lines that printed nonsense with exit 0, and a few like them
+TANK = ["ind", "--dout", "258u", "--w", "26u", "--s", "2u", "--turns", "4"]
+REFUSED = [
+    (["ind", "--dout", "258", "--w", "26u", "--s", "2u", "--turns", "4"],
+     "argument --dout: dout 258 m is outside 1 um to 1 mm"),
+    (["ind", "--dout", "2mm", "--w", "26u", "--s", "2u", "--turns", "4"],
+     "argument --dout: dout 2 mm is outside 1 um to 1 mm"),
+    (["ind", "--dout", "258u", "--w", "26", "--s", "2u", "--turns", "4"], "argument --w: w 26 m"),
+    (["ind", "--dout", "258u", "--w", "26n", "--s", "2u", "--turns", "4"],
+     "argument --w: w 0.026 um is outside"),
+    (["ind", "--dout", "258u", "--w", "26u", "--s", "2", "--turns", "4"], "argument --s: s 2 m"),
+    (["ind", "--dout", "258u", "--w", "26u", "--s", "2u", "--turns", "40"],
+     "argument --turns: turns 40 is outside 1.5 to 20"),
+    (["ind", "--dout", "-258u", "--w", "26u", "--s", "2u", "--turns", "4"],
+     "argument --dout: dout -258 um is outside"),
+    (TANK + ["--f", "20G"], "argument --f: 20 GHz is at or above the self-resonance, 8.423 GHz at "
+                            "slow_hot"),
+    (TANK + ["--f", "2.4"], "argument --f: 2.4 Hz is under 10 MHz"),
+    (TANK + ["--f", "9.99M"], "argument --f: 9.99 MHz is under 10 MHz"),
+]
+
+
+@pytest.mark.parametrize("args,says", REFUSED, ids=[" ".join(a[1:]) for a, _ in REFUSED])
+def test_out_of_range_is_refused(capsys, tmp_path, args, says):
+    rc, out, err, model, js = run(capsys, tmp_path, args)
+    assert rc == 2 and out == "" and err.count("\n") == 1 and says in err, err
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("f,ok", [("8G", True), ("8.8G", False), ("10M", True)])
+def test_rating_below_the_self_resonance_only(capsys, f, ok):
+    # The tank's f_SR is 8.42 GHz at slow_hot when rated at 20 GHz and a little higher at lower
+    # frequencies, where R is lower.
+    rc = cli.main(TANK + ["--f", f])
+    out, err = capsys.readouterr()
+    assert (rc == 0) is ok, err
+    if ok:
+        rows = [l.split() for l in out.splitlines() if l.split()[:1] in (["tt"], ["slow_hot"],
+                                                                           ["fast_cold"])]
+        assert len(rows) == 3
+        for row in rows:
+            l_eff, q = float(row[4]), float(row[8])
+            assert l_eff > 0 and q > 0
+    else:
+        assert out == "" and "self-resonance" in err
+
+
+def rating(corner, f_sr, f=2.4e9):
+    return pimodel.Rating(corner=corner, f=f, L=1e-9, L_eff=1e-9, R=1.0, q=10.0, q_eq1=10.0,
+                          f_sr=f_sr)
+
+
+INDUCTIVE = {"tt": True, "slow_hot": True}
+
+
+@pytest.mark.parametrize("factor,ok", [(1.000001, True), (1.0, False), (0.999999, False)])
+def test_self_resonance_edge(factor, ok):
+    ratings = [rating("tt", 2.4e9 * factor)]
+    assert (pimodel.not_inductive(ratings, INDUCTIVE) is None) is ok
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_self_resonance_names_the_lowest(order):
+    ratings = [rating("tt", 2.0e9), rating("slow_hot", 1.9e9)][::order]
+    why = pimodel.not_inductive(ratings, INDUCTIVE)
+    assert "1.9 GHz at slow_hot" in why
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_no_self_resonance_turns_on_the_sign(order):
+    # No f_SR in the scanned span: rated where Y11 is inductive at f, refused where it is not
+    ratings = [rating("tt", None), rating("slow_hot", 20e9)][::order]
+    assert pimodel.not_inductive(ratings, INDUCTIVE) is None
+    why = pimodel.not_inductive(ratings, {"tt": False, "slow_hot": True})
+    assert "not inductive at tt" in why
+
+
+def test_missing_rating_fails():
+    with pytest.raises((IndexError, KeyError)):
+        pimodel.not_inductive([], INDUCTIVE)
+    with pytest.raises(KeyError):
+        pimodel.not_inductive([rating("tt", None)], {})
+
+
+# NEGATIVE NUMBERS WITH A PREFIX: values, not options
+
+@pytest.mark.parametrize("text,number", [("-2n", True), ("-1.5uH", True), ("-.5", True),
+                                         ("-2e-9", True), ("-4", True), ("-h", False),
+                                         ("--L", False), ("-x1", False)])
+def test_negative_number_reads_as_a_value(text, number):
+    assert bool(cli._NEGATIVE.match(text)) is number
+
+
+def test_negative_l_says_it_must_be_positive(capsys, tmp_path):
+    rc = cli.main(["ind", "--L", "-2n", "--model", str(tmp_path / "m.lib")])
+    out, err = capsys.readouterr()
+    assert rc == 2 and out == "" and err == "dowlq ind: argument --L: -2 nH, L must be positive\n"
+    assert list(tmp_path.iterdir()) == []

@@ -86,10 +86,10 @@ def test_peak_q_by_hand(results):
 # THE SIGN-OFF BENCH
 
 LQ_HEAD = """* lq on the datasheet's test netlist
-.param tm2_rs_scale={scale!r}
-.temp {temp!r}
 .include {model}
 .include {netlist}
+.param tm2_rs_scale={scale!r}
+.temp {temp!r}
 """
 
 

@@ -8,6 +8,9 @@ the global .param tm2_rs_scale that sign-off sets per corner: R1 scales linearly
 part that follows the square root of the resistivity (the winding's skin and crowding), scales by
 sqrt(tm2_rs_scale) with tc1/2 and -tc1^2/8 as tc2. Both take the temperature from ngspice's temper
 (tnom 27 C).
+The file sets tm2_rs_scale to 1 itself, so that a deck which only includes it runs at typical. In
+ngspice the last global .param in deck order wins, so a deck sets its corner after the .include. A
+default on the .subckt line would instead hide the deck's global value.
 Without the shield, cs and csi are parameters too: the check of equation (1) sets both to 0.
 """
 import shlex
@@ -79,6 +82,9 @@ def subckt(pm, sp, command, defaults):
         f"*    skin factor: {skin}",
         f"*    corners: k = tm2_rs_scale x (1 + {tc1:.4g} (T - 27 C)); R1 x k, R2 x sqrt(k)",
         f"* Cs {pm.Cs * 1e15:.5g} fF    underpass overlap, LA to LB",
+        "* Typical unless the deck sets tm2_rs_scale after including this file (the last .param "
+        "wins).",
+        ".param tm2_rs_scale=1",
         *shunt,
         ".ends inductor2",
     ]
