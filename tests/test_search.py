@@ -230,7 +230,8 @@ def test_same_seed_same_pick(capsys, tmp_path, l_most):
     first = run_cli(capsys, tmp_path / "a", argv)
     second = run_cli(capsys, tmp_path / "b", argv)
     assert first[0] == second[0] == 0
-    assert first[1] == second[1]
+    # The same output but for the model file's path, which each run names for itself
+    assert first[1].replace(str(tmp_path / "a"), "") == second[1].replace(str(tmp_path / "b"), "")
     one, two = (json.loads(r[3]["json"].read_text()) for r in (first, second))
     assert one["picks"] == two["picks"]
 

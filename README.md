@@ -41,14 +41,33 @@ rates one geometry: inductance, series resistance, Q as -Im(Y11)/Re(Y11) and by 
 equation (1), self-resonance and the pi model's elements, at the three corners of the specification.
 Numbers take SI prefixes, case-sensitive (f p n u m k M G T, and meg): `100M` is 100 MHz.
 
-A geometry that breaks a kit rule is still rated, with one warning line on stderr that names the
-rule, and exit 0. The geometry study's first spiral is such a case:
+The kit's inductor cells and layout rules give least sizes only, so the command rates over the
+model's own range and refuses anything outside it with one line on stderr, exit 2, before any
+rating and with nothing written:
+
+| quantity | rated from | to | why the ends |
+| --- | --- | --- | --- |
+| dout, w, s | 1 um | 1 mm | Below, half of TM2.a and TM2.b, to catch a wrong prefix. Above, sizes near those the model has been run at, to catch a length given in metres. |
+| turns | 1.5 | 20 | The segment model's least. The crowding solve's time grows with the cube of the turns, 1 s at 20. |
+| --f | 10 MHz | the self-resonance | The self-resonance is looked for from 10 MHz. At or above the lowest f_SR of the three corners, L and Q have no meaning. |
+
+For example, `--dout 258` (258 m) gives `dowlq ind: argument --dout: dout 258 m is outside 1 um
+to 1 mm, the model's range`, and the tank spiral at `--f 20G` gives (run of 2026-12-25) `dowlq ind: argument --f:
+20 GHz is at or above the self-resonance, 8.423 GHz at slow_hot; L and Q are rated only below it`.
+A geometry whose turns leave no inner opening is refused in the same way.
+
+Inside the range, a geometry that breaks a kit rule is still rated, with one warning line on
+stderr that names the rule, and exit 0. The geometry study's first spiral is such a case:
 
     .venv/bin/dowlq ind --dout 150u --w 9.5u --s 1.5u --turns 4.5
     dowlq ind: warning: s 1.5 um is under TM2.b, 2.0 um; rated, but --model and the layout refuse it
 
-`--model` and the layout refuse that geometry with exit 2 and write nothing. Only a geometry that
-cannot exist (an inner opening of zero or less, a width or space of zero) is refused when rating.
+`--model` and the layout refuse that geometry with exit 2 and write nothing.
+
+The model file that `--model` writes (`.subckt inductor2`, the name the kit's LVS deck extracts)
+sets `tm2_rs_scale` to 1 itself, so a deck that only includes it runs at typical sheet resistance.
+In ngspice the last global `.param` in deck order wins, so a deck sets its corner after the
+`.include` of the model file. A value set before it is replaced by the file's 1.
 
 `--substrate` rates the spiral without the shield: at each port Cox ends on a substrate node that
 Rsi parallel Csi ties to ground, from the kit's 50 Ohm cm. The series resistance of the winding
@@ -72,16 +91,32 @@ searches for the spiral with the highest Q at tt whose Im(Z11)/w at 2.4 GHz lies
 2.5 nH, with its self-resonance at three times the frequency or above at every corner, dout up to
 `--dmax` (400u), width and space from the kit's rules and on the 0.01 um grid, whole turns 2 to 8
 (`--half-turns` adds the half steps). `--objective area --qmin 9 --corner slow_hot` finds the
-smallest dout that keeps Q 9 at slow_hot instead. It prints the best geometry and the best of each
-other turn count, with L, R and Q at each corner, f_SR and area, and the rating command of the best.
-`--solver optuna` takes optuna's TPE sampler instead of scipy's differential evolution; both are
-seeded (`--seed`, 1) and stop after a count of evaluations (`--evals`, 200 a turn count). `--model`,
-`--json` and `--plot` write the best's model file, the table and its L and Q from 0.5 to 10 GHz.
-A target that no geometry within the bounds reaches exits 2 and names the nearest L found.
+smallest dout that keeps Q 9 at slow_hot instead.
+
+The search prints the best geometry and the best of each other turn count, with L, R and Q at each
+corner, f_SR and area. Below the table come the best's pi model, as a rating prints it, and the
+rating command of the best. The pi model's series L is lower than the table's L, which is Im(Z11)/w
+at tt: the shunt C lifts it to about L / (1 - (f/f_SR)^2) below the self-resonance, and a line
+works that out for the best. The best's model file is written to
+`build/ind/spiral_<L>nH_<f>GHz.lib` (`_area` added for the area objective), and its path is
+printed. `--model` names another file, and `--json` and `--plot` write the table and the best's L
+and Q from 0.5 to 10 GHz. `--solver optuna` takes optuna's TPE sampler instead of scipy's
+differential evolution. Both are seeded (`--seed`, 1) and stop after a count of evaluations
+(`--evals`, 200 a turn count).
+
+`--dmax` takes the range of dout above, and a dmax that holds no spiral of the least width is
+refused. A target whose 2% band lies wholly outside what the bounds can give is refused before
+the search with that span, which runs from the Greenhouse L of the fewest turns at the least width
+and space around the least inner opening, to that of the least width and space at dmax at the
+turn count that gives most, times 9/8. The 9/8 is the most that the shunt C can lift Im(Z11)/w
+with f_SR at three times f. With the defaults the span is 0.03278 nH to 66.74 nH (`dowlq ind --L
+2.5`, 2026-12-25), so `--L 2.5` (2.5 H) is refused. A target inside the span that no geometry
+reaches exits 2 and names the nearest L found. `--L -2n` is refused as not positive.
+
 `--metal TopMetal1` searches on TopMetal1 with its own rules (TM1.a, TM1.b), but its corners still
-scale by TopMetal2's sheet resistance and temperature coefficient, and it writes no model file. The
-runs and how the search works are in `doc/inductor-study.md`; `python benchmarks/ind.py` times a
-rating and a search.
+scale by TopMetal2's sheet resistance and temperature coefficient. It writes no model file, and the
+output says so in its `model:` line. The runs and how the search works are in
+`doc/inductor-study.md`; `python benchmarks/ind.py` times a rating and a search.
 
 ## De-embedding
 

@@ -116,8 +116,12 @@ search. The solvers therefore screen on an 8 by 2 mesh, whose R_ac/R_dc at 2.4 G
 2.2% under the fine mesh's on seven geometries from 3 to 40 um wide. Each turn count scales the
 screen's winding resistance by the two meshes' ratio at one geometry of its bounds. Its six best
 screened geometries are then rated again on the model's own mesh, and only that rating decides and
-is printed. The table gives the best geometry and the best of each other turn count. Its last line
-is the rating command of the best, whose figures are the same.
+is printed. The table gives the best geometry and the best of each other turn count. Below it come
+the best's pi model, a line that relates its series L to the table's L, the path of the best's model
+file and the rating command of the best, whose figures are the same. The table's L is Im(Z11)/w at
+tt, which the shunt C lifts above the series L to about L / (1 - (f/f_SR)^2). On the
+specification's line the series L of 2.2127 nH gives 2.4813 nH by that formula, against 2.4807 nH
+rated (`make study`, 2026-12-25).
 
 Both solvers start from two corners of the box besides their own draw: the least width and space
 at the foot of the band, where the most inductance fits in dmax, and the widest turns at the least
@@ -166,6 +170,10 @@ best     2  399.52  37.91   2.19  2.4807        1.3127        1.9092        0.78
    4     5  186.94  12.69   4.68  2.5428        3.3719        4.6798        2.1629      10.592       7.629      16.515  12.84   34947
    5     6  140.22   8.21   2.79  2.5444        4.3805        5.8944        2.9216       8.415       6.252      12.619  17.04   19662
 area: dout squared; the cell adds its IND margins
+best's pi model: L 2.2127 nH, R 1.3127 Ohm (27 C, tm2_rs_scale 1, at 2.400 GHz, held), Cs 18.63 fF, Cox 196.5 fF at each port
+best's R at DC: TopMetal2 0.7602 Ohm, TopMetal1 0.03808 Ohm, TopVia2 0.006094 Ohm; TopMetal2 skin and crowding (2-D solve): R_ac/R_dc 0.8584 + 0.7801/sqrt(k), 1.6386 at typical; skin factor: TopMetal1 1.5992
+Im(Z11)/w is the pi model's L lifted by its shunt C below the self-resonance: 2.2127 nH / (1 - (2.4 GHz / 7.294 GHz)^2) = 2.4813 nH at tt, 2.4807 nH rated
+model: build/ind/spiral_2.5nH_2.4GHz.lib, .subckt inductor2 of the best
 rate it: dowlq ind --dout 399.52u --w 37.91u --s 2.19u --turns 2 --f 2.4G
 ```
 
@@ -184,6 +192,10 @@ best     4  192.44  14.54   2.07  2.5264        2.7916        3.9165        1.76
    2     3  201.90  11.80   2.13  2.5080        2.7451        3.9571        1.6720      13.042       9.046      21.414  14.59   40764
    3     2  282.57  11.83   2.01  2.4597        2.6618        3.8896        1.5895      13.203       9.034      22.113  14.71   79846
 area: dout squared; the cell adds its IND margins
+best's pi model: L 2.4320 nH, R 2.7916 Ohm (27 C, tm2_rs_scale 1, at 2.400 GHz, held), Cs 8.223 fF, Cox 59.8 fF at each port
+best's R at DC: TopMetal2 1.569 Ohm, TopMetal1 0.08225 Ohm, TopVia2 0.0449 Ohm; TopMetal2 skin and crowding (2-D solve): R_ac/R_dc 0.5941 + 1.0729/sqrt(k), 1.6670 at typical; skin factor: TopMetal1 1.5992
+Im(Z11)/w is the pi model's L lifted by its shunt C below the self-resonance: 2.4320 nH / (1 - (2.4 GHz / 12.37 GHz)^2) = 2.5271 nH at tt, 2.5264 nH rated
+model: build/ind/spiral_2.5nH_2.4GHz_area.lib, .subckt inductor2 of the best
 rate it: dowlq ind --dout 192.44u --w 14.54u --s 2.07u --turns 4 --f 2.4G
 ```
 
