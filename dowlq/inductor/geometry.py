@@ -22,12 +22,12 @@ GRID = 0.01e-6  # the layout grid, 10 nm
 
 # RANGE
 # The kit's inductor cells and layout rules set least sizes only (TM2.a and TM2.b, 2.0 um), so the
-# range that the command rates is the model's. Lengths start at 1 um, half of those rules: a
+# range that the command rates is the model's. Lengths start at half of those rules, 1 um. A
 # geometry between that and a rule is rated with the rule's warning, as the geometry study's 1.5 um
 # space is, and a length under 1 um is taken for a wrong prefix. The model has no edge of its own
-# at large sizes; 1 mm keeps it near the sizes it has been run at (the study's 150 and 200 um, the
-# search's 400 um), so a length given without its unit, in metres, lies far outside. The crowding
-# solve grows with the cube of the turns, 1 s at 20 turns.
+# at large sizes. The 1 mm keeps it near the sizes it has been run at (the study's 150 and 200 um,
+# the search's 400 um), and a length given in metres lies far outside. The crowding solve's time
+# grows with the cube of the turns, 1 s at 20 turns.
 LENGTH_RANGE = (1e-6, 1e-3)  # m, dout, w and s
 TURNS_RANGE = (1.5, 20)
 

@@ -15,8 +15,7 @@ S_MAX = 10e-6
 TURNS_MAX = 8
 TOLERANCE = 0.02    # |L / target - 1|
 FSR_FACTOR = 3.0    # f_SR at every corner over the rating frequency
-# Im(Z11)/omega over the series L with f_SR at FSR_FACTOR f, 9/8: L / (1 - (f/f_SR)^2) and less
-BOOST = 1 / (1 - FSR_FACTOR ** -2)
+BOOST = 1 / (1 - FSR_FACTOR ** -2)  # the most the shunt C lifts Im(Z11)/omega over L, 9/8
 L_CORNER = "tt"     # L is Im(Z11)/omega at f here, LB grounded, as sign-off reads it
 KEEP = 5
 DMAX = 400e-6       # m, the largest dout unless asked
