@@ -248,7 +248,7 @@ BAD = [
     (["ind", "--L", "2.5n", "--dmax", "400"], "argument --dmax: dmax 400 m is outside"),
     (["ind", "--L", "2.5n", "--dmax", "1.01m"], "argument --dmax: dmax 1.01 mm is outside"),
     (["ind", "--L", "2.5n", "--dmax", "10u"], "argument --dmax: dmax 10 um holds no spiral"),
-    (["ind", "--L", "2.5"], "argument --L: L 2.5 H is outside the search's reach, 0.03278 nH to "
+    (["ind", "--L", "2.5"], "argument --L: L 2.5 H is outside the search's reach, 0.03275 nH to "
                             "66.74 nH on TopMetal2 with dout up to 400 um"),
     (["ind", "--L", "2.5n", "--f", "2.4"], "argument --f: 2.4 Hz is under 10 MHz"),
     (["ind", "--L", "2.5n", "--dout", "300u"], "--dout"),
@@ -515,7 +515,8 @@ def test_reach_ends_are_the_bounds_extremes(reach):
     g = geometry.GRID
     assert search.BOOST == pytest.approx(9 / 8, rel=1e-12)
     assert most / search.BOOST == pytest.approx(greenhouse_l(400e-6, 2e-6, 2e-6, 8), rel=1e-12)
-    assert least == pytest.approx(greenhouse_l(14e-6, 2e-6, 2e-6, 2), rel=1e-12)
+    assert least == pytest.approx(greenhouse_l(14e-6, 2e-6, 2e-6, 2) * (1 - 1e-3), rel=1e-12)
+    least /= 1 - search.DIP
     for near in [(400e-6 - g, 2e-6, 2e-6, 8), (400e-6, 2e-6 + g, 2e-6, 8),
                  (400e-6, 2e-6, 2e-6 + g, 8), (400e-6, 2e-6, 2e-6, 7)]:
         assert greenhouse_l(*near) < most / search.BOOST
@@ -527,3 +528,14 @@ def test_reach_ends_are_the_bounds_extremes(reach):
 def test_reach_of_no_spiral_is_none():
     assert search.reach(search.Target(L=L_TARGET, f=F, dmax=13.99e-6)) is None
     assert search.reach(search.Target(L=L_TARGET, f=F, dmax=14e-6)) is not None
+
+
+@pytest.mark.parametrize("f", [10e6, F, 20e9])
+def test_least_spiral_lies_inside_the_reach(reach, f):
+    # Im(Z11)/w of the least spiral on the model's mesh at every corner. R^2 C / L takes it under
+    # its Greenhouse L by 0.009% at 10 MHz and 2.4 GHz; at 20 GHz the shunt C lifts it above.
+    sp = geometry.Spiral(14e-6, 2e-6, 2e-6, 2)
+    pm = pimodel.build(sp, f)
+    for corner in corners.read().values():
+        assert reach[0] <= pm.l_eff(f, corner)
+    assert (pm.l_eff(f, corners.read()["tt"]) < pm.L) is (f < 10e9)

@@ -16,6 +16,9 @@ TURNS_MAX = 8
 TOLERANCE = 0.02    # |L / target - 1|
 FSR_FACTOR = 3.0    # f_SR at every corner over the rating frequency
 BOOST = 1 / (1 - FSR_FACTOR ** -2)  # the most the shunt C lifts Im(Z11)/omega over L, 9/8
+# R^2 C / L takes Im(Z11)/omega under the series L, by 0.009% on the least spiral, so the least
+# end of the reach is taken 0.1% low.
+DIP = 1e-3
 L_CORNER = "tt"     # L is Im(Z11)/omega at f here, LB grounded, as sign-off reads it
 KEEP = 5
 DMAX = 400e-6       # m, the largest dout unless asked
@@ -150,8 +153,9 @@ def henry_text(x):
 def reach(target):
     """(least, most) Im(Z11)/omega that the bounds can give, or None where no spiral fits in dmax.
     The least is the Greenhouse L of the fewest turns at the least width and space around an
-    inner opening of one width; the most, that of the least width and space at dmax, at the turn
-    count that gives most, times BOOST. L falls with w and s and grows with dout and the turns."""
+    inner opening of one width, less DIP. The most is that of the least width and space at dmax,
+    at the turn count that gives most, times BOOST. L falls with w and s and grows with dout and
+    the turns."""
     w, s = rules(target.metal)
     dmax = _floor_grid(target.dmax)
 
@@ -166,7 +170,7 @@ def reach(target):
     n = fits[0]
     least = greenhouse_l(_ceil_grid(2 * n * w + 2 * (n - 1) * s + w), n)
     most = max(greenhouse_l(dmax, n) for n in fits)
-    return least, most * BOOST
+    return least * (1 - DIP), most * BOOST
 
 
 def reach_refusal(target):

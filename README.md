@@ -106,10 +106,11 @@ differential evolution. Both are seeded (`--seed`, 1) and stop after a count of 
 
 `--dmax` takes the range of dout above, and a dmax that holds no spiral of the least width is
 refused. A target whose 2% band lies wholly outside what the bounds can give is refused before
-the search with that span, which runs from the Greenhouse L of the fewest turns at the least width
-and space around the least inner opening, to that of the least width and space at dmax at the
-turn count that gives most, times 9/8. The 9/8 is the most that the shunt C can lift Im(Z11)/w
-with f_SR at three times f. With the defaults the span is 0.03278 nH to 66.74 nH (`dowlq ind --L
+the search with that span. Its low end is the Greenhouse L of the fewest turns at the least width
+and space around the least inner opening, less 0.1% for the series R, which takes Im(Z11)/w a
+little under the series L. Its high end is the Greenhouse L of the least width and space at dmax
+at the turn count that gives most, times 9/8, the most that the shunt C can lift Im(Z11)/w with
+f_SR at three times f. With the defaults the span is 0.03275 nH to 66.74 nH (`dowlq ind --L
 2.5`, 2026-12-25), so `--L 2.5` (2.5 H) is refused. A target inside the span that no geometry
 reaches exits 2 and names the nearest L found. `--L -2n` is refused as not positive.
 
