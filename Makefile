@@ -76,7 +76,7 @@ gmid-doc: venv
 # bench at fixed codes on the schematic (build/tuning, several minutes on all cores), and the
 # first part of doc/datasheet-qbpf.md from them.
 cells: venv
-	$(DOWLQ) size qbpf --f0 2.4G --bw 100M
+	$(DOWLQ) size qbpf --f0 2.4G --bw 100M -o cells
 
 tuning: venv
 	$(PY) -m dowlq.tuning

@@ -123,7 +123,8 @@ def _parser():
     sz.add_argument("--bw", type=_number, required=True,
                     help="bandwidth within the bandwidth row, e.g. 100M")
     sz.add_argument("--gain", type=_number, default=12.0, help="gain in dB (12)")
-    sz.add_argument("-o", "--out", default="cells", help="folder of qbpf.json and the cells (cells)")
+    sz.add_argument("-o", "--out", default="build/qbpf",
+                    help="folder of qbpf.json and the cells (build/qbpf; make cells writes cells)")
 
     check = sub.add_parser("check", help="the spiral's own layout checks",
                            description="Checks of a drawn cell that holds spirals.")
@@ -288,6 +289,8 @@ def find(a, argv):
             raise BadInput(f"dowlq ind: argument {option}: {why}")
     solver = a.solver or "scipy"
     seed = 1 if a.seed is None else a.seed
+    if seed < 0:
+        raise BadInput(f"dowlq ind: argument --seed: {seed}, a seed is a whole number from 0")
     counts = search.turn_counts(a.half_turns)
     evals = SEARCH_CALLS * len(counts) if a.evals is None else a.evals
     corner_set = corners.read()
@@ -398,11 +401,25 @@ def gm_id(a, argv):
     return 0
 
 
+def without_out(argv):
+    """The command as recorded in its files: the output folder left out, so that the committed
+    files read the same whichever folder a run writes."""
+    kept, skip = [], False
+    for word in argv:
+        if skip:
+            skip = False
+        elif word in ("-o", "--out"):
+            skip = True
+        elif not word.startswith(("--out=", "-o")):
+            kept.append(word)
+    return kept
+
+
 def size_block(a, argv):
     """Exit 0 with the thresholds; 2 on a target the core can't meet, writing nothing."""
-    command = "dowlq " + shlex.join(argv)
+    command = "dowlq " + shlex.join(without_out(argv))
     try:
-        size_qbpf.check_target(a.f0, a.bw)
+        size_qbpf.check_target(a.f0, a.bw, a.gain)
         _out_folder("size qbpf", a.out)
         sizing = size_qbpf.size(a.f0, a.bw, a.gain)
     except (size_qbpf.SizingError, gmid.GmidError) as e:

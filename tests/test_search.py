@@ -263,6 +263,7 @@ BAD = [
     (["ind", "--L", "2.5n", "--evals", "10"], "evals 10"),
     (["ind", "--L", "2.5n", "--solver", "cma"], "--solver"),
     (["ind", "--L", "2.5n", "--seed", "one"], "--seed"),
+    (["ind", "--L", "2.5n", "--seed", "-1"], "--seed"),
     (["ind", "--L", "2.5n", "--metal", "TopMetal1"], "--model"),
     (["ind", "--L", "2.5n", "--substrate"], "--substrate"),
     (["ind", "--L", "2.5n", "--f", "0"], "--f"),

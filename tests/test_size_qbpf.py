@@ -167,6 +167,10 @@ def sizings(monkeypatch):
     (["--f0", "2.4G", "--bw", "59.9M"], "bw 59.9 MHz lies outside"),
     (["--f0", "2.4G", "--bw", "160.1M"], "bw 160.1 MHz lies outside"),
     (["--f0", "3.5G", "--bw", "100M"], "f0 3.5 GHz lies outside"),
+    (["--f0", "2.4G", "--bw", "100M", "--gain", "8.99"], "gain 8.99 dB lies outside the gain row's"),
+    (["--f0", "2.4G", "--bw", "100M", "--gain", "15.01"], "gain 15.01 dB lies outside"),
+    (["--f0", "2.4G", "--bw", "100M", "--gain", "-3"], "gain -3 dB lies outside"),
+    (["--f0", "2.4G", "--bw", "100M", "--gain", "30"], "gain 30 dB lies outside"),
 ])
 def test_target_outside_the_rows_is_refused_before_sizing(capsys, tmp_path, sizings, argv, says):
     out = tmp_path / "out"
@@ -177,7 +181,9 @@ def test_target_outside_the_rows_is_refused_before_sizing(capsys, tmp_path, sizi
 
 
 @pytest.mark.parametrize("argv", [["--f0", "2.3G", "--bw", "100M"], ["--f0", "2.5G", "--bw", "100M"],
-                                  ["--f0", "2.4G", "--bw", "60M"], ["--f0", "2.4G", "--bw", "160M"]])
+                                  ["--f0", "2.4G", "--bw", "60M"], ["--f0", "2.4G", "--bw", "160M"],
+                                  ["--f0", "2.4G", "--bw", "100M", "--gain", "9"],
+                                  ["--f0", "2.4G", "--bw", "100M", "--gain", "15"]])
 def test_target_at_the_rows_edge_reaches_the_sizing(capsys, tmp_path, sizings, argv):
     rc = cli.main(["size", "qbpf"] + argv + ["-o", str(tmp_path / "out")])
     assert rc == 2 and "the sizing was reached" in capsys.readouterr().err and len(sizings) == 1
@@ -200,9 +206,25 @@ def test_centre_the_bank_cant_serve(f0, says):
         qbpf.size(f0, 100e6)
 
 
+def test_gain_the_supply_cant_feed():
+    # Over the gain row the command refuses first; the sizing's own refusal still holds
+    with pytest.raises(qbpf.SizingError, match="supply row"):
+        qbpf.size(2.4e9, 100e6, 30)
+
+
+def test_own_folder_by_default_and_the_command_recorded_without_it(capsys, tmp_path,
+                                                                   monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["size", "qbpf", "--f0", "2.4G", "--bw", "100M"]) == 0
+    assert "build/qbpf/qbpf.json" in capsys.readouterr().out
+    assert json.loads((tmp_path / "build" / "qbpf" / "qbpf.json").read_text())["command"] == COMMAND
+    for argv in (["-o", "cells"], ["--out", "cells"], ["-ocells"], ["--out=cells"]):
+        assert cli.without_out(["size", "qbpf", "--f0", "2.4G"] + argv + ["--bw", "100M"]) == \
+            COMMAND.split()[1:]
+
+
 @pytest.mark.parametrize("argv,says", [
     (["--f0", "2.4G", "--bw", "10M"], "bandwidth row"),
-    (["--f0", "2.4G", "--bw", "100M", "--gain", "30"], "supply row"),
     (["--f0", "2.4G", "--bw", "0"], "must be positive"),
     (["--f0", "2.4x", "--bw", "100M"], "--f0"),
 ])

@@ -365,9 +365,10 @@ def check_bw(bw, specs):
                           f"{high / 1e6:g} MHz")
 
 
-def check_target(f0, bw, limits_path=LIMITS):
-    """The command's ranges, checked before any sizing: bw within the bandwidth row and f0 within
-    the tuning rows, the band that the specification asks the core to cover."""
+def check_target(f0, bw, gain_db=12.0, limits_path=LIMITS):
+    """The command's ranges, checked before any sizing: bw within the bandwidth row, gain within
+    the gain row and f0 within the tuning rows, the band that the specification asks the core to
+    cover."""
     check_positive(f0, bw)
     _, specs = read_limits(limits_path)
     low, high = specs["tuning_low"]["max"] * 1e9, specs["tuning_high"]["min"] * 1e9
@@ -375,6 +376,10 @@ def check_target(f0, bw, limits_path=LIMITS):
         raise SizingError(f"f0 {_hz(f0)} lies outside the tuning rows' {low / 1e9:g} to "
                           f"{high / 1e9:g} GHz")
     check_bw(bw, specs)
+    gain_low, gain_high = specs["gain"]["min"], specs["gain"]["max"]
+    if not (math.isfinite(gain_db) and gain_low <= gain_db <= gain_high):
+        raise SizingError(f"gain {gain_db:g} dB lies outside the gain row's {gain_low:g} to "
+                          f"{gain_high:g} dB")
 
 
 # THE CORE

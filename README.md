@@ -166,18 +166,19 @@ corner, l, gm_id=..., vds=...)` interpolates a table.
 
     .venv/bin/dowlq size qbpf --f0 2.4G --bw 100M [--gain 12]
 
-sizes the core from the tank spiral's model and the gm/ID tables and writes `cells/qbpf.json`
-(every figure with the equation that made it, and each corner's expected threshold code) and the
-cells' schematics `cells/{cgbias,taildac,ccpair,gmstage,capbank,presc,qbpf}.spice`, rendered from
-the Jinja2 templates in `dowlq/size/templates`. It prints each corner's open bandwidth, threshold
-code, calibrated tail code and bandwidth there. A missing `-o` folder is made.
+sizes the core from the tank spiral's model and the gm/ID tables and writes `qbpf.json` (every
+figure with the equation that made it, and each corner's expected threshold code) and the cells'
+schematics `{cgbias,taildac,ccpair,gmstage,capbank,presc,qbpf}.spice`, rendered from the Jinja2
+templates in `dowlq/size/templates`, into `build/qbpf` or the `-o` folder, which is made when
+missing. It prints each corner's open bandwidth, threshold code, calibrated tail code and
+bandwidth there. The committed sizing in `cells/` is written by `make cells` alone
+(`-o cells`), and its files record the command without the folder, so a rerun leaves them
+unchanged; a test holds them to a rerun.
 
-Before any sizing, `--f0` must lie between the specification's tuning rows and `--bw` within its
-bandwidth row, so a slip of prefix (`--bw 100m` is 0.1 Hz) is refused by range, with the range in
-the message.
-A target the core can't meet (a gain the supply row can't feed, thresholds outside the
-calibration's bounds) or an `-o` that can't be made exits 2 with one line and writes nothing.
-`make cells` reruns it; a test holds the committed files to a rerun.
+Before any sizing, `--f0` must lie between the specification's tuning rows, `--bw` within its
+bandwidth row and `--gain` within its gain row, so a slip of prefix (`--bw 100m` is 0.1 Hz) is
+refused by range, with the range in the message. A target the core can't meet (thresholds outside
+the calibration's bounds) or an `-o` that can't be made exits 2 with one line and writes nothing.
 
 `make tuning` runs the core on its schematic at fixed codes with CAL_EN low at the three corners
 (`benches/tuning.sp.j2`): the centre at each cap code, bandwidth and gain against the tail code at
