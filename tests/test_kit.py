@@ -64,15 +64,20 @@ def test_missing_or_garbled_rules_fail(tmp_path):
     _one_line_error(bad, kit.read_rules)
 
 
+def kit_pdf_text(name):
+    """One of the kit's PDFs in libs.doc/doc as text, its whitespace runs made single spaces."""
+    exe = shutil.which("pdftotext")
+    assert exe, f"pdftotext (poppler-utils) is needed to read {name}"
+    pdf = kit.pdk_root() / "libs.doc" / "doc" / name
+    text = subprocess.run([exe, "-layout", str(pdf), "-"], capture_output=True, text=True,
+                          check=True).stdout
+    return " ".join(text.split())
+
+
 def test_constants_against_the_process_specification():
     """The temperature coefficients and the TopMetal2 spread that kit.py quotes, read from the
     process specification PDF (section 2.13)."""
-    exe = shutil.which("pdftotext")
-    assert exe, "pdftotext (poppler-utils) is needed to read the process specification"
-    pdf = kit.pdk_root() / "libs.doc" / "doc" / "SG13G2_os_process_spec.pdf"
-    text = subprocess.run([exe, "-layout", str(pdf), "-"], capture_output=True, text=True,
-                          check=True).stdout
-    flat = " ".join(text.split())
+    flat = kit_pdf_text("SG13G2_os_process_spec.pdf")
     assert re.search(r"TC1RSTM2 ppm/K 3800", flat)
     assert re.search(r"TC1RSTM1 ppm/K 3700", flat)
     assert re.search(r"RSTM2 m\S* 7\.5 11 14\.5", flat)
@@ -94,12 +99,7 @@ def test_mos_sizes(device):
 def test_least_sizes_against_the_layout_rules():
     """The least L and W against the layout rules PDF: Gat.a1 and Gat.a2 (section 5.8, GatPoly
     width for the channel length of the 1.2 V NFET and PFET) and Act.a (section 5.5)."""
-    exe = shutil.which("pdftotext")
-    assert exe, "pdftotext (poppler-utils) is needed to read the layout rules"
-    pdf = kit.pdk_root() / "libs.doc" / "doc" / "SG13G2_os_layout_rules.pdf"
-    text = subprocess.run([exe, "-layout", str(pdf), "-"], capture_output=True, text=True,
-                          check=True).stdout
-    flat = " ".join(text.split())
+    flat = kit_pdf_text("SG13G2_os_layout_rules.pdf")
     gate = {m[0]: float(m[1]) for m in re.findall(
         r"(Gat\.a[12]) Min\. GatPoly width for channel length of 1\.2 V [NP]FET (\S+)", flat)}
     active = re.search(r"Act\.a Min\. Activ width (\S+)", flat)
