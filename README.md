@@ -52,8 +52,9 @@ rating and with nothing written:
 | --f | 10 MHz | the self-resonance | The self-resonance is looked for from 10 MHz. At or above the lowest f_SR of the three corners, L and Q have no meaning. |
 
 For example, `--dout 258` (258 m) gives `dowlq ind: argument --dout: dout 258 m is outside 1 um
-to 1 mm, the model's range`, and the tank spiral at `--f 20G` gives (run of 2026-12-25) `dowlq ind: argument --f:
-20 GHz is at or above the self-resonance, 8.423 GHz at slow_hot; L and Q are rated only below it`.
+to 1 mm, the model's range`, and the tank spiral at `--f 20G` gives `dowlq ind: argument --f:
+20 GHz is at or above the self-resonance, 8.423 GHz at slow_hot; L and Q are rated only below it`
+(both run on 2026-12-25).
 A geometry whose turns leave no inner opening is refused in the same way.
 
 Inside the range, a geometry that breaks a kit rule is still rated, with one warning line on
@@ -131,9 +132,9 @@ last of them, `--plot` draws L and Q against frequency.
 Each method runs by subtraction and by the geometry study's cascade of ABCD matrices, the same
 algebra, so their gap is rounding. The bound on it comes from the files' digits: each number is
 raised by half a unit in its last printed digit, both routes are rerun, and the moves are summed,
-plus 1e-9 for float64. The last line printed gives the gap and the bound where the gap comes closest to
-its bound.
-Exit 1 means the gap is over the bound somewhere, and the line names both. Nothing is written then.
+plus 1e-9 for float64. The last line printed gives the gap and the bound where the gap comes
+closest to its bound. Exit 1 means the gap is over the bound somewhere, and the line names both.
+Nothing is written then.
 
 A file that can't be read exits 2 with one line naming the file and line, and nothing is written.
 This covers a frequency list that does not rise, a short record, a word that is not a number, an
