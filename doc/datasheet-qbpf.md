@@ -184,6 +184,26 @@ signoff/qbpf.toml`, 2026-12-25). `.ci/run` on a clean clone of commit 56424e3, h
 (`taskset -c 0,1`), took 54.2 minutes in all, 50.9 of them in this sign-off. That is over the
 plan's 42 minutes for the sign-off, and within the specification's 60 for all of CI by 5.8 minutes.
 
+On a slower host the same CI does not fit. There `benchmarks/ind.py` rates its spiral in 91.05 ms
+against 52.9, and the tt filter deck took 292 CPU seconds against 131.1. `.ci/run` on a clean clone
+of commit 7cc78a7, held to 2 cores, took 80.2 minutes, 75.4 of them in this sign-off, over the
+specification's 60 (2026-12-25). Two changes of the transient's numerics were tried there in hand
+runs of the filter deck at the three corners (2026-12-25):
+
+| change | tt | slow_hot | fast_cold |
+| --- | --- | --- | --- |
+| maximum step 14 ps (the bench) | f_osc 2.36005 GHz, cap 7, tail 4 | 2.2652 GHz, cap 4, tail 7 | 2.46809 GHz, cap 9, tail 2 |
+| maximum step 28 ps | 2.3502 GHz, cap 7, tail 4 | 2.2558 GHz, cap 4, tail 7 | 2.46201 GHz, cap 10, tail 2 |
+| maximum step 50 ps | 2.35293 GHz, cap 7, tail 4 | 2.25618 GHz, cap 4, tail 8 | 2.4622 GHz, cap 10, tail 2 |
+
+A looser step moves the count's frequency by 5.9 to 9.9 MHz, outside the 2 MHz that the plan
+allows, and moves the codes, so the bench keeps 14 ps. The runs at 28 and 50 ps took 187 to 234
+CPU seconds with six runs sharing the machine, so they were not timed alone. The 14 ps row is that CI run's
+sign-off. With trtol held at 7 for the XSPICE devices (`.option xtrtol=7`, where ngspice otherwise
+lowers it to 1) the tt transient ran its first 0.92 us in 112 CPU seconds, 122 a microsecond,
+against about 125 for the bench as it is (292 CPU seconds for the whole run, of which the cost
+table's run spent 91% in the transient). That run was stopped there.
+
 The calibration transient costs 56.6 CPU seconds per simulated microsecond (the table above), over
 the 40 that the plan allows the schematic bench. Three changes were tried:
 
