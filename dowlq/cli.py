@@ -279,7 +279,7 @@ def find(a, argv):
     if objective == "q" and a.qmin is not None:
         raise BadInput("dowlq ind: argument --qmin: only --objective area uses it")
     if not a.L > 0:
-        raise BadInput(f"dowlq ind: argument --L: {search.henry_text(a.L)}, L must be positive")
+        raise BadInput(f"dowlq ind: argument --L: {units.format(a.L, 'H')}, L must be positive")
     target = search.Target(L=a.L, f=a.f, metal=a.metal,
                            dmax=search.DMAX if a.dmax is None else a.dmax, objective=objective,
                            qmin=a.qmin, corner=a.corner or "tt", half_turns=a.half_turns)

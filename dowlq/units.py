@@ -36,11 +36,12 @@ def parse(text):
 
 
 def format(x, unit="", digits=4):
-    """Write x with the prefix that leaves one to three digits before the point."""
+    """Write x with the prefix that leaves one to three digits before the point: 2.5n, or with a
+    unit 2.5 nH."""
     if x == 0 or not math.isfinite(x):
-        return f"{x:g}{unit}" if not unit else f"{x:g} {unit}"
+        return f"{x:g} {unit}" if unit else f"{x:g}"
     exp = int(math.floor(math.log10(abs(x)) / 3) * 3)
     exp = max(-15, min(12, exp))
     names = {-15: "f", -12: "p", -9: "n", -6: "u", -3: "m", 0: "", 3: "k", 6: "M", 9: "G", 12: "T"}
-    s = f"{x / 10 ** exp:.{digits}g}{names[exp]}"
-    return f"{s} {unit}".rstrip() if unit else s
+    number = f"{x / 10 ** exp:.{digits}g}"
+    return f"{number} {names[exp]}{unit}" if unit else number + names[exp]

@@ -182,7 +182,7 @@ REFUSED = [
      "argument --dout: dout 2 mm is outside 1 um to 1 mm"),
     (["ind", "--dout", "258u", "--w", "26", "--s", "2u", "--turns", "4"], "argument --w: w 26 m"),
     (["ind", "--dout", "258u", "--w", "26n", "--s", "2u", "--turns", "4"],
-     "argument --w: w 0.026 um is outside"),
+     "argument --w: w 26 nm is outside"),
     (["ind", "--dout", "258u", "--w", "26u", "--s", "2", "--turns", "4"], "argument --s: s 2 m"),
     (["ind", "--dout", "258u", "--w", "26u", "--s", "2u", "--turns", "40"],
      "argument --turns: turns 40 is outside 1.5 to 20"),

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from dowlq import cli, corners, kit, section, searchdoc
+from dowlq import cli, corners, kit, section, searchdoc, units
 from dowlq.inductor import geometry, greenhouse, pimodel, search, searchview
 from test_model_file import run_bare
 
@@ -244,7 +244,7 @@ BAD = [
     (["ind", "--L", "2.5n", "--bogus", "1"], "--bogus"),
     (["ind", "--L=-2.5n"], "argument --L: -2.5 nH, L must be positive"),
     (["ind", "--L", "-2.5n"], "argument --L: -2.5 nH, L must be positive"),
-    (["ind", "--L", "2.5n", "--dmax", "0"], "argument --dmax: dmax 0 um is outside 1 um to 1 mm"),
+    (["ind", "--L", "2.5n", "--dmax", "0"], "argument --dmax: dmax 0 m is outside 1 um to 1 mm"),
     (["ind", "--L", "2.5n", "--dmax", "400"], "argument --dmax: dmax 400 m is outside"),
     (["ind", "--L", "2.5n", "--dmax", "1.01m"], "argument --dmax: dmax 1.01 mm is outside"),
     (["ind", "--L", "2.5n", "--dmax", "10u"], "argument --dmax: dmax 10 um holds no spiral"),
@@ -502,7 +502,7 @@ def test_reach_ends(reach, end, factor, ok):
     why = search.reach_refusal(search.Target(L=edge * factor, f=F))
     assert (why is None) is ok, why
     if not ok:
-        assert why.startswith(f"L {search.henry_text(edge * factor)} is outside the search's reach")
+        assert why.startswith(f"L {units.format(edge * factor, 'H')} is outside the search's reach")
 
 
 def greenhouse_l(dout, w, s, n):

@@ -51,3 +51,10 @@ def test_garbled_numbers_fail(bad):
 def test_format_round_trip():
     for x in (2.5e-9, 2.4e9, 150e-6, 100e6, 4.5):
         assert math.isclose(units.parse(units.format(x, digits=12)), x, rel_tol=1e-9)
+
+
+@pytest.mark.parametrize("x,unit,text", [(0.1, "Hz", "100 mHz"), (2.4e9, "Hz", "2.4 GHz"),
+                                         (-2e-9, "H", "-2 nH"), (258, "m", "258 m"),
+                                         (258e-6, "m", "258 um"), (0, "m", "0 m")])
+def test_format_with_a_unit_joins_the_prefix_to_it(x, unit, text):
+    assert units.format(x, unit) == text

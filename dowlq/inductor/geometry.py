@@ -16,7 +16,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from dowlq import kit
+from dowlq import kit, units
 
 GRID = 0.01e-6  # the layout grid, 10 nm
 
@@ -86,16 +86,8 @@ def um_text(x):
     return text + "0" if text.endswith(".") else text
 
 
-def length_text(x):
-    """A length in um, mm or m, whichever keeps it readable: 258 um, 2 mm, 258 m."""
-    for scale, unit in ((1e-3, "um"), (1.0, "mm")):
-        if abs(x) < scale:
-            return f"{x / scale * 1e3:.4g} {unit}"
-    return f"{x:.4g} m"
-
-
 def length_range():
-    return f"{length_text(LENGTH_RANGE[0])} to {length_text(LENGTH_RANGE[1])}"
+    return f"{units.format(LENGTH_RANGE[0], 'm')} to {units.format(LENGTH_RANGE[1], 'm')}"
 
 
 def check_range(sp):
@@ -104,7 +96,7 @@ def check_range(sp):
     low, high = LENGTH_RANGE
     for name, v in (("dout", sp.dout), ("w", sp.w), ("s", sp.s)):
         if not low <= v <= high:
-            raise GeometryError(f"{name} {length_text(v)} is outside {length_range()}, "
+            raise GeometryError(f"{name} {units.format(v, 'm')} is outside {length_range()}, "
                                 f"the model's range")
     if not TURNS_RANGE[0] <= sp.turns <= TURNS_RANGE[1]:
         raise GeometryError(f"turns {sp.turns:g} is outside {TURNS_RANGE[0]:g} to "

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from dowlq import corners, kit
+from dowlq import corners, kit, units
 from dowlq.inductor import crowding, geometry, greenhouse, pimodel
 from dowlq.inductor.sheet import inductance as sheet_l
 
@@ -128,10 +128,10 @@ def dmax_refusal(target):
     """One line when dmax lies outside the range of dout or holds no spiral, else None."""
     low, high = geometry.LENGTH_RANGE
     if not low <= target.dmax <= high:
-        return (f"dmax {geometry.length_text(target.dmax)} is outside {geometry.length_range()}, "
+        return (f"dmax {units.format(target.dmax, 'm')} is outside {geometry.length_range()}, "
                 f"the model's range of dout")
     if reach(target) is None:
-        return (f"dmax {geometry.length_text(target.dmax)} holds no spiral of "
+        return (f"dmax {units.format(target.dmax, 'm')} holds no spiral of "
                 f"{rules(target.metal)[0] * 1e6:g} um turns")
     return None
 
@@ -140,14 +140,6 @@ def model_path(target):
     """Where the search writes the best's model file unless --model names one."""
     name = f"spiral_{target.L * 1e9:g}nH_{target.f / 1e9:g}GHz"
     return f"{MODEL_FOLDER}/{name}{'_area' if target.objective == 'area' else ''}.lib"
-
-
-def henry_text(x):
-    """An inductance in nH, uH, mH or H, whichever keeps it readable."""
-    for scale, unit in ((1e-6, "nH"), (1e-3, "uH"), (1.0, "mH")):
-        if abs(x) < scale:
-            return f"{x / scale * 1e3:.4g} {unit}"
-    return f"{x:.4g} H"
 
 
 def reach(target):
@@ -178,9 +170,9 @@ def reach_refusal(target):
     first)."""
     least, most = reach(target)
     if target.L * (1 + TOLERANCE) < least or target.L * (1 - TOLERANCE) > most:
-        return (f"L {henry_text(target.L)} is outside the search's reach, {least * 1e9:.4g} nH to "
-                f"{most * 1e9:.4g} nH on {target.metal} with dout up to "
-                f"{geometry.length_text(target.dmax)}")
+        return (f"L {units.format(target.L, 'H')} is outside the search's reach, "
+                f"{least * 1e9:.4g} nH to {most * 1e9:.4g} nH on {target.metal} with dout up to "
+                f"{units.format(target.dmax, 'm')}")
     return None
 
 

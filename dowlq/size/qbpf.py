@@ -342,13 +342,6 @@ def outside_row(plan, bw_low, bw_high):
 
 # THE TARGET
 
-def _hz(value):
-    # units.format writes 100m; the message wants 100 mHz, so that a slip of prefix shows
-    text = units.format(value, digits=6)
-    number = text.rstrip("fpnumkMGT")
-    return f"{number} {text[len(number):]}Hz"
-
-
 def check_positive(f0, bw):
     if not all(math.isfinite(v) and v > 0 for v in (f0, bw)):
         raise SizingError(f"f0 {f0:g} Hz and bw {bw:g} Hz must be positive")
@@ -361,8 +354,8 @@ def bw_row(specs):
 def check_bw(bw, specs):
     low, high = bw_row(specs)
     if not low <= bw <= high:
-        raise SizingError(f"bw {_hz(bw)} lies outside the bandwidth row's {low / 1e6:g} to "
-                          f"{high / 1e6:g} MHz")
+        raise SizingError(f"bw {units.format(bw, 'Hz', digits=6)} lies outside the bandwidth "
+                          f"row's {low / 1e6:g} to {high / 1e6:g} MHz")
 
 
 def check_target(f0, bw, gain_db=12.0, limits_path=LIMITS):
@@ -373,8 +366,8 @@ def check_target(f0, bw, gain_db=12.0, limits_path=LIMITS):
     _, specs = read_limits(limits_path)
     low, high = specs["tuning_low"]["max"] * 1e9, specs["tuning_high"]["min"] * 1e9
     if not low * (1 - 1e-9) <= f0 <= high * (1 + 1e-9):
-        raise SizingError(f"f0 {_hz(f0)} lies outside the tuning rows' {low / 1e9:g} to "
-                          f"{high / 1e9:g} GHz")
+        raise SizingError(f"f0 {units.format(f0, 'Hz', digits=6)} lies outside the tuning "
+                          f"rows' {low / 1e9:g} to {high / 1e9:g} GHz")
     check_bw(bw, specs)
     gain_low, gain_high = specs["gain"]["min"], specs["gain"]["max"]
     if not (math.isfinite(gain_db) and gain_low <= gain_db <= gain_high):
