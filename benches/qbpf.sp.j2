@@ -62,11 +62,13 @@ CLP outp 0 50f
 CLN outn 0 50f
 
 * TANK NOISE
-* The tank starts from noise as in silicon: a seeded Gaussian current at the tank's thermal level,
-* 4kT/R at 2.4 GHz with R 802 Ohm across the tank (tt's open bandwidth) and T 300 K. Each hold is
-* a breakpoint, so the hold is 100 ps and not the 14 ps step; the variance is raised by 1/sinc^2 of
-* the hold at 2.4 GHz (0.83).
-ITN outp outn dc 0 trrandom(2 100p 0 0.353u 0)
+* The tank starts from noise as in silicon: 4kT/R across the tank, with R 802 Ohm (tt's open
+* bandwidth) and T 300 K, as tones 2 MHz apart from 1.901 to 2.899 GHz, each of the same power
+* and a fixed phase. Each of eight interleaved groups is turned by a phase that the run's seed
+* draws (trrandom held over the run), so each sample has its own noise. Sine sources set no
+* breakpoints; the trrandom source with a 100 ps hold that this replaces added 40% to the
+* transient's timepoints. The 1 Ohm nodes are noiseless, so the noise analysis sees none of it.
+{{ noise }}
 
 XDUT vdd 0 inp inn outp outn cap3 cap2 cap1 cap0 tail3 tail2 tail1 tail0 cal_en div qbpf
 

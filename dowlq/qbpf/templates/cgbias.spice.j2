@@ -1,7 +1,7 @@
 * {{ header }}
-* PTAT reference: the base-emitter voltages of one HBT and {{ hbt_ratio }} in parallel over rppd, so its
-* current is UT ln({{ hbt_ratio }})/R. NB biases the DAC's units and the input tail, VCAS the DAC's cascode,
-* VBIN the input pair's gates during calibration.
+* PTAT reference: the base-emitter voltages of one HBT and one of {{ hbt_ratio }} emitters over
+* rppd, so its current is UT ln({{ hbt_ratio }})/R. NB biases the DAC's units and the input tail,
+* VCAS the DAC's cascode, VBIN the input pair's gates during calibration.
 .subckt cgbias VDD VSS NB PG VBIN VCAS
 
 * CORE
@@ -11,9 +11,7 @@ XMPA B PG VDD VDD sg13_lv_pmos w={{ pmirror.w }} l={{ l_pmirror }} ng={{ pmirror
 XMPB A PG VDD VDD sg13_lv_pmos w={{ pmirror.w }} l={{ l_pmirror }} ng={{ pmirror.ng }}
 XMPG PG PG VDD VDD sg13_lv_pmos w={{ pmirror.w }} l={{ l_pmirror }} ng={{ pmirror.ng }}
 XQA B A VSS VSS npn13G2 Nx=1
-{% for k in range(hbt_ratio) -%}
-XQB{{ k }} A A E VSS npn13G2 Nx=1
-{% endfor -%}
+XQB A A E VSS npn13G2 Nx={{ hbt_ratio }}
 XR1 E VSS VSS rppd w={{ r_w }} l={{ r_l }}
 XMF PG B VSS VSS sg13_lv_nmos w={{ w_follower }} l={{ l_mirror }}
 * B is the loop's dominant pole: without the cap the loop rang at every corner.
