@@ -65,6 +65,12 @@ module qbpf_cal #(
     wire [9:0] low_now  = (!last_kept && !low_known) ? window : count_low;
     wire [9:0] high_now = (last_kept && sar != 4'd15) ? window : count_high;
 
+    // Absolute distances from the target. A recount in the NEIGHBOUR window can land a count or
+    // two past the target, where a plain difference wraps (a filter bench run at slow_hot,
+    // 2026-12-26).
+    wire [9:0] low_distance  = (low_now > target) ? low_now - target : target - low_now;
+    wire [9:0] high_distance = (high_now > target) ? high_now - target : target - high_now;
+
     // A window of the given length in REF cycles opens on the next edge, in the given state
     task automatic open_window(input [2:0] cycles, input [2:0] next);
         begin
@@ -199,7 +205,7 @@ module qbpf_cal #(
                         cap <= 4'd0;
                         failed;
                     end else begin
-                        cap       <= (target - high_now < low_now - target) ? sar + 4'd1 : sar;
+                        cap       <= (high_distance < low_distance) ? sar + 4'd1 : sar;
                         // Step 3: the threshold again, at the kept cap code
                         second    <= 1'b1;
                         sar       <= 4'd0;

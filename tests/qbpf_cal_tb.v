@@ -20,6 +20,7 @@ module qbpf_cal_tb;
 
     // THE VECTOR
     integer file, got, n, k, cycles, startup, quiet_from, mismatches;
+    integer glitch_at, glitch_edges, line_end;
     integer thresholds [0:15];
     integer edges [0:15];
     integer want_rst [0:511];
@@ -44,9 +45,17 @@ module qbpf_cal_tb;
             $display("ERROR can't open %0s", path);
             $finish;
         end
-        got = $fscanf(file, "%d %d %d %d", value, startup, quiet_from, cycles);
-        if (got != 4 || cycles > 512) begin
-            $display("ERROR %0s: a header of target, start-up, quiet cycle and cycles", path);
+        // Icarus reads x, z and ? as numbers, and %d runs on past the end of a line, so the header
+        // must give six numbers that are not x and then end
+        got = $fscanf(file, "%d %d %d %d %d %d", value, startup, quiet_from, cycles, glitch_at,
+                      glitch_edges);
+        line_end = $fgetc(file);
+        while (line_end == " ") line_end = $fgetc(file);
+        if (got != 6 || line_end != "\n" ||
+            ^{value, startup, quiet_from, cycles, glitch_at, glitch_edges} === 1'bx ||
+            cycles > 512 || glitch_at < -1 || glitch_edges < 0) begin
+            $display("ERROR %0s: a header of target, start-up, quiet cycle, cycles, glitch cycle and glitch edges",
+                     path);
             $finish;
         end
         target = value[9:0];
@@ -91,6 +100,7 @@ module qbpf_cal_tb;
                 wait_cycles = (startup + (tail - threshold + 1) - 1) / (tail - threshold + 1);
                 if (age > wait_cycles) emit = edges[cap];
             end
+            if (n == glitch_at) emit = emit + glitch_edges;
             for (k = 0; k < emit; k = k + 1) begin
                 #(10000 / emit);
                 div = ~div;

@@ -16,7 +16,8 @@ import vectors
 
 ROOT = Path(__file__).resolve().parent.parent
 VECTORS = ROOT / "tests" / "cases" / "cal"
-FAULTS = ["cal_no_neighbour", "cal_backoff_step1", "cal_window_short", "cal_neighbour_exact"]
+FAULTS = ["cal_no_neighbour", "cal_backoff_step1", "cal_window_short", "cal_neighbour_exact",
+          "cal_neighbour_wrap"]
 CASES = {case.name: case for case in calmodel.CASES}
 SAYS = {fault["name"]: fault["says"] for fault in
         tomllib.loads((ROOT / "signoff" / "qbpf.toml").read_text())["fault"]}
@@ -160,11 +161,47 @@ def test_planted_fault_is_caught(tmp_path, fault):
 
 def test_a_garbled_vector_gives_no_verdict(tmp_path):
     bad = tmp_path / "garbled.vec"
-    bad.write_text("240 2 -1 90\n" + "8 " * 16 + "\n" + "60 " * 16 + "\n0 0 8 0 x\n")
+    bad.write_text("240 2 -1 90 -1 0\n" + "8 " * 16 + "\n" + "60 " * 16 + "\n0 0 8 0 x\n")
     with pytest.raises(calrun.CalError, match="no verdict"):
         calrun.icarus([bad])
     with pytest.raises(calrun.CalError, match="no verdict"):
         calrun.icarus([tmp_path / "absent.vec"])
+
+
+# Icarus reads x, z and ? as numbers and would read a short header on into the thresholds
+@pytest.mark.parametrize("header", [
+    "241 2 -1 90 46 x",
+    "241 2 -1 90 46 ?",
+    "241 2 -1 90 x 2",
+    "241 2 -1 90 46 2x",
+    "241 2 -1 90 46",
+    "241 2 -1 90",
+    "241 2 -1 90 46 2 0",
+    "24x 2 -1 90 46 2",
+    "241 2 -1 90 -2 2",
+    "241 2 -1 90 46 -1",
+])
+def test_a_garbled_header_gives_no_verdict(tmp_path, header):
+    lines = (VECTORS / "recount_above_nearer.vec").read_text().splitlines()
+    assert lines[0] == "241 2 -1 90 46 2"
+    bad = tmp_path / "garbled.vec"
+    bad.write_text("\n".join([header] + lines[1:]) + "\n")
+    with pytest.raises(calrun.CalError, match="no verdict"):
+        calrun.icarus([bad])
+
+
+# recount_above_farther's outputs keep code 5, which needs code 6's recount at 244 or more: a
+# glitch of at least 4 edges in one of the fifth window's cycles, 46 to 49
+@pytest.mark.parametrize("glitch_at,glitch_edges,verdict", [
+    (46, 5, "PASS"), (49, 5, "PASS"), (45, 5, "FAIL"), (50, 5, "FAIL"), (-1, 5, "FAIL"),
+    (46, 4, "PASS"), (46, 3, "FAIL"),
+])
+def test_the_bench_places_the_glitch(tmp_path, glitch_at, glitch_edges, verdict):
+    lines = (VECTORS / "recount_above_farther.vec").read_text().splitlines()
+    assert lines[0] == "241 2 -1 90 46 5"
+    moved = tmp_path / "moved.vec"
+    moved.write_text("\n".join([f"241 2 -1 90 {glitch_at} {glitch_edges}"] + lines[1:]) + "\n")
+    assert calrun.icarus([moved])["moved"]["verdict"] == verdict
 
 
 def test_a_failing_line_counts_the_cycles_that_differ():
@@ -207,6 +244,15 @@ def test_committed_section_is_a_rerun(icarus, cover):
     clean, _ = calrun.lint()
     lines = calrun.section(icarus, clean, cover)
     assert section.splice(text, lines, str(doc), calrun.BEGIN, calrun.END) == text
+
+
+def test_coverage_of_a_garbled_vector_fails(tmp_path):
+    # The Verilator build prints the bench's ERROR and then a PASS of 0 cycles
+    lines = (VECTORS / "nominal.vec").read_text().splitlines()
+    bad = tmp_path / "garbled.vec"
+    bad.write_text("\n".join(["240 2 -1 90 -1"] + lines[1:]) + "\n")
+    with pytest.raises(calrun.CalError, match="garbled.vec: the bench gave no verdict"):
+        calrun.coverage([bad])
 
 
 def test_coverage_is_counted(cover):

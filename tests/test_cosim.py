@@ -11,7 +11,8 @@ from dowlq.cal import cosim
 import vectors
 
 ROOT = Path(__file__).resolve().parent.parent
-NAMES = ["nominal", "moves_by_2", "quiet_at_step_2", "target_below_code_15", "reset_in_step_3"]
+NAMES = ["nominal", "moves_by_2", "quiet_at_step_2", "target_below_code_15", "reset_in_step_3",
+         "recount_above_farther"]
 
 
 @pytest.fixture(scope="module")
@@ -55,6 +56,48 @@ def test_a_garbled_vector_fails(library, tmp_path, capsys):
         cosim.run_vector(garbled, library, tmp_path / "runs")
     assert cosim.main([str(garbled)]) == 1
     assert capsys.readouterr().out.startswith("FAIL garbled: ")
+
+
+# A garbled header, and the glitch's fields just past their limits (59 edges more than
+# code 0's 66 reach 125, the densest burst the PWL source takes)
+@pytest.mark.parametrize("header,message", [
+    ("241 2 -1 90 46 x", "garbled.vec:1: not a line of integers"),
+    ("241 2 -1 90 4.6 5", "garbled.vec:1: not a line of integers"),
+    ("24x 2 -1 90 46 5", "garbled.vec:1: not a line of integers"),
+    ("241 2 -1 90 46", "garbled.vec:1: 5 numbers, 6 expected"),
+    ("241 2 -1 90", "garbled.vec:1: 4 numbers, 6 expected"),
+    ("241 2 -1 90 46 5 0", "garbled.vec:1: 7 numbers, 6 expected"),
+    ("241 2 -1 90 -2 5", "garbled.vec:1: glitch cycle outside -1 to 512"),
+    ("241 2 -1 90 513 5", "garbled.vec:1: glitch cycle outside -1 to 512"),
+    ("241 2 -1 90 46 -1", "garbled.vec:1: glitch edges outside 0 to 59"),
+    ("241 2 -1 90 46 60", "garbled.vec:1: glitch edges outside 0 to 59"),
+])
+def test_a_garbled_header_fails(library, tmp_path, capsys, header, message):
+    lines = (cosim.VECTORS / "recount_above_farther.vec").read_text().splitlines()
+    garbled = tmp_path / "garbled.vec"
+    garbled.write_text("\n".join([header] + lines[1:]) + "\n")
+    with pytest.raises(cosim.CosimError, match=message):
+        cosim.read_vector(garbled)
+    assert cosim.main(["--library", str(library), str(garbled)]) == 1
+    assert capsys.readouterr().out.startswith(f"FAIL garbled: {message}")
+
+
+@pytest.mark.parametrize("glitch_at,glitch_edges", [(-1, 0), (512, 0), (46, 0), (46, 59)])
+def test_a_header_at_the_limits_is_read(tmp_path, glitch_at, glitch_edges):
+    lines = (cosim.VECTORS / "recount_above_farther.vec").read_text().splitlines()
+    edge = tmp_path / "edge.vec"
+    edge.write_text("\n".join([f"241 2 -1 90 {glitch_at} {glitch_edges}"] + lines[1:]) + "\n")
+    tank = cosim.read_vector(edge).tank
+    assert (tank.glitch_at, tank.glitch_edges) == (glitch_at, glitch_edges)
+
+
+def test_the_glitch_adds_its_edges_in_its_cycle():
+    vector = cosim.read_vector(cosim.VECTORS / "recount_above_farther.vec")
+    assert (vector.tank.glitch_at, vector.tank.glitch_edges) == (46, 5)
+    times = cosim.div_edges(vector)
+    per_cycle = [sum(n * cosim.PERIOD_PS <= t < (n + 1) * cosim.PERIOD_PS for t in times)
+                 for n in (45, 46, 47)]
+    assert per_cycle == [61, 65, 60]
 
 
 def test_a_short_vector_fails(library, tmp_path):

@@ -27,6 +27,8 @@ RAMP_PS = 20            # rise and fall of every driven edge
 BRIDGE_DELAY = "10p"
 LEVEL = 0.1             # within this fraction of VDD from a rail is a logic level
 MAX_CYCLES = 512
+# Denser DIV edges than this in one cycle, a glitch's among them, would merge the PWL ramps
+MAX_EDGES = BURST_PS // (4 * RAMP_PS)
 TIME_LIMIT_S = 300
 LOG_LINES = 12
 
@@ -105,16 +107,18 @@ def read_vector(path):
         if any(not low <= v <= high for v in values):
             raise CosimError(f"{path.name}:{index + 1}: {what} outside {low} to {high}")
 
-    target, startup, quiet_from, cycles = numbers(0, 4, "target, start-up, quiet cycle, cycles")
+    target, startup, quiet_from, cycles, glitch_at, glitch_edges = numbers(
+        0, 6, "target, start-up, quiet cycle, cycles, glitch cycle, glitch edges")
     within(0, [target], 0, 1023, "target")
     within(0, [cycles], 1, MAX_CYCLES, "cycles")
     within(0, [startup], 0, MAX_CYCLES, "start-up")
     within(0, [quiet_from], -1, MAX_CYCLES, "quiet cycle")
+    within(0, [glitch_at], -1, MAX_CYCLES, "glitch cycle")
     thresholds = numbers(1, 16, "thresholds")
     within(1, thresholds, 0, calmodel.NEVER, "a threshold")
     edges = numbers(2, 16, "DIV edges a cycle")
-    # Denser edges than this would merge the ramps of the PWL source
-    within(2, edges, 0, BURST_PS // (4 * RAMP_PS), "DIV edges a cycle")
+    within(2, edges, 0, MAX_EDGES, "DIV edges a cycle")
+    within(0, [glitch_edges], 0, MAX_EDGES - max(edges), "glitch edges")
     if len(lines) != 3 + cycles:
         raise CosimError(f"{path.name}: {len(lines) - 3} cycle lines, the header says {cycles}")
 
@@ -126,7 +130,7 @@ def read_vector(path):
         within(index, [rst_n, start, cal_en, done, fail], 0, 1, "a logic level")
         inputs.append((rst_n, start))
         outputs.append((cap, tail, cal_en, done, fail))
-    tank = calmodel.Tank(thresholds, edges, startup, quiet_from)
+    tank = calmodel.Tank(thresholds, edges, startup, quiet_from, glitch_at, glitch_edges)
     return Vector(path.stem, target, tank, inputs, outputs)
 
 
@@ -135,7 +139,7 @@ def div_edges(vector):
     cycle's edges from the codes it has just read; here they come from the vector's codes, which
     are the same up to the first cycle that differs, and that cycle fails."""
     tank = calmodel.Tank(list(vector.tank.thresholds), list(vector.tank.edges), vector.tank.startup,
-                         vector.tank.quiet_from)
+                         vector.tank.quiet_from, vector.tank.glitch_at, vector.tank.glitch_edges)
     times = []
     for n, ((rst_n, _), (cap, tail, *_)) in enumerate(zip(vector.inputs, vector.outputs)):
         if not rst_n:

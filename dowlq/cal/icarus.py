@@ -109,7 +109,10 @@ def coverage(vectors, rtl=RTL):
             q = subprocess.run([str(program), f"+vector={vector}",
                                 f"+verilator+coverage+file+{name}"], capture_output=True,
                                text=True, timeout=TIME_LIMIT_S)
-            if q.returncode != 0 or "PASS" not in q.stdout:
+            # Verilator runs on past a $finish in the bench's initial block, so an ERROR can be
+            # followed by a PASS of 0 cycles
+            verdict = read_verdict(Path(vector).name, q.stdout + q.stderr, q.returncode)
+            if verdict["verdict"] != "PASS":
                 raise CalError(f"{Path(vector).name}: the Verilator build of the bench did not "
                                f"pass: {q.stdout[-500:]}")
             data.append(str(name))

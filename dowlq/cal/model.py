@@ -3,7 +3,8 @@
 The tank oscillates at cap code c and tail code t when t reaches the threshold of c. It starts
 ceil(K / (t - threshold + 1)) REF cycles after it got there, so later the nearer the tail is to the
 threshold, and from then gives a fixed number of DIV edges each REF cycle at that cap code. A tail
-below the threshold stops it at once. The vectors that drive rtl/qbpf_cal.v under Icarus are
+below the threshold stops it at once. A glitch adds a number of edges in one REF cycle, as noise
+can in a count window. The vectors that drive rtl/qbpf_cal.v under Icarus are
 written from here: python -m dowlq.cal.model tests/cases/cal (make cal-vectors).
 """
 import math
@@ -27,6 +28,8 @@ class Tank:
     edges: list             # DIV edges a REF cycle per cap code while oscillating
     startup: int = 2        # K of the start-up time
     quiet_from: int = -1    # a cycle from which the tank never oscillates again, or -1
+    glitch_at: int = -1     # a cycle with glitch_edges more DIV edges, or -1
+    glitch_edges: int = 0
     age: int = 0
 
     def cycle(self, cap, tail, n):
@@ -35,10 +38,11 @@ class Tank:
         quiet = 0 <= self.quiet_from <= n
         above = threshold != NEVER and tail >= threshold and not quiet
         self.age = self.age + 1 if above else 0
+        glitch = self.glitch_edges if n == self.glitch_at else 0
         if not above:
-            return 0
+            return glitch
         wait = math.ceil(self.startup / (tail - threshold + 1))
-        return self.edges[cap] if self.age > wait else 0
+        return (self.edges[cap] if self.age > wait else 0) + glitch
 
 
 @dataclass
@@ -149,8 +153,7 @@ class Machine:
                 new.update(cap=0)
                 self._failed(new)
             else:
-                # Unsigned 10-bit distances, as the RTL compares them
-                nearer_high = (target - high_now) % 1024 < (low_now - target) % 1024
+                nearer_high = abs(high_now - target) < abs(low_now - target)
                 new.update(cap=self.sar + 1 if nearer_high else self.sar, second=True, sar=0,
                            bit_index=3, tail=0, state=QUENCH)
 
@@ -175,7 +178,8 @@ def run(case):
     A cycle's inputs are applied half a cycle before its rising edge, its outputs are read just
     after it, and the tank's edges fall in the first half of the cycle."""
     machine, tank = Machine(), Tank(list(case.tank.thresholds), list(case.tank.edges),
-                                    case.tank.startup, case.tank.quiet_from)
+                                    case.tank.startup, case.tank.quiet_from,
+                                    case.tank.glitch_at, case.tank.glitch_edges)
     total = 0
     inputs, outputs = [], []
     for n in range(case.cycles):
@@ -197,9 +201,11 @@ def run(case):
 
 def vector_text(case):
     inputs, outputs = run(case)
-    lines = [f"{case.target} {case.tank.startup} {case.tank.quiet_from} {case.cycles}",
-             " ".join(str(t) for t in case.tank.thresholds),
-             " ".join(str(e) for e in case.tank.edges)]
+    tank = case.tank
+    lines = [f"{case.target} {tank.startup} {tank.quiet_from} {case.cycles} {tank.glitch_at} "
+             f"{tank.glitch_edges}",
+             " ".join(str(t) for t in tank.thresholds),
+             " ".join(str(e) for e in tank.edges)]
     for (rst_n, start), out in zip(inputs, outputs):
         lines.append(f"{rst_n} {start} " + " ".join(str(v) for v in out))
     return "\n".join(lines) + "\n"
@@ -263,6 +269,16 @@ CASES = [
          about="target 241, between codes 5 and 6, nearer code 6's 240"),
     Case("target_tie", Tank(FLAT8, EDGES), 242, expect=(5, 3, 1, 0),
          about="target 242, halfway between codes 5 and 6: the result 5 is kept"),
+    # The same pair at target 241, with code 6 recounted past the target. The fifth window holds
+    # cap 6 over cycles 46 to 49 (start in cycle 1, 4 x (WD + 1) of step 1, WD of start-up and
+    # 4 W of search), so a glitch in cycle 46 lands in it. 240 + 2 = 242 is 1 above the target
+    # and nearer than code 5's 3, so 6 is kept; 240 + 5 = 245 is 4 above, and 5 is kept
+    Case("recount_above_nearer", Tank(FLAT8, EDGES, glitch_at=46, glitch_edges=2), 241,
+         expect=(6, 3, 1, 0),
+         about="target 241, code 6 recounted at 242, 1 above and nearer than code 5's 244"),
+    Case("recount_above_farther", Tank(FLAT8, EDGES, glitch_at=46, glitch_edges=5), 241,
+         expect=(5, 3, 1, 0),
+         about="target 241, code 6 recounted at 245, 4 above and farther than code 5's 244"),
     # Between codes 6 (240) and 7 (236): the last trial, 7, is not kept, so its count is the
     # neighbour's, and 6 keeps the count of its own trial
     Case("between_6_7_nearer_6", Tank(FLAT8, EDGES), 239, expect=(6, 3, 1, 0),

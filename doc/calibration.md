@@ -37,8 +37,8 @@ periods. A window's count is the sum at its end less the sum at its start, both 
    must see the tank oscillate or fail. Then a successive approximation of the cap code over four
    bits, one count window each, where a count above the target keeps the bit (the frequency is
    high, so more capacitance). A fifth window counts whichever of the result and its neighbour on
-   the far side of the target is not known yet, and the nearer of the two is kept, a tie keeping
-   the result. A target beyond code 15's count, or short of code 0's, ends there with fail.
+   the far side of the target is not known yet, and the nearer of the two by absolute distance is
+   kept, a tie keeping the result. A target beyond code 15's count, or short of code 0's, ends there with fail.
 3. At the kept cap code, the threshold again, as in step 1.
 4. Tail at that threshold less BACKOFF, cal_en low, done high. A threshold below BACKOFF fails.
    Tail 0 is a legal result.
@@ -51,13 +51,14 @@ takes 4 (WD + 1) + WD + 5 W + 4 (WD + 1) = 73 REF cycles, 1.83 us.
 `dowlq/cal/model.py` runs the same machine cycle by cycle on a tank that oscillates at a cap code
 once the tail reaches that code's threshold, after a start-up of ceil(K / (tail - threshold + 1))
 cycles, and then gives a fixed number of DIV edges a cycle (66 at code 0 down to 51 at code 15,
-2.64 to 2.04 GHz). It writes one vector a case into tests/cases/cal: the tank, the target, the
+2.64 to 2.04 GHz). A glitch can add a number of edges in one chosen cycle, as the tank's noise
+does in a real count window. It writes one vector a case into tests/cases/cal: the tank, the target, the
 inputs of every cycle and the outputs of every cycle. `tests/qbpf_cal_tb.v` drives the RTL with
 the same tank under Icarus and compares every output of every cycle. The test also holds each
 case's final codes to a value worked by hand in dowlq/cal/model.py, so that the model and the RTL
 cannot agree on a wrong answer. The sizing of the core (dowlq/qbpf/sizing.py) takes BACKOFF and
 MARGIN from the model, and the test reads both from the RTL's header and requires them to equal
-the model's. Four planted faults (tests/faults/cal_*.patch) must each fail at least one vector.
+the model's. Five planted faults (tests/faults/cal_*.patch) must each fail at least one vector.
 `make cal-check` prints a line for each vector, with its cycles and final codes when it passes and
 the number of cycles that differ when it fails (`FAIL nominal: 40 of 90 cycles differ`), and the
 text each [[fault]] entry of signoff/qbpf.toml looks for is the start of such a line.
@@ -79,6 +80,20 @@ nearer its neighbour, and halfway. The pairs differ in where the two counts come
 
 The threshold is 8 at every code, so the tail ends at 8 - 5 = 3 in all nine.
 
+Two more vectors recount the neighbour past the target. A code's count is not the same in every
+window, because the tank's noise can add an edge or two. In a filter bench run at slow_hot,
+2026-12-26, the search counted code 4 at 240 with target 240 and did not keep it, and its result
+was code 3 (246). The fifth window then counted code 4 at 241. The RTL of that run took the
+neighbour's distance as the 10-bit difference target - high_now, which wrapped to 1023. It kept
+code 3, 6 edges off, instead of code 4, 1 edge off, and the calibrated centre landed at
+2.468 GHz, outside the centre row's 2.435 GHz. The RTL now takes each distance as the larger of
+count and target less the smaller, which holds on either side of the target. The two vectors
+put target 241 between codes 5 (244) and 6 (240) and add a glitch in cycle 46, the first of the
+four cycles in which the fifth window counts code 6. A glitch of 2 edges lifts that count to 242,
+1 above the target and nearer than code 5, and a glitch of 5 lifts it to 245, 4 above and
+farther. The wrapping comparison keeps code 5 in both, and recount_above_nearer is the vector
+that catches it.
+
 Two vectors sit on the edge of the backoff. In threshold_below_backoff the threshold is 4, one
 under BACKOFF, and the calibration fails at the end of step 4. In threshold_at_backoff it is 5, and
 the tail ends at 5 - 5 = 0 without fail.
@@ -94,10 +109,12 @@ the tail ends at 5 - 5 = 0 without fail.
 | between_0_1_nearer_0 | 263 | 0 (264) | 1 (260) | last trial | 1 | 3 | 0 |
 | between_0_1_nearer_1 | 261 | 0 (264) | 1 (260) | last trial | 3 | 1 | 1 |
 | between_0_1_tie | 262 | 0 (264) | 1 (260) | last trial | 2 | 2 | 0 |
+| recount_above_nearer | 241 | 5 (244) | 6 (242) | fifth window, glitch of 2 | 3 | 1 | 6 |
+| recount_above_farther | 241 | 5 (244) | 6 (245) | fifth window, glitch of 5 | 3 | 4 | 5 |
 
 The RTL takes the neighbour only when its distance is strictly the smaller
-(`target - high_now < low_now - target`), so a tie keeps the search's result, the code whose count
-is above the target.
+(`high_distance < low_distance`), so a tie keeps the search's result, the code whose count is
+above the target.
 
 `make cal-doc` writes the list below from an Icarus run of every vector, with Verilator's lint and
 the coverage of a Verilator build of the same bench; the list here is from its run of 2026-12-26.
@@ -106,10 +123,11 @@ reaches. In that run each planted fault failed vectors (tests/test_cal.py):
 
 | planted fault | vectors that fail |
 | --- | --- |
-| the neighbour check left out | 17 of 28 |
-| the backoff from step 1's threshold | 3 of 28, the three whose threshold moves with the cap code |
-| each count window one REF cycle short | 26 of 28 |
-| the neighbour taken only when the target equals its count | 3 of 28, target_nearer_upper, between_6_7_nearer_7 and between_0_1_nearer_1 |
+| the neighbour check left out | 18 of 30 |
+| the backoff from step 1's threshold | 3 of 30, the three whose threshold moves with the cap code |
+| each count window one REF cycle short | 28 of 30 |
+| the neighbour taken only when the target equals its count | 4 of 30, target_nearer_upper, between_6_7_nearer_7, between_0_1_nearer_1 and recount_above_nearer |
+| the wrapping 10-bit differences in place of absolute distances | 1 of 30, recount_above_nearer |
 
 <!-- vectors section: generated by python -m dowlq.cal.icarus --doc (make cal-doc) -->
 | vector | case | cycles | cap | tail | done | fail | Icarus against the model |
@@ -127,6 +145,8 @@ reaches. In that run each planted fault failed vectors (tests/test_cal.py):
 | nominal | threshold 8 at every cap code, target at cap 6 | 90 | 6 | 3 | 1 | 0 | PASS |
 | oscillates_at_tail_0 | oscillation at tail 0: the threshold reads 1, under BACKOFF | 90 | 6 | 0 | 1 | 1 | PASS |
 | quiet_at_step_2 | a tank quiet from the start of step 2 | 90 | 8 | 0 | 1 | 1 | PASS |
+| recount_above_farther | target 241, code 6 recounted at 245, 4 above and farther than code 5's 244 | 90 | 5 | 3 | 1 | 0 | PASS |
+| recount_above_nearer | target 241, code 6 recounted at 242, 1 above and nearer than code 5's 244 | 90 | 6 | 3 | 1 | 0 | PASS |
 | reset_in_step_1 | reset in step 1, then a new start | 110 | 6 | 3 | 1 | 0 | PASS |
 | reset_in_step_2 | reset in step 2, then a new start | 120 | 6 | 3 | 1 | 0 | PASS |
 | reset_in_step_3 | reset in step 3, then a new start | 140 | 6 | 3 | 1 | 0 | PASS |
@@ -145,7 +165,7 @@ reaches. In that run each planted fault failed vectors (tests/test_cal.py):
 
 Lint (verilator --lint-only -Wall): clean.
 
-Coverage of the RTL over the vectors (a Verilator build of the same bench): branch 34 of 36, expr 42 of 42, line 22 of 23, toggle 401 of 436.
+Coverage of the RTL over the vectors (a Verilator build of the same bench): branch 38 of 40, expr 42 of 42, line 22 of 23, toggle 442 of 476.
 <!-- end of the vectors section -->
 
 ## The d_cosim build
@@ -159,8 +179,8 @@ as Verilator's header lists them (ref_clk, rst_n, div, start, target, then cap, 
 done, fail, every bus most significant bit first) and not as the module declares them, so
 `dowlq/cal/cosim.py` reads the order from the build's inputs.h and outputs.h.
 
-`tests/test_cosim.py` runs the vectors nominal, moves_by_2, quiet_at_step_2, target_below_code_15
-and reset_in_step_3 through a deck written by `dowlq/cal/cosim.py`:
+`tests/test_cosim.py` runs the vectors nominal, moves_by_2, quiet_at_step_2, target_below_code_15,
+reset_in_step_3 and recount_above_farther through a deck written by `dowlq/cal/cosim.py`:
 
 - the d_cosim instance between an adc_bridge and a dac_bridge, both switching at 0.6 V
 - REF as a 40 MHz pulse, rst_n and start as PWL sources that change at the start of each cycle,
@@ -188,6 +208,9 @@ After BACKOFF went from 4 to 5 we ran all 28 vectors again on 2026-12-26 (`make 
 `python -m dowlq.cal.cosim --jobs 1` naming every vector). The build took 8.4 s, and every vector
 matched on every cycle with 0.1 to 1.1 s of ngspice each. The planted faults were not built for
 d_cosim in that run either.
+With the absolute distances and the two recount vectors we ran all 30 the same way on
+2026-12-26 (`python -m dowlq.cal.cosim --jobs 4`), and every vector matched on every cycle with
+0.1 to 1.1 s of ngspice each. The planted faults were not built for d_cosim in that run.
 
 ## In the filter benches
 
