@@ -63,11 +63,11 @@ CLN outn 0 50f
 
 * TANK NOISE
 * The tank starts from noise as in silicon: 4kT/R across the tank, with R 802 Ohm (tt's open
-* bandwidth) and T 300 K, as tones 2 MHz apart from 1.901 to 2.899 GHz, each of the same power
-* and a fixed phase. Each of eight interleaved groups is turned by a phase that the run's seed
-* draws (trrandom held over the run), so each sample has its own noise. Sine sources set no
-* breakpoints; the trrandom source with a 100 ps hold that this replaces added 40% to the
-* transient's timepoints. The 1 Ohm nodes are noiseless, so the noise analysis sees none of it.
+* bandwidth) and T 300 K, as two seeded Gaussians held for 1 ns (trrandom, which repeats) on a
+* 2.4 GHz carrier in phase and in quadrature. The density falls as sinc^2 of the offset times the
+* hold, 0.94 at cap 8's 2.26 GHz at slow_hot. Each hold is a breakpoint: a 100 ps hold on the
+* tank directly added 40% to the transient's timepoints, and a comb of fixed tones 2 MHz apart
+* drove a tank near its threshold as a tone would and spread the 30 samples over six tail codes.
 {{ noise }}
 
 XDUT vdd 0 inp inn outp outn cap3 cap2 cap1 cap0 tail3 tail2 tail1 tail0 cal_en div qbpf

@@ -1,5 +1,4 @@
 import json
-import math
 import re
 import shutil
 import subprocess
@@ -33,22 +32,12 @@ def test_input_common_mode_is_the_sizings():
 
 
 def test_noise_density_by_hand():
-    # 4kT/R at 300 K and 802 Ohm is 2.065e-23 A^2/Hz; each tone carries that over 2 MHz
-    freqs, amplitude, phases = benches.noise_tones()
-    assert len(freqs) == 500 and len(phases) == 500
-    assert abs(amplitude ** 2 / 2 / benches.NOISE_SPACING / 2.065e-23 - 1) < 1e-3
-    assert freqs[0] == 1.901e9 and abs(freqs[-1] - 2.899e9) < 1
-    # Off the two-tone record's 10 MHz bins, so no tone sits on an intermodulation product
-    assert all(round(f / 1e6) % 10 for f in freqs)
-
-
-def test_every_tone_is_in_the_decks():
-    freqs, amplitude, _ = benches.noise_tones()
+    # 4kT/R at 300 K and 802 Ohm is 2.065e-23 A^2/Hz; held for 1 ns, sigma^2 = 2.065e-14 A^2
+    assert abs(benches.noise_sigma() ** 2 / 2.065e-14 - 1) < 1e-3
     for text in benches.decks(SIZING).values():
-        lines = [line for line in text.splitlines() if line.startswith(("INA", "INB"))]
-        assert len(lines) == 2 * len(freqs)
-        assert all(f"sin(0 {amplitude:.5e} " in line for line in lines)
-        assert "trrandom(2 100p" not in text
+        lines = [line for line in text.splitlines() if line.startswith(("VNI", "VNQ"))]
+        assert len(lines) == 2 and all("trrandom(2 1e-09 0 1.4373e-07 0)" in line for line in lines)
+        assert "BTN outp outn i=v(ni)*cos(1.507964e+10*time)+v(nq)*sin(1.507964e+10*time)" in text
 
 
 def noise_run(tmp_path, seed):
@@ -57,23 +46,24 @@ def noise_run(tmp_path, seed):
     deck = tmp_path / f"noise_{seed}.sp"
     deck.write_text(f"* tank noise alone into 1 Ohm\n.option seed={seed}\n{benches.tank_noise()}\n"
                     "ROUT outp outn 1\nRG outn 0 1\n.control\nset num_threads=1\n"
-                    "tran 14p 200n 0 14p\nlet i = v(outp,outn)\nmeas tran irms rms i from=0 to=200n\n"
+                    "tran 14p 400n 0 14p\nlet i = v(outp,outn)\nmeas tran irms rms i from=0 to=400n\n"
                     "let points = length(time)\necho \"points = $&points\"\n"
-                    "meas tran early find i at=37.3n\n.endc\n.end\n")
+                    "meas tran at_a find i at=37.3n\nmeas tran at_b find i at=111.1n\n"
+                    "meas tran at_c find i at=222.2n\n.endc\n.end\n")
     p = subprocess.run([exe, "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
                        timeout=300)
-    found = dict(re.findall(r"^(irms|points|early)\s*=\s*(\S+)", p.stdout, re.M))
-    assert p.returncode == 0 and len(found) == 3, p.stdout[-2000:] + p.stderr[-2000:]
+    found = dict(re.findall(r"^(irms|points|at_a|at_b|at_c)\s*=\s*(\S+)", p.stdout, re.M))
+    assert p.returncode == 0 and len(found) == 5, p.stdout[-2000:] + p.stderr[-2000:]
     return {k: float(v) for k, v in found.items()}
 
 
-def test_noise_level_seed_and_no_breakpoints(tmp_path):
-    freqs, amplitude, _ = benches.noise_tones()
-    expected = math.sqrt(len(freqs) * amplitude ** 2 / 2)
+def test_noise_level_seed_and_breakpoints(tmp_path):
+    sigma = benches.noise_sigma()
     first, again, other = noise_run(tmp_path, 1), noise_run(tmp_path, 1), noise_run(tmp_path, 2)
+    # 800 holds of two Gaussians: the rms within 10% of sigma
     for run in (first, other):
-        assert abs(run["irms"] / expected - 1) < 0.15
+        assert abs(run["irms"] / sigma - 1) < 0.1
     assert again == first
-    assert abs(other["early"] - first["early"]) > 0.1 * expected
-    # Only the maximum step sets the points: no source breaks the transient
-    assert first["points"] < 200e-9 / 14e-12 * 1.01
+    assert max(abs(other[k] - first[k]) for k in ("at_a", "at_b", "at_c")) > 0.3 * sigma
+    # One breakpoint a hold: at most 8% more points than the maximum step alone gives
+    assert first["points"] < 400e-9 / 14e-12 * 1.08

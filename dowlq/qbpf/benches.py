@@ -6,7 +6,6 @@ import sys
 from pathlib import Path
 
 import jinja2
-import numpy as np
 
 from dowlq import ROOT
 
@@ -27,42 +26,24 @@ CALTONE_VOLTS = 0.0316      # -20 dBm referred to 50 Ohm
 BOLTZMANN = 1.380649e-23
 NOISE_KELVIN = 300
 NOISE_OHMS = 802            # across the tank at tt's open bandwidth
-NOISE_BAND = (1.901e9, 2.899e9)   # odd MHz, off the two-tone record's 10 MHz bins
-NOISE_SPACING = 2e6         # the tones repeat every 500 ns
-NOISE_GROUPS = 8
-NOISE_PHASE_SEED = 1
+NOISE_HOLD = 1e-9           # each hold is a breakpoint
+NOISE_CARRIER = F0
 
 
-def noise_tones():
-    """Frequencies, the common amplitude (A) and the fixed phases (degrees) of the tank's noise."""
-    low, high = NOISE_BAND
-    count = round((high - low) / NOISE_SPACING) + 1
-    freqs = low + NOISE_SPACING * np.arange(count)
-    density = 4 * BOLTZMANN * NOISE_KELVIN / NOISE_OHMS
-    amplitude = float(np.sqrt(2 * density * NOISE_SPACING))
-    phases = np.random.default_rng(NOISE_PHASE_SEED).uniform(0, 360, count)
-    return freqs, amplitude, phases
+def noise_sigma():
+    """The held Gaussians' deviation (A): sigma^2 hold = 4kT/R, the one-sided density of the
+    modulated current at the carrier."""
+    return (4 * BOLTZMANN * NOISE_KELVIN / NOISE_OHMS / NOISE_HOLD) ** 0.5
 
 
 def tank_noise():
-    """Sine sources by group into 1 Ohm nodes, in phase (na) and in quadrature (nb), and one
-    B source that turns each group by the phase that the run's seed draws."""
-    freqs, amplitude, phases = noise_tones()
-    lines = []
-    for group in range(NOISE_GROUPS):
-        lines += [f"VTH{group} th{group} 0 dc 0 trrandom(1 10u 0 3.14159265 0)",
-                  f"RNA{group} na{group} 0 1 noisy=0",
-                  f"RNB{group} nb{group} 0 1 noisy=0"]
-    for index, (freq, phase) in enumerate(zip(freqs, phases)):
-        group = index % NOISE_GROUPS
-        lines.append(f"INA{index} 0 na{group} sin(0 {amplitude:.5e} {freq:.6e} 0 0 {phase:.2f})")
-        lines.append(f"INB{index} 0 nb{group} sin(0 {amplitude:.5e} {freq:.6e} 0 0 "
-                     f"{(phase + 90) % 360:.2f})")
-    terms = [f"cos(v(th{group}))*v(na{group})+sin(v(th{group}))*v(nb{group})"
-             for group in range(NOISE_GROUPS)]
-    lines.append("BTN outp outn i=" + terms[0])
-    lines += [f"+ +{term}" for term in terms[1:]]
-    return "\n".join(lines)
+    """Two seeded Gaussians held for NOISE_HOLD, in phase and in quadrature on the carrier."""
+    sigma = noise_sigma()
+    return "\n".join([
+        f"VNI ni 0 dc 0 trrandom(2 {NOISE_HOLD:g} 0 {sigma:.4e} 0)",
+        f"VNQ nq 0 dc 0 trrandom(2 {NOISE_HOLD:g} 0 {sigma:.4e} 0)",
+        f"BTN outp outn i=v(ni)*cos({2 * 3.141592653589793 * NOISE_CARRIER:.6e}*time)"
+        f"+v(nq)*sin({2 * 3.141592653589793 * NOISE_CARRIER:.6e}*time)"])
 
 
 def target():
