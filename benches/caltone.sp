@@ -2,6 +2,7 @@
 .param cal=1
 .param target=240
 .param tone=0
+.param noise=1
 
 * SUPPLY AND INPUTS
 * Each input is driven through 50 Ohm at the sizing's common mode (0.8232 V).
@@ -22,7 +23,7 @@ CLN outn 0 50f
 * drove a tank near its threshold as a tone would and spread the 30 samples over six tail codes.
 VNI ni 0 dc 0 trrandom(2 1e-09 0 1.4373e-07 0)
 VNQ nq 0 dc 0 trrandom(2 1e-09 0 1.4373e-07 0)
-BTN outp outn i=v(ni)*cos(1.507964e+10*time)+v(nq)*sin(1.507964e+10*time)
+BTN outp outn i=noise*(v(ni)*cos(1.507964e+10*time)+v(nq)*sin(1.507964e+10*time))
 
 XDUT vdd 0 inp inn outp outn cap3 cap2 cap1 cap0 tail3 tail2 tail1 tail0 cal_en div qbpf
 

@@ -2,6 +2,7 @@
 .param cal=1
 .param target=240
 .param tone=0
+.param noise=1
 
 * SUPPLY AND INPUTS
 * Each input is driven through 50 Ohm at the sizing's common mode (0.8232 V).
@@ -24,7 +25,7 @@ CLN outn 0 50f
 * drove a tank near its threshold as a tone would and spread the 30 samples over six tail codes.
 VNI ni 0 dc 0 trrandom(2 1e-09 0 1.4373e-07 0)
 VNQ nq 0 dc 0 trrandom(2 1e-09 0 1.4373e-07 0)
-BTN outp outn i=v(ni)*cos(1.507964e+10*time)+v(nq)*sin(1.507964e+10*time)
+BTN outp outn i=noise*(v(ni)*cos(1.507964e+10*time)+v(nq)*sin(1.507964e+10*time))
 
 XDUT vdd 0 inp inn outp outn cap3 cap2 cap1 cap0 tail3 tail2 tail1 tail0 cal_en div qbpf
 
@@ -168,8 +169,12 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * TWO TONES AT THE CODES FOUND
+* Without the tank noise: with it the fit at the third-order products read the noise, -11.6 dBm
+* at tt against +10.3 dBm without it (+11.0 and +10.9 dBm with tones of 30 and 100 mV), hand runs
+* of this deck at cap 7 and tail 6, 2026-12-26.
 alterparam cal=0
 alterparam tone=0.01
+alterparam noise=0
 reset
 delete all
 alter @vhc3[dc] = $hc3

@@ -37,14 +37,16 @@ def test_noise_density_by_hand():
     for text in benches.decks(SIZING).values():
         lines = [line for line in text.splitlines() if line.startswith(("VNI", "VNQ"))]
         assert len(lines) == 2 and all("trrandom(2 1e-09 0 1.4373e-07 0)" in line for line in lines)
-        assert "BTN outp outn i=v(ni)*cos(1.507964e+10*time)+v(nq)*sin(1.507964e+10*time)" in text
+        assert "BTN outp outn i=noise*(v(ni)*cos(1.507964e+10*time)+v(nq)*sin(1.507964e+10*time))" in text
+        assert ".param noise=1" in text
 
 
 def noise_run(tmp_path, seed):
     exe = shutil.which("ngspice")
     assert exe, "ngspice is not on PATH"
     deck = tmp_path / f"noise_{seed}.sp"
-    deck.write_text(f"* tank noise alone into 1 Ohm\n.option seed={seed}\n{benches.tank_noise()}\n"
+    deck.write_text(f"* tank noise alone into 1 Ohm\n.option seed={seed}\n.param noise=1\n"
+                    f"{benches.tank_noise()}\n"
                     "ROUT outp outn 1\nRG outn 0 1\n.control\nset num_threads=1\n"
                     "tran 14p 400n 0 14p\nlet i = v(outp,outn)\nmeas tran irms rms i from=0 to=400n\n"
                     "let points = length(time)\necho \"points = $&points\"\n"

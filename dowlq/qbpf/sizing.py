@@ -596,7 +596,7 @@ def size(f0, bw, gain_db=12.0, spiral_path=SPIRAL_MODEL, limits_path=LIMITS, tab
     out["cgbias"] = {
         "w_unit": figure(w_unit, "m", "the DAC's unit: the reference's first NMOS"),
         "i_aim": figure(i_unit, "A", "the reference's aim at tt: one unit"),
-        "hbt_ratio": figure(HBT_RATIO, "", "emitters of one npn13G2 against one"),
+        "hbt_ratio": figure(HBT_RATIO, "", "npn13G2 in parallel against one"),
         "r_w": figure(bias["r_w"], "m", "rppd width"),
         "r_l": figure(bias["r_l"], "m", "UT ln(HBT_RATIO)/i_unit / 260 Ohm/sq x r_w, tt"),
         "w_pmirror": figure(bias["w_pmirror"], "m", f"i_unit / (ID/W of sg13_lv_pmos at gm/ID "

@@ -1,17 +1,22 @@
 * {{ header }}
-* PTAT reference: the base-emitter voltages of one HBT and one of {{ hbt_ratio }} emitters over
-* rppd, so its current is UT ln({{ hbt_ratio }})/R. NB biases the DAC's units and the input tail,
+* PTAT reference: the base-emitter voltages of one HBT and {{ hbt_ratio }} in parallel over rppd,
+* so its current is UT ln({{ hbt_ratio }})/R. NB biases the DAC's units and the input tail,
 * VCAS the DAC's cascode, VBIN the input pair's gates during calibration.
 .subckt cgbias VDD VSS NB PG VBIN VCAS
 
 * CORE
 * QB is diode-connected with the resistor; QA's collector falls when the loop's current is high,
-* and MF then lets PG rise.
+* and MF then lets PG rise. QB is eight devices and not one of eight emitters: the kit draws each
+* device's area with a 10% sigma whatever its emitters, so one wide device varies the reference
+* 2.8 times as much as eight do. With it the 30 samples spread over tail codes 4 to 9 (signoff
+* run at 87c7fa8), against 5 to 7 with eight.
 XMPA B PG VDD VDD sg13_lv_pmos w={{ pmirror.w }} l={{ l_pmirror }} ng={{ pmirror.ng }}
 XMPB A PG VDD VDD sg13_lv_pmos w={{ pmirror.w }} l={{ l_pmirror }} ng={{ pmirror.ng }}
 XMPG PG PG VDD VDD sg13_lv_pmos w={{ pmirror.w }} l={{ l_pmirror }} ng={{ pmirror.ng }}
 XQA B A VSS VSS npn13G2 Nx=1
-XQB A A E VSS npn13G2 Nx={{ hbt_ratio }}
+{% for k in range(hbt_ratio) -%}
+XQB{{ k }} A A E VSS npn13G2 Nx=1
+{% endfor -%}
 XR1 E VSS VSS rppd w={{ r_w }} l={{ r_l }}
 XMF PG B VSS VSS sg13_lv_nmos w={{ w_follower }} l={{ l_mirror }}
 * B is the loop's dominant pole: without the cap the loop rang at every corner.
