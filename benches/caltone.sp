@@ -18,9 +18,9 @@ CLN outn 0 50f
 * The tank starts from noise as in silicon: 4kT/R across the tank, with R 802 Ohm (tt's open
 * bandwidth) and T 300 K, as two seeded Gaussians held for 1 ns (trrandom, which repeats) on a
 * 2.4 GHz carrier in phase and in quadrature. The density falls as sinc^2 of the offset times the
-* hold, 0.94 at cap 8's 2.26 GHz at slow_hot. Each hold is a breakpoint: a 100 ps hold on the
-* tank directly added 40% to the transient's timepoints, and a comb of fixed tones 2 MHz apart
-* drove a tank near its threshold as a tone would and spread the 30 samples over six tail codes.
+* hold, 0.94 at cap 8's 2.26 GHz at slow_hot. Each hold is a breakpoint, and a 100 ps hold on the
+* tank directly added 40% to the transient's timepoints. A comb of fixed tones 2 MHz apart sets
+* no breakpoints, but within a tank's bandwidth near its threshold it is a few tones, not noise.
 VNI ni 0 dc 0 trrandom(2 1e-09 0 1.4373e-07 0)
 VNQ nq 0 dc 0 trrandom(2 1e-09 0 1.4373e-07 0)
 BTN outp outn i=noise*(v(ni)*cos(1.507964e+10*time)+v(nq)*sin(1.507964e+10*time))

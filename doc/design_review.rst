@@ -3,7 +3,8 @@ Design review table
 
 We keep one row for each finding of the plan's design review (DR1 to DR11), of its review of the
 revised budget and calibration (BR1 to BR5), for each case of the second review (S1 to S4), and
-for each finding of the review of the calibrated core on the schematic (CR1 to CR9). The last column names the test or run that covers the row. Where that part is not built
+for each finding of the review of the calibrated core on the schematic (CR1 to CR9) and of its
+sign-off runs since (CR10 to CR12). The last column names the test or run that covers the row. Where that part is not built
 yet, it names the row of ``signoff/pending`` that holds it, and the finding stays open until that
 row is dropped.
 
@@ -115,10 +116,10 @@ hold has none.
        ``data/tuning.csv`` the tuning bench's (``make tuning``, 2026-12-26): fast_cold 9, tt 11,
        slow_hot 14, held within a code of the sizing's calibrated tail by
        ``tests/test_tuning.py``. The bleed and the constant-gm bias are gone (CR1): the
-       calibration backs off 5 codes and ends without fail at tail 6 (tt), 9 (slow_hot) and 4
-       (fast_cold) on the schematic, with 96.2, 66.1 and 115.3 MHz (``signoff run
-       signoff/qbpf.toml --only spec`` at 2b01398, 2026-12-26), pending under ``qbpf:spec:*``
-       until the layout.
+       calibration backs off 5 codes and ends without fail at tail 6 (tt), 8 (slow_hot) and 4
+       (fast_cold) on the schematic, with 96.2, 90.8 and 115.3 MHz (``signoff run
+       signoff/qbpf.toml`` at aa2939f, 2026-12-26), pending under ``qbpf:spec:*`` until the
+       layout.
    * - BR2. The first count of the cap search can start before the tank oscillates.
      - high
      - One detection window of start-up before the cap search, which must see DIV edges or fail.
@@ -154,18 +155,17 @@ hold has none.
      - ``tests/test_cal.py``: the Icarus vectors ``threshold_below_backoff`` and
        ``oscillates_at_tail_0`` end with fail, and ``threshold_at_backoff`` ends at tail 0. On
        the schematic the fast corner's threshold is 9 (``make tuning``, 2026-12-26), and the
-       calibration ends without fail at tail 4 with 115.3 MHz (``signoff run signoff/qbpf.toml
-       --only spec`` at 2b01398, 2026-12-26).
+       calibration ends without fail at tail 4 with 115.3 MHz (``signoff run signoff/qbpf.toml``
+       at aa2939f, 2026-12-26).
    * - S2. An input tone during calibration is counted as oscillation.
      - high
      - While CAL_EN is high the input pair's gates are cut from INP/INN and held at their bias,
        VBIN held at RF by a 2.4 pF MIM.
-     - ``benches/caltone.sp`` and the row ``caltone_codes`` of ``signoff/qbpf.toml``. With the
-       redesigned core a -20 dBm tone at 2.4 GHz moved the codes by 2 at slow_hot (tt and
-       fast_cold 0; ``signoff run signoff/qbpf.toml --only spec`` at 2b01398, 2026-12-26): the
-       tone still reaches the pair's gates through the off switches, and one code under its
-       threshold the tank raises it to the prescaler's reach. Open, as
-       ``qbpf:spec:caltone_codes/schematic``.
+     - ``benches/caltone.sp`` and the row ``caltone_codes`` of ``signoff/qbpf.toml``. A -20 dBm
+       tone at 2.4 GHz moves no code at any corner (``signoff run signoff/qbpf.toml`` at
+       aa2939f, 2026-12-26). At 2b01398 it had moved slow_hot from cap 4 and tail 9 to cap 3 and
+       tail 8; the nearest-code choice of CR10 was mended and the tank noise changed between the
+       two runs. Open until the layout, as ``qbpf:spec:caltone_codes``.
    * - S3. The centre row measured the calibration's oscillation, not the filter.
      - high
      - f0_ghz is the peak of the ac response at the calibrated codes with CAL_EN low.
@@ -194,18 +194,18 @@ hold has none.
        and ``tests/test_tuning.py::test_the_committed_record_is_of_the_committed_sizing_and_agrees_with_it``
        (``data/tuning.csv``, ``make tuning``, 2026-12-26: one code's step 25.0, 21.0 and 29.3 MHz
        at tt, slow_hot and fast_cold, so +-16% and not the +-10% aimed at). On the schematic the
-       calibrated bandwidth is 96.2, 66.1 and 115.3 MHz and the gain 11.66, 14.13 and 10.94 dB at
-       tt, slow_hot and fast_cold (``signoff run signoff/qbpf.toml --only spec`` at 2b01398,
-       2026-12-26), and the rows stand in ``signoff/pending`` under ``qbpf:spec:*`` until the
+       calibrated bandwidth is 96.2, 90.8 and 115.3 MHz and the gain 11.66, 11.38 and 10.94 dB at
+       tt, slow_hot and fast_cold (``signoff run signoff/qbpf.toml`` at aa2939f, 2026-12-26), and
+       the rows stand in ``signoff/pending`` under ``qbpf:spec:*`` until the
        layout.
    * - CR2. The mismatch spread was a two-code split over a difference of currents.
      - high
      - CR1's, and BACKOFF 5 with a smaller unit: with 4 codes the 30 samples spread over a code's
        step round 3.5 steps, sigma 14% of the mean (bandwidth mean - 3 sigma 54.5 MHz, gain 8.51
        dB, under their rows; the same command at 5a09db9).
-     - The 30 samples at tt of ``signoff run signoff/qbpf.toml --only spec`` at 2b01398
-       (2026-12-26): bandwidth 95.4 +- 8.7 MHz and gain 11.64 +- 0.66 dB, mean +- 3 sigma inside
-       the rows. Pending as ``qbpf:spec:bandwidth_mismatch`` and ``qbpf:spec:gain_mismatch``
+     - The 30 samples at tt of ``signoff run signoff/qbpf.toml`` at aa2939f (2026-12-26):
+       bandwidth 97.2 +- 10.1 MHz and gain 11.48 +- 0.76 dB, mean +- 3 sigma inside the rows
+       (the gain's by 0.19 dB). Pending as ``qbpf:spec:bandwidth_mismatch`` and ``qbpf:spec:gain_mismatch``
        until the layout.
    * - CR3. The DAC's unit was 14 to 20% over its sizing and tracked the corners the wrong way.
      - medium
@@ -219,9 +219,9 @@ hold has none.
      - The count target takes the oscillation's offset from the small-signal peak at tt
        (``OSCILLATION_OFFSET``), now -0.68 MHz, with -2.6 and -6.5 MHz at slow_hot and fast_cold
        in the same record.
-     - ``make tuning`` (``data/tuning.csv``, 2026-12-26) and the centre row: 2.4039, 2.4195 and
-       2.4279 GHz at tt, slow_hot and fast_cold (``signoff run signoff/qbpf.toml --only spec`` at
-       2b01398, 2026-12-26). fast_cold is 7.1 MHz inside 2.435 GHz, under the 10 MHz asked, and
+     - ``make tuning`` (``data/tuning.csv``, 2026-12-26) and the centre row: 2.4039, 2.4211 and
+       2.4279 GHz at tt, slow_hot and fast_cold (``signoff run signoff/qbpf.toml`` at aa2939f,
+       2026-12-26). fast_cold is 7.1 MHz inside 2.435 GHz, under the 10 MHz asked, and
        stays open in ``qbpf:spec:centre``.
    * - CR5. The limiter loaded one side of the tank.
      - medium
@@ -276,3 +276,32 @@ hold has none.
        (test_rounded_files_within_their_digits_of_scikit_rf). Four 6-digit sets print the raw and
        open L one unit off in the fifth decimal, a listed miss of
        test_rounded_files_print_the_same_l.
+   * - CR10. The cap search's nearest-code choice wrapped. A recount of the neighbour one edge
+       past the target (241 against 240, from the tank's noise) made ``target - high_now`` wrap
+       to 1023 in 10 bits, so the machine kept a code 6 edges off, and slow_hot's centre landed
+       at 2.468 GHz, outside the centre row.
+     - high
+     - The RTL and the model compare absolute distances. The model's tank can add edges in one
+       cycle, and two vectors recount the neighbour past the target, nearer and farther than the
+       result. The wrapping comparison is a fifth planted fault,
+       ``tests/faults/cal_neighbour_wrap.patch``, with its ``[[fault]]`` entry.
+     - ``tests/test_cal.py::test_model_ends_where_worked_by_hand`` and
+       ``tests/test_cal.py::test_planted_fault_is_caught``; ``cal_neighbour_wrap`` fails
+       ``recount_above_nearer`` (``make cal-check`` on a patched copy, 2026-12-26).
+   * - CR11. The two-tone run measured the tank noise. Its fit at the third-order products read
+       the noise in their bins, so IIP3 read -16.1 dBm at tt with the noise source of a 100 ps
+       hold and -11.6 dBm with the 1 ns one, against +10.3 dBm with no noise.
+     - medium
+     - The two-tone transient runs without the tank noise. With tones of 10, 30 and 100 mV the
+       fit gives +10.3, +11.0 and +10.9 dBm at tt, cap 7 and tail 6, as a third-order product
+       should (hand runs of the tone part of the filter deck, 2026-12-26).
+     - ``tests/test_benches.py::test_two_tones_run_without_the_tank_noise``; the stretch row
+       stays on ``dowlq:qbpf-stretch`` with its figure.
+   * - CR12. One npn13G2 of eight emitters in the PTAT core. The kit draws each HBT's area with
+       a 10% sigma whatever its emitters, so the wide device varied the reference 2.8 times as
+       much as eight in parallel, and the 30 samples spread over tail codes 4 to 9, with gain's
+       mean - 3 sigma at 8.54 dB, under the row (signoff run at 87c7fa8, 2026-12-26).
+     - high
+     - The core is back to eight devices of one emitter against one.
+     - ``tests/test_size_qbpf.py::test_ptat_core_is_single_emitter_devices``; the mismatch rows
+       on ``qbpf:spec:bandwidth_mismatch`` and ``qbpf:spec:gain_mismatch``.

@@ -69,3 +69,14 @@ def test_noise_level_seed_and_breakpoints(tmp_path):
     assert max(abs(other[k] - first[k]) for k in ("at_a", "at_b", "at_c")) > 0.3 * sigma
     # One breakpoint a hold: at most 8% more points than the maximum step alone gives
     assert first["points"] < 400e-9 / 14e-12 * 1.08
+
+
+def test_two_tones_run_without_the_tank_noise():
+    # The calibration keeps the noise; the two-tone transient after it does not
+    text = benches.decks(SIZING)["filter"]
+    control = text[text.index(".control"):]
+    first_tran = control.index("tran 14p 2.12u")
+    noise_off = control.index("alterparam noise=0")
+    tone_tran = control.index("tran 14p 150n")
+    assert first_tran < noise_off < tone_tran
+    assert "alterparam noise=0" not in benches.decks(SIZING)["caltone"]

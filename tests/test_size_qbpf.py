@@ -371,3 +371,14 @@ def test_bias_run_that_fails_names_its_log(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     with pytest.raises(qbpf.SizingError, match="the log ends"):
         qbpf.size(2.4e9, 100e6)
+
+
+def test_ptat_core_is_single_emitter_devices():
+    # The kit draws each HBT's area with a 10% sigma whatever its emitters, so the ratio is made
+    # of HBT_RATIO devices of one emitter, which average, and not one wide device
+    from dowlq.qbpf.devices import HBT_RATIO
+    lines = [line.split() for line in (ROOT / "cells" / "cgbias.spice").read_text().splitlines()
+             if " npn13G2 " in f" {line} "]
+    assert all(fields[-1].lower() == "nx=1" for fields in lines)
+    wide_side = [fields for fields in lines if fields[1:4] == ["A", "A", "E"]]
+    assert len(wide_side) == HBT_RATIO and len(lines) == HBT_RATIO + 1

@@ -213,10 +213,10 @@ where they are missing.
 `benches/filter.sp` and `benches/caltone.sp` are written by `make benches` from
 `benches/qbpf.sp.j2`. Each calibrates the core to 2.4 GHz through the d_cosim build, the tank
 started from seeded noise. `filter` then holds the codes found and measures quiet, idd, the ac
-response, the noise, the sixteen cap codes and a two-tone transient; `dowlq/qbpf/filterpost.py` turns
-its files into the figures. `caltone` calibrates quiet and again with a -20 dBm tone at 2.4 GHz
-and prints how far the codes moved. While the core has no layout, its rows are judged on the
-schematic:
+response, the noise, the sixteen cap codes and a two-tone transient without the tank noise;
+`dowlq/qbpf/filterpost.py` turns its files into the figures. `caltone` calibrates quiet and again
+with a -20 dBm tone at 2.4 GHz and prints how far the codes moved. While the core has no layout,
+its rows are judged on the schematic:
 
     signoff sim signoff/qbpf.toml filter --schematic --samples 0
 

@@ -38,7 +38,8 @@ periods. A window's count is the sum at its end less the sum at its start, both 
    bits, one count window each, where a count above the target keeps the bit (the frequency is
    high, so more capacitance). A fifth window counts whichever of the result and its neighbour on
    the far side of the target is not known yet, and the nearer of the two by absolute distance is
-   kept, a tie keeping the result. A target beyond code 15's count, or short of code 0's, ends there with fail.
+   kept, a tie keeping the result. A target beyond code 15's count, or short of code 0's, ends
+   there with fail.
 3. At the kept cap code, the threshold again, as in step 1.
 4. Tail at that threshold less BACKOFF, cal_en low, done high. A threshold below BACKOFF fails.
    Tail 0 is a legal result.
@@ -50,18 +51,18 @@ takes 4 (WD + 1) + WD + 5 W + 4 (WD + 1) = 73 REF cycles, 1.83 us.
 
 `dowlq/cal/model.py` runs the same machine cycle by cycle on a tank that oscillates at a cap code
 once the tail reaches that code's threshold, after a start-up of ceil(K / (tail - threshold + 1))
-cycles, and then gives a fixed number of DIV edges a cycle (66 at code 0 down to 51 at code 15,
-2.64 to 2.04 GHz). A glitch can add a number of edges in one chosen cycle, as the tank's noise
-does in a real count window. It writes one vector a case into tests/cases/cal: the tank, the target, the
-inputs of every cycle and the outputs of every cycle. `tests/qbpf_cal_tb.v` drives the RTL with
-the same tank under Icarus and compares every output of every cycle. The test also holds each
-case's final codes to a value worked by hand in dowlq/cal/model.py, so that the model and the RTL
-cannot agree on a wrong answer. The sizing of the core (dowlq/qbpf/sizing.py) takes BACKOFF and
-MARGIN from the model, and the test reads both from the RTL's header and requires them to equal
-the model's. Five planted faults (tests/faults/cal_*.patch) must each fail at least one vector.
-`make cal-check` prints a line for each vector, with its cycles and final codes when it passes and
-the number of cycles that differ when it fails (`FAIL nominal: 40 of 90 cycles differ`), and the
-text each [[fault]] entry of signoff/qbpf.toml looks for is the start of such a line.
+cycles, and then gives a fixed number of DIV edges a cycle (66 at code 0 down to 51 at code 15, 2.64
+to 2.04 GHz). A glitch can add a number of edges in one chosen cycle, as the tank's noise does in a
+real count window. It writes one vector a case into tests/cases/cal: the tank, the target, the
+inputs of every cycle and the outputs of every cycle. `tests/qbpf_cal_tb.v` drives the RTL with the
+same tank under Icarus and compares every output of every cycle. The test also holds each case's
+final codes to a value worked by hand in dowlq/cal/model.py, so that the model and the RTL cannot
+agree on a wrong answer. The sizing of the core (dowlq/qbpf/sizing.py) takes BACKOFF and MARGIN from
+the model, and the test reads both from the RTL's header and requires them to equal the model's.
+Five planted faults (tests/faults/cal_*.patch) must each fail at least one vector. `make cal-check`
+prints a line for each vector, with its cycles and final codes when it passes and the number of
+cycles that differ when it fails (`FAIL nominal: 40 of 90 cycles differ`), and the text each
+[[fault]] entry of signoff/qbpf.toml looks for is the start of such a line.
 
 Most vectors put the target exactly on a code's count. Nine put it between two codes to test the
 choice of the nearer code, three targets for each of three pairs: nearer the search's result,
@@ -217,12 +218,13 @@ With the absolute distances and the two recount vectors we ran all 30 the same w
 `benches/filter.sp` and `benches/caltone.sp` (written by `python -m dowlq.qbpf.benches` from
 `benches/qbpf.sp.j2`) close the loop: the library drives the core's code pins on its schematic, and
 the prescaler's DIV drives the library. REF starts at 12.5 ns, reset is released at 25 ns and start
-is high for one cycle from 50 ns, so done rises at 1.8875 us. The tank starts from a seeded Gaussian
-current at its thermal level (trrandom), as silicon starts from noise. Once the calibration is done
-the code pins are moved from the state machine to sources holding the codes found (alterparam and
-reset), and the rest of the run measures the core with CAL_EN low. A failed calibration voids the
-run, since the quiet window and every later figure are placed from the time at which done rose
-without fail.
+is high for one cycle from 50 ns, so done rises at 1.8875 us. The tank starts from noise at its
+thermal level, as silicon does: two seeded Gaussians held for 1 ns (trrandom) on a 2.4 GHz carrier,
+in phase and in quadrature, so that a breakpoint falls only every nanosecond. Once the calibration
+is done the code pins are moved from the state machine to sources holding the codes found
+(alterparam and reset), and the rest of the run measures the core with CAL_EN low. A failed
+calibration voids the run, since the quiet window and every later figure are placed from the time at
+which done rose without fail.
 
 The first closed-loop run, at tt (`signoff sim signoff/qbpf.toml filter --schematic --corner tt
 --samples 0`, 2026-12-25, and a 1.3 us rerun of its deck for the waveforms), failed with cap 0 and
@@ -245,12 +247,17 @@ same for caltone) the calibration ended without fail at every corner:
 | fast_cold | 9 | 2 | 6 | 9, 2 |
 
 These runs were made with BACKOFF 4 and the earlier core. With BACKOFF 5 and the redesigned core
-(`signoff run signoff/qbpf.toml --only spec` at commit 2b01398, 2026-12-26):
+(`signoff run signoff/qbpf.toml --only spec` at commit 2b01398, 2026-12-26), and again with the
+nearest-code choice on absolute distances and the 1 ns tank noise (`signoff run
+signoff/qbpf.toml` at commit aa2939f, 2026-12-26):
 
 | corner | cap | tail | threshold | codes with a -20 dBm tone at 2.4 GHz on the input |
 | --- | --- | --- | --- | --- |
-| tt | 7 | 6 | 11 | 7, 6 |
-| slow_hot | 4 | 9 | 14 | 3, 8 |
-| fast_cold | 9 | 4 | 9 | 9, 4 |
+| tt, 2b01398 | 7 | 6 | 11 | 7, 6 |
+| slow_hot, 2b01398 | 4 | 9 | 14 | 3, 8 |
+| fast_cold, 2b01398 | 9 | 4 | 9 | 9, 4 |
+| tt, aa2939f | 7 | 6 | 11 | 7, 6 |
+| slow_hot, aa2939f | 4 | 8 | 13 | 4, 8 |
+| fast_cold, aa2939f | 9 | 4 | 9 | 9, 4 |
 
-At slow_hot the tone moved both codes; doc/datasheet-qbpf.md says why.
+At 2b01398 the tone moved both codes at slow_hot; doc/datasheet-qbpf.md says what changed since.

@@ -143,73 +143,128 @@ CAL_EN high, cap 8, tail at the transient threshold + MARGIN, 1 us of simulated 
 ## Calibrated, on the schematic
 
 `benches/filter.sp` calibrates the core to 2.4 GHz through the state machine's d_cosim build
-(doc/calibration.md), holds the codes found and measures every row with CAL_EN low. The count
-target is 240, the oscillation's 0.68 MHz under the small-signal peak at tt included (2.6 and
-6.5 MHz under it at slow_hot and fast_cold, make tuning, 2026-12-26). Until the core has a layout these figures are
-the schematic's, and every row stays open in `signoff/pending`. The figures below are from
-`signoff run signoff/qbpf.toml --only spec` at commit 2b01398, 2026-12-26, whose cells are the committed ones.
+(doc/calibration.md), holds the codes found and measures every row with CAL_EN low. The tank
+starts from noise at its thermal level, two seeded Gaussians held for 1 ns on a 2.4 GHz carrier
+(the deck says why). The count target is 240, the oscillation's 0.68 MHz under the small-signal
+peak at tt included (2.6 and 6.5 MHz under it at slow_hot and fast_cold, make tuning, 2026-12-26).
+Until the core has a layout these figures are the schematic's, and every row stays open in
+`signoff/pending`. The figures below are from `signoff run signoff/qbpf.toml` at commit aa2939f,
+2026-12-26, whose cells are the committed ones.
 
 | row | limit | tt | slow_hot | fast_cold |
 | --- | --- | --- | --- | --- |
-| calibrated cap, tail | | 7, 6 | 4, 9 | 9, 4 |
-| tuning_low (fmin) | at most 2.3 GHz | 2.1631 | 2.0744 | 2.2605 |
-| tuning_high (fmax) | at least 2.5 GHz | 2.6831 | 2.5958 | 2.7748 |
-| tuning_step | at most 50 MHz | 47.14 | 47.17 | 46.71 |
-| centre (f0) | 2.365 to 2.435 GHz | 2.4039 | 2.4195 | 2.4279 |
-| bandwidth | 60 to 160 MHz | 96.2 | 66.1 | 115.3 |
-| gain | 9 to 15 dB | 11.66 | 14.13 | 10.94 |
-| supply | at most 5 mA | 1.980 | 2.078 | 2.053 |
-| quiet | at most 1 mV | 0.289 | 0.356 | 0.272 |
-| noise figure (stretch) | at most 15 dB | 12.04 | 13.24 | 10.88 |
-| IIP3 (stretch) | at least -15 dBm | -16.11, missed | -16.89, missed | -16.62, missed |
-| codes moved by a -20 dBm tone (caltone) | 0 | 0 | 2, missed | 0 |
+| calibrated cap, tail | | 7, 6 | 4, 8 | 9, 4 |
+| tuning_low (fmin) | at most 2.3 GHz | 2.1631 | 2.0756 | 2.2605 |
+| tuning_high (fmax) | at least 2.5 GHz | 2.6831 | 2.5976 | 2.7748 |
+| tuning_step | at most 50 MHz | 47.14 | 47.24 | 46.71 |
+| centre (f0) | 2.365 to 2.435 GHz | 2.4039 | 2.4211 | 2.4279 |
+| bandwidth | 60 to 160 MHz | 96.2 | 90.8 | 115.3 |
+| gain | 9 to 15 dB | 11.66 | 11.38 | 10.94 |
+| supply | at most 5 mA | 1.980 | 2.014 | 2.053 |
+| quiet | at most 1 mV | 0.422 | 0.453 | 0.367 |
+| noise figure (stretch) | at most 15 dB | 12.04 | 13.16 | 10.88 |
+| IIP3 (stretch) | at least -15 dBm | +10.27 | +7.03 | +8.49 |
+| codes moved by a -20 dBm tone (caltone) | 0 | 0 | 0 | 0 |
 
 Over 30 mismatch samples at tt, each calibrating its own sample:
 
 | figure | mean | sigma | least | greatest | row |
 | --- | --- | --- | --- | --- | --- |
-| bandwidth | 95.4 MHz | 8.7 MHz | 80.8 MHz | 114.9 MHz | mean - 3 sigma 69.4 MHz, mean + 3 sigma 121.4 MHz, met |
-| gain | 11.64 dB | 0.66 dB | 10.40 dB | 12.91 dB | mean - 3 sigma 9.64 dB, mean + 3 sigma 13.63 dB, met |
-| quiet | 0.309 mV | 0.054 mV | | 0.396 mV | every sample met |
-| f0 | 2.4041 GHz | 0.6 MHz | 2.4028 GHz | 2.4053 GHz | |
+| bandwidth | 97.2 MHz | 10.1 MHz | 69.6 MHz | 115.5 MHz | mean - 3 sigma 66.9 MHz, mean + 3 sigma 127.5 MHz, met |
+| gain | 11.48 dB | 0.76 dB | 10.27 dB | 13.74 dB | mean - 3 sigma 9.19 dB, mean + 3 sigma 13.77 dB, met |
+| quiet | 0.278 mV | 0.057 mV | | 0.397 mV | every sample met |
+| f0 | 2.4042 GHz | 0.6 MHz | 2.4032 GHz | 2.4053 GHz | |
 
-Every sample calibrated without fail, 18 of them to cap 7 and tail 6, nine to tail 7 and three to
-tail 5. The noise figure is the input-referred noise at f0 against both 50 Ohm sources at the
-circuit's own temperature, not at 290 K. IIP3 comes from two tones at 2.395 and 2.405 GHz, each
-10 mV differential at the input (-30 dBm referred to 50 Ohm), fitted at the tones and both
-third-order products from 30 to 150 ns, the worse side taken.
+Every sample calibrated without fail, 19 of them to cap 7 and tail 6, six to tail 7, four to
+tail 5 and one to tail 8. The gain's mean - 3 sigma is 0.19 dB over the row's floor. A draw of 30
+samples with a seed that sign-off does not use (`signoff sim signoff/qbpf.toml filter --schematic
+--corner tt --samples 30 --seed 7` at aa2939f, 2026-12-26) calibrated every sample, 20 to cap 7
+and tail 6, six to tail 5 and four to tail 7: bandwidth 98.3 +- 9.8 MHz (mean - 3 sigma 68.8 MHz)
+and gain 11.53 +- 0.73 dB (mean - 3 sigma 9.33 dB). The same draw on the core of commit a4a9b18
+had left two samples with a failed calibration. A draw is a score, not a gate. The noise
+figure is the input-referred noise at f0 against both 50 Ohm sources at the circuit's own
+temperature, not at 290 K. IIP3 comes from two tones at 2.395 and 2.405 GHz, each 10 mV
+differential at the input (-30 dBm referred to 50 Ohm), fitted at the tones and both third-order
+products from 30 to 150 ns, the worse side taken, with the tank noise switched off. With the noise
+on, the fit at the third-order products read the noise in their bins: -16.11 dBm at tt with the
+100 ps source (commit 2b01398) and -11.60 dBm with the 1 ns one (87c7fa8). Hand runs of the tone
+part of the deck at tt, cap 7 and tail 6, without the noise, gave +10.3, +11.0 and +10.9 dBm with
+tones of 10, 30 and 100 mV, so the fit follows the third-order law over 20 dB (2026-12-26).
 
-The slow corner is the tight one. Its threshold, 14 on both benches, is 1.9 codes over the
-sizing's, so the count runs at tail 15 rather than threshold + MARGIN, and its bandwidth is 6.1
-MHz over the row's 60. With a -20 dBm tone at the input the calibration at slow_hot ended one cap
-code and one tail code lower: while CAL_EN is high the tone still reaches the pair's gates through
-the off transmission gates, and one code under its threshold the tank has the Q to raise it to
-the prescaler's reach. A MIM that holds VBIN at RF (2.4 pF) cured fast_cold, which moved by one
-code without it (the same command at commit 5a09db9). We also tried two transmission gates in series on each input
-with their midpoint held at VBIN while CAL_EN is high (`signoff sim signoff/qbpf.toml caltone
---schematic --corner slow_hot` on a trial branch, 2026-12-26). The tail code then stayed, but the
-cap code still moved by one (3 quiet, 4 with the tone), so the trial was not kept.
+Two changes of this session moved the corners. The cap search now keeps the nearer code by
+absolute distance (doc/calibration.md, CR10 of the review table): in a run at slow_hot the
+neighbour's recount landed one edge past the target, the old comparison wrapped, and the centre
+fell at 2.468 GHz. And the tank noise is the 1 ns source above. Against the run at 2b01398,
+slow_hot now ends at tail 8, not 9 (bandwidth 90.8 MHz, not 66.1), and no corner moves its codes
+under the -20 dBm tone; at 2b01398 slow_hot moved from cap 4 and tail 9 to cap 3 and tail 8, which
+is what the wrapping comparison does to a recount past the target. The caltone bench was not run
+with the old comparison and the new noise, so the two causes are not told apart. The trial with
+two series transmission gates on each input (branch i20-caltone) stays unused.
+
+A single npn13G2 of eight emitters in place of the PTAT core's eight devices (commit ba36e87)
+saved 3% of the tuning bench's transient, but the kit draws each HBT's area with a 10% sigma
+whatever its emitters, and the 30 samples spread over tail codes 4 to 9 with gain's mean - 3 sigma
+at 8.54 dB (signoff run at 87c7fa8). The core is back to eight devices (CR12).
+
+### The calibration and the simulator
+
+The calibrated codes at the slow and fast corners hang on decisions at a window's edge. At
+fast_cold, cap 9, tail 9 gave exactly the 16 DIV edges that count as oscillating in one run and
+tail 10 grew to only 11 mV in another, so the tail ended at 4 or 6 (115 or 58 MHz). At slow_hot,
+tail 12 at cap 3 grew to 86 mV without a DIV edge, since the prescaler divides from 80 to 100 mV
+there (hand runs that wrote the waveforms, 2026-12-26). Which way such a decision falls depends on
+the run's exact numbers, and ngspice 45 did not give the same numbers for the same circuit: the
+fast_cold deck of the sign-off (commit ca873f3, noise of a 100 ps hold) calibrated to tail 4 as
+written and to tail 6 with the lines after its calibration transient removed. A deck with the
+tone-comb noise of commit ba36e87 did the same, and moved as well when only the path of its
+d_cosim library changed length. The same deck run twice gave the same codes. valgrind
+(memcheck) finds reads of uninitialised heap memory in the code model library digital.cm, which
+holds d_cosim, from the first steps of a 90-cycle d_cosim run of the calibration vectors alone, so
+we take that to be where the runs part, without having followed it further. Sign-off's figures
+are those of its own decks; the closer a corner sits to a decision, the less a single run says.
 
 ### Cost
 
-One filter run at tt on one core of this machine (the run's deck, `/usr/bin/time -v`, 2026-12-25):
+The sign-off runs the filter bench 33 times (three corners and 30 samples at tt) and caltone three
+times, each on one thread; a caltone run calibrates twice. A filter run is a calibration transient
+of 2.12 us at a 14 ps maximum step, at least 151,429 points, then the op, the ac sweeps, the
+noise and the two tones. Measured on 2 cores (`taskset -c 0,1`, `.ci/run` on clean clones with an
+empty HOME, each with the machine's other cores busy with other runs). Both ended at the sign-off's
+FAIL of a fault that a later commit mended, after every run of the spec check:
 
-| part | CPU time | points | peak memory |
-| --- | --- | --- | --- |
-| calibration transient, 2.12 us | 119.9 s, 56.6 s per simulated us | 215,078 | 44 MiB |
-| the whole run (op, ac, noise, 16 cap codes, two tones) | 131.1 s | | 157 MiB |
+| run | tank noise | a filter run | a caltone run | qbpf's spec check | all of CI |
+| --- | --- | --- | --- | --- | --- |
+| commit 2b01398 (8 cores, 139 CPU minutes in all) | 100 ps hold | | | 22.3 min on 8 cores | at least 70 min on 2 cores |
+| commit ba36e87, 2026-12-26 | comb of tones | 162 to 195 s | 310 to 354 s | 57.8 min | 62.1 min, ended by the sign-off's FAIL (CR10) |
+| commit 87c7fa8, 2026-12-26 | 1 ns hold | 152 to 199 s | 307 to 324 s | 57.5 min | 62.5 min, ended by the sign-off's FAIL (CR12) |
 
-The whole sign-off run (three corners, 30 samples, caltone at the three corners, three planted
-faults) took 16.0 minutes on 8 cores and 6,034 CPU seconds (`/usr/bin/time -v signoff run
-signoff/qbpf.toml`, 2026-12-25). `.ci/run` on a clean clone of commit 56424e3, held to 2 cores
-(`taskset -c 0,1`), took 54.2 minutes in all, 50.9 of them in this sign-off. That is over the
-plan's 42 minutes for the sign-off, and within the specification's 60 for all of CI by 5.8 minutes.
+Every hold of the tank noise is a breakpoint, after which ngspice takes a step of a tenth of the
+last. The sign-off's tt deck at ca873f3 took 214,704 points in its calibration transient, 42% over
+the maximum step's, and 193 of its 208 CPU seconds in the two transients (`rusage`, a hand run,
+2026-12-26). The 1 ns hold adds 4% (156,890 points over 2.12 us, the source alone into a
+capacitor). A comb of fixed tones adds none but costs about 24 ns of load a source and an
+iteration (an ngspice run of sine sources alone), and it is not noise near a threshold (the deck
+says why).
 
-On a slower host the same CI does not fit. There `benchmarks/ind.py` rates its spiral in 91.05 ms
-against 52.9, and the tt filter deck took 292 CPU seconds against 131.1. `.ci/run` on a clean clone
-of commit 7cc78a7, held to 2 cores, took 80.2 minutes, 75.4 of them in this sign-off, over the
-specification's 60 (2026-12-25). Two changes of the transient's numerics were tried there in hand
-runs of the filter deck at the three corners (2026-12-25):
+Tried as well, in 0.5 us hand runs of the tt calibration at a 14 ps maximum step, with no noise
+source and runs side by side (2026-12-26):
+
+| change | CPU time | Newton iterations |
+| --- | --- | --- |
+| the deck as it was | 34.1 s | 88,648 |
+| KLU (`.option klu`) | 105.2 s | 283,995 |
+| reltol 2e-3 | 32.2 s | 87,450 |
+| no prescaler or prescload, DIV from a behavioural source (a measurement only) | 21.1 s | 80,510 |
+
+KLU took three times as many iterations, and a looser reltol loosens every figure, so neither was
+kept. The prescaler and its load are 38% of the transient. One npn13G2 of eight emitters in place
+of eight devices saved 3 to 4% on the tuning bench's cost deck and was reverted (CR12). The
+calibration's schedule is the next lever: 73 REF cycles, of which the second threshold search
+takes 24; a search over three bits around the first threshold would save 6 cycles, 150 ns of a
+filter run's 2.27 us. It is not built.
+
+The maximum step was tried on a slower host at commit 7cc78a7 (hand runs of the filter deck at the
+three corners, 2026-12-25):
 
 | change | tt | slow_hot | fast_cold |
 | --- | --- | --- | --- |
@@ -219,25 +274,11 @@ runs of the filter deck at the three corners (2026-12-25):
 
 A looser step moves the count's frequency by 5.9 to 9.9 MHz, outside the 2 MHz that the plan
 allows, and moves the codes, so the bench keeps 14 ps. The runs at 28 and 50 ps took 187 to 234
-CPU seconds with six runs sharing the machine, so they were not timed alone. The 14 ps row is that CI run's
-sign-off. With trtol held at 7 for the XSPICE devices (`.option xtrtol=7`, where ngspice otherwise
+CPU seconds with six runs sharing the machine, so they were not timed alone. The 14 ps row is the
+sign-off of a `.ci/run` at 7cc78a7 on that host. With trtol held at 7 for the XSPICE devices (`.option xtrtol=7`, where ngspice otherwise
 lowers it to 1) the tt transient ran its first 0.92 us in 112 CPU seconds, 122 a microsecond,
 against about 125 for the bench as it is (292 CPU seconds for the whole run, of which the cost
 table's run spent 91% in the transient). That run was stopped there.
-
-The calibration transient costs 56.6 CPU seconds per simulated microsecond (the table above), over
-the 40 that the plan allows the schematic bench. Three changes were tried:
-
-- One instance with the kit's ng for every device (60 PSP instances, from 157) and one thread took
-  the kicked tuning transient from 203 CPU seconds per us on two threads to 63 on one (make tuning,
-  2026-12-25, both).
-- Each hold of the tank noise is a breakpoint. In a 400 ns hand run of the calibration deck at tt
-  (2026-12-25, before the dead zone) a 100 ps hold took 40,556 points against 28,933 with no noise
-  source. In a hand run of the filter deck's calibration at tt a 200 ps hold went about 5% faster
-  over the 1.99 us it ran, so 100 ps stays.
-- The prescaler is about half of the transient's cost. In 400 ns hand runs of the tuning bench's
-  cost deck at tt on one thread (2026-12-25, before the dead zone) the kicked transient ran at 61 s
-  per us with it and 32.5 without it. It was redesigned with fewer devices (below).
 
 ### The prescaler's dead zone
 
@@ -318,14 +359,17 @@ rerun every row of the filter bench for it, which CI's time doesn't allow yet.
 
 ## What stays open
 
-- The caltone row misses at slow_hot (codes moved by 2), as above.
+- The sign-off's cost on 2 cores: 57.5 minutes for the spec check (above), against the plan's 30
+  minutes, and 62.5 minutes for all of CI, against the specification's 60. The eight HBTs of
+  commit aa2939f add about 3% to that run.
 - The centre at fast_cold, 2.4279 GHz, is 7.1 MHz inside its bound, under the 10 MHz that the
   design review asks.
+- The gain's mean - 3 sigma over the 30 samples is 0.19 dB over the row's floor, and the
+  bandwidth's 6.9 MHz.
+- The calibration at the slow and fast corners sits near decisions at a window's edge, and
+  ngspice's d_cosim reads uninitialised memory (above).
 - One code's step is 25.0, 21.0 and 29.3 MHz at tt, slow_hot and fast_cold on the tuning bench,
   +-16% round their mean, not the +-10% aimed at: the unit rises 1.29 times from fast_cold to
   slow_hot, and the fixed loss and the rppd's corner leave the rest.
 - The largest cap step, 47.2 MHz, leaves 2.8 MHz to the tuning_step row.
-- The sign-off's cost: its spec check took 22.3 minutes on 8 cores and the whole run 139 CPU
-  minutes (`signoff run signoff/qbpf.toml --only spec` at commit 2b01398, 2026-12-26), so at least 70 minutes on 2 cores, over the plan's 30 and the specification's
-  60 for all of CI.
 - The doubled tail has no [[fault]] entry, and the quiet row can't catch it.
