@@ -2,6 +2,7 @@
 committed decks to a rerun."""
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -42,8 +43,8 @@ def tank_noise():
     return "\n".join([
         f"VNI ni 0 dc 0 trrandom(2 {NOISE_HOLD:g} 0 {sigma:.4e} 0)",
         f"VNQ nq 0 dc 0 trrandom(2 {NOISE_HOLD:g} 0 {sigma:.4e} 0)",
-        f"BTN outp outn i=noise*(v(ni)*cos({2 * 3.141592653589793 * NOISE_CARRIER:.6e}*time)"
-        f"+v(nq)*sin({2 * 3.141592653589793 * NOISE_CARRIER:.6e}*time))"])
+        f"BTN outp outn i=noise*(v(ni)*cos({2 * math.pi * NOISE_CARRIER:.6e}*time)"
+        f"+v(nq)*sin({2 * math.pi * NOISE_CARRIER:.6e}*time))"])
 
 
 def target():
@@ -78,7 +79,8 @@ def decks(sizing):
                    "inputs": sources(vcm, *TONES, ac=True)},
         "caltone": {"title": "calibration quiet and again with a -20 dBm tone at 2.4 GHz on the "
                              "input; the codes must not move",
-                    "params": [("tone", 0), ("noise", 1)], "tone": CALTONE_VOLTS, "inputs": sources(vcm, F0)},
+                    "params": [("tone", 0), ("noise", 1)], "tone": CALTONE_VOLTS,
+                    "inputs": sources(vcm, F0)},
     }
     out = {}
     for name, values in benches.items():

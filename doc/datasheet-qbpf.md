@@ -191,7 +191,7 @@ on, the fit at the third-order products read the noise in their bins: -16.11 dBm
 part of the deck at tt, cap 7 and tail 6, without the noise, gave +10.3, +11.0 and +10.9 dBm with
 tones of 10, 30 and 100 mV, so the fit follows the third-order law over 20 dB (2026-12-26).
 
-Two changes of this session moved the corners. The cap search now keeps the nearer code by
+Two changes since commit 2b01398 moved the corners. The cap search now keeps the nearer code by
 absolute distance (doc/calibration.md, CR10 of the review table): in a run at slow_hot the
 neighbour's recount landed one edge past the target, the old comparison wrapped, and the centre
 fell at 2.468 GHz. And the tank noise is the 1 ns source above. Against the run at 2b01398,
