@@ -1,8 +1,7 @@
 import json
 import re
-import shutil
-import subprocess
 
+from dowlq import ngspice
 from dowlq.qbpf import benches
 
 SIZING = json.loads(benches.SIZING.read_text())
@@ -37,25 +36,24 @@ def test_noise_density_by_hand():
     for text in benches.decks(SIZING).values():
         lines = [line for line in text.splitlines() if line.startswith(("VNI", "VNQ"))]
         assert len(lines) == 2 and all("trrandom(2 1e-09 0 1.4373e-07 0)" in line for line in lines)
-        assert "BTN outp outn i=noise*(v(ni)*cos(1.507964e+10*time)+v(nq)*sin(1.507964e+10*time))" in text
+        assert ("BTN outp outn i=noise*(v(ni)*cos(1.507964e+10*time)"
+                "+v(nq)*sin(1.507964e+10*time))") in text
         assert ".param noise=1" in text
 
 
 def noise_run(tmp_path, seed):
-    exe = shutil.which("ngspice")
-    assert exe, "ngspice is not on PATH"
-    deck = tmp_path / f"noise_{seed}.sp"
-    deck.write_text(f"* tank noise alone into 1 Ohm\n.option seed={seed}\n.param noise=1\n"
-                    f"{benches.tank_noise()}\n"
-                    "ROUT outp outn 1\nRG outn 0 1\n.control\nset num_threads=1\n"
-                    "tran 14p 400n 0 14p\nlet i = v(outp,outn)\nmeas tran irms rms i from=0 to=400n\n"
-                    "let points = length(time)\necho \"points = $&points\"\n"
-                    "meas tran at_a find i at=37.3n\nmeas tran at_b find i at=111.1n\n"
-                    "meas tran at_c find i at=222.2n\n.endc\n.end\n")
-    p = subprocess.run([exe, "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                       timeout=300)
-    found = dict(re.findall(r"^(irms|points|at_a|at_b|at_c)\s*=\s*(\S+)", p.stdout, re.M))
-    assert p.returncode == 0 and len(found) == 5, p.stdout[-2000:] + p.stderr[-2000:]
+    folder = tmp_path / f"seed_{seed}"
+    folder.mkdir(exist_ok=True)
+    deck = (f"* tank noise alone into 1 Ohm\n.option seed={seed}\n.param noise=1\n"
+            f"{benches.tank_noise()}\n"
+            "ROUT outp outn 1\nRG outn 0 1\n.control\n"
+            "tran 14p 400n 0 14p\nlet i = v(outp,outn)\nmeas tran irms rms i from=0 to=400n\n"
+            "let points = length(time)\necho \"points = $&points\"\n"
+            "meas tran at_a find i at=37.3n\nmeas tran at_b find i at=111.1n\n"
+            "meas tran at_c find i at=222.2n\n.endc\n.end\n")
+    log, _, _ = ngspice.run(folder, "noise.sp", deck, f"noise seed {seed}", 300)
+    found = dict(re.findall(r"^(irms|points|at_a|at_b|at_c)\s*=\s*(\S+)", log, re.M))
+    assert len(found) == 5, log[-2000:]
     return {k: float(v) for k, v in found.items()}
 
 

@@ -14,6 +14,7 @@ import pytest
 
 from dowlq import cli, kit, ngspice
 from dowlq.qbpf import cells, response, sizing as qbpf, tuning
+from dowlq.qbpf.devices import HBT_RATIO
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -376,7 +377,6 @@ def test_bias_run_that_fails_names_its_log(monkeypatch, tmp_path):
 def test_ptat_core_is_single_emitter_devices():
     # The kit draws each HBT's area with a 10% sigma whatever its emitters, so the ratio is made
     # of HBT_RATIO devices of one emitter, which average, and not one wide device
-    from dowlq.qbpf.devices import HBT_RATIO
     lines = [line.split() for line in (ROOT / "cells" / "cgbias.spice").read_text().splitlines()
              if " npn13G2 " in f" {line} "]
     assert all(fields[-1].lower() == "nx=1" for fields in lines)

@@ -201,27 +201,27 @@ is what the wrapping comparison does to a recount past the target. The caltone b
 with the old comparison and the new noise, so the two causes are not told apart. The trial with
 two series transmission gates on each input (branch i20-caltone) stays unused.
 
-A single npn13G2 of eight emitters in place of the PTAT core's eight devices (commit ba36e87)
-saved 3% of the tuning bench's transient, but the kit draws each HBT's area with a 10% sigma
-whatever its emitters, and the 30 samples spread over tail codes 4 to 9 with gain's mean - 3 sigma
-at 8.54 dB (signoff run at 87c7fa8). The core is back to eight devices (CR12).
+A single npn13G2 of eight emitters in place of the PTAT core's eight devices (commit ba36e87) saved
+3% of the tuning bench's transient (make tuning, 2026-12-26), but the kit draws each HBT's area with
+a 10% sigma whatever its emitters, and the 30 samples spread over tail codes 4 to 9 with the
+gain's mean - 3 sigma at 8.54 dB (signoff run at 87c7fa8). The core is back to eight devices (CR12).
 
 ### The calibration and the simulator
 
 The calibrated codes at the slow and fast corners hang on decisions at a window's edge. At
-fast_cold, cap 9, tail 9 gave exactly the 16 DIV edges that count as oscillating in one run and
-tail 10 grew to only 11 mV in another, so the tail ended at 4 or 6 (115 or 58 MHz). At slow_hot,
-tail 12 at cap 3 grew to 86 mV without a DIV edge, since the prescaler divides from 80 to 100 mV
-there (hand runs that wrote the waveforms, 2026-12-26). Which way such a decision falls depends on
-the run's exact numbers, and ngspice 45 did not give the same numbers for the same circuit: the
-fast_cold deck of the sign-off (commit ca873f3, noise of a 100 ps hold) calibrated to tail 4 as
-written and to tail 6 with the lines after its calibration transient removed. A deck with the
-tone-comb noise of commit ba36e87 did the same, and moved as well when only the path of its
-d_cosim library changed length. The same deck run twice gave the same codes. valgrind
-(memcheck) finds reads of uninitialised heap memory in the code model library digital.cm, which
-holds d_cosim, from the first steps of a 90-cycle d_cosim run of the calibration vectors alone, so
-we take that to be where the runs part, without having followed it further. Sign-off's figures
-are those of its own decks; the closer a corner sits to a decision, the less a single run says.
+fast_cold, cap 9, tail 9 gave exactly the 16 DIV edges that count as oscillating in one run and tail
+10 grew to only 11 mV in another, so the tail ended at 4 or 6 (115 or 58 MHz). At slow_hot, tail 12
+at cap 3 grew to 86 mV without a DIV edge, since the prescaler divides from 80 to 100 mV there (hand
+runs that wrote the waveforms, 2026-12-26). Which way such a decision falls depends on the run's
+exact numbers, and ngspice 45 did not give the same numbers for the same circuit: the fast_cold deck
+of the sign-off (commit ca873f3, noise of a 100 ps hold) calibrated to tail 4 as written and to tail
+6 with the lines after its calibration transient removed (hand runs of the deck, 2026-12-26). A deck
+with the tone-comb noise of commit ba36e87 did the same, and moved as well when only the path of its
+d_cosim library changed length. The same deck run twice gave the same codes. valgrind (memcheck)
+finds reads of uninitialised heap memory in the code model library digital.cm, which holds d_cosim,
+from the first steps of a 90-cycle d_cosim run of the calibration vectors alone, so we take that to
+be where the runs part, without having followed it further. Sign-off's figures are those of its own
+decks; the closer a corner sits to a decision, the less a single run says.
 
 ### Cost
 
@@ -257,11 +257,12 @@ source and runs side by side (2026-12-26):
 | no prescaler or prescload, DIV from a behavioural source (a measurement only) | 21.1 s | 80,510 |
 
 KLU took three times as many iterations, and a looser reltol loosens every figure, so neither was
-kept. The prescaler and its load are 38% of the transient. One npn13G2 of eight emitters in place
-of eight devices saved 3 to 4% on the tuning bench's cost deck and was reverted (CR12). The
-calibration's schedule is the next lever: 73 REF cycles, of which the second threshold search
-takes 24; a search over three bits around the first threshold would save 6 cycles, 150 ns of a
-filter run's 2.27 us. It is not built.
+kept. The prescaler and its load are 38% of the transient. One npn13G2 of eight emitters in place of
+eight devices saved 3 to 4% on the tuning bench's cost deck (84, 73 and 83 s per us against 86 to
+88, 76 to 80 and 86 to 87 at tt, slow_hot and fast_cold, make tuning, 2026-12-26) and was reverted
+(CR12). The calibration's schedule is the next lever: 73 REF cycles, of which the second threshold
+search takes 24; a search over three bits around the first threshold would save 6 cycles, 150 ns of
+a filter run's 2.27 us. It is not built.
 
 The maximum step was tried on a slower host at commit 7cc78a7 (hand runs of the filter deck at the
 three corners, 2026-12-25):
@@ -272,13 +273,14 @@ three corners, 2026-12-25):
 | maximum step 28 ps | 2.3502 GHz, cap 7, tail 4 | 2.2558 GHz, cap 4, tail 7 | 2.46201 GHz, cap 10, tail 2 |
 | maximum step 50 ps | 2.35293 GHz, cap 7, tail 4 | 2.25618 GHz, cap 4, tail 8 | 2.4622 GHz, cap 10, tail 2 |
 
-A looser step moves the count's frequency by 5.9 to 9.9 MHz, outside the 2 MHz that the plan
-allows, and moves the codes, so the bench keeps 14 ps. The runs at 28 and 50 ps took 187 to 234
-CPU seconds with six runs sharing the machine, so they were not timed alone. The 14 ps row is the
-sign-off of a `.ci/run` at 7cc78a7 on that host. With trtol held at 7 for the XSPICE devices (`.option xtrtol=7`, where ngspice otherwise
-lowers it to 1) the tt transient ran its first 0.92 us in 112 CPU seconds, 122 a microsecond,
-against about 125 for the bench as it is (292 CPU seconds for the whole run, of which the cost
-table's run spent 91% in the transient). That run was stopped there.
+A looser step moves the count's frequency by 5.9 to 9.9 MHz, outside the 2 MHz that the plan allows,
+and moves the codes, so the bench keeps 14 ps. The runs at 28 and 50 ps took 187 to 234 CPU seconds
+with six runs sharing the machine, so they were not timed alone. The 14 ps row is the sign-off of a
+`.ci/run` at 7cc78a7 on that host. With trtol held at 7 for the XSPICE devices (`.option xtrtol=7`,
+where ngspice otherwise lowers it to 1) the tt transient ran its first 0.92 us in 112 CPU seconds,
+122 a microsecond, against about 125 for the bench as it is (292 CPU seconds for the whole run, and
+a tt run on this machine, 2026-12-25, spent 91% of its 131.1 CPU seconds in the transient). That
+run was stopped there.
 
 ### The prescaler's dead zone
 
@@ -361,7 +363,7 @@ rerun every row of the filter bench for it, which CI's time doesn't allow yet.
 
 - The sign-off's cost on 2 cores: 57.5 minutes for the spec check (above), against the plan's 30
   minutes, and 62.5 minutes for all of CI, against the specification's 60. The eight HBTs of
-  commit aa2939f add about 3% to that run.
+  commit aa2939f cost 3 to 4% more on the tuning bench's cost deck, so that run understates them.
 - The centre at fast_cold, 2.4279 GHz, is 7.1 MHz inside its bound, under the 10 MHz that the
   design review asks.
 - The gain's mean - 3 sigma over the 30 samples is 0.19 dB over the row's floor, and the
