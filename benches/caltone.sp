@@ -32,8 +32,8 @@ XDUT vdd 0 inp inn outp outn cap3 cap2 cap1 cap0 tail3 tail2 tail1 tail0 cal_en 
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 VREF ref_clk 0 pulse(0 {vdd} 12.49n 20p 20p 12.48n 25n)
-VRST rst_n 0 pwl(0 0 24.99n 0 25.01n {vdd})
-VSTART start 0 pwl(0 0 49.99n 0 50.01n {vdd} 74.99n {vdd} 75.01n 0)
+VRST rst_n 0 pwl(0 0 4.99n 0 5.01n {vdd})
+VSTART start 0 pwl(0 0 5.99n 0 6.01n {vdd} 29.99n {vdd} 30.01n 0)
 VT9 target9 0 {vdd*(floor(target/512)-2*floor(target/1024))}
 VT8 target8 0 {vdd*(floor(target/256)-2*floor(target/512))}
 VT7 target7 0 {vdd*(floor(target/128)-2*floor(target/256))}
@@ -80,7 +80,7 @@ set numdgt=10
 * QUIET CALIBRATION
 save v(outp) v(outn) v(div) v(done) v(fail) v(fsm_c3) v(fsm_c2) v(fsm_c1) v(fsm_c0)
 + v(fsm_q3) v(fsm_q2) v(fsm_q1) v(fsm_q0)
-tran 14p 1.9u 0 14p
+tran 14p 1.7u 0 14p
 let okay = (v(done) gt 0.6) * (v(fail) lt 0.6)
 meas tran done_at when v(done)=0.6 rise=1
 meas tran ok_at when okay=0.5 rise=1
@@ -112,7 +112,7 @@ reset
 delete all
 save v(outp) v(outn) v(div) v(done) v(fail) v(fsm_c3) v(fsm_c2) v(fsm_c1) v(fsm_c0)
 + v(fsm_q3) v(fsm_q2) v(fsm_q1) v(fsm_q0)
-tran 14p 1.9u 0 14p
+tran 14p 1.7u 0 14p
 let okay = (v(done) gt 0.6) * (v(fail) lt 0.6)
 meas tran done_at when v(done)=0.6 rise=1
 meas tran ok_at when okay=0.5 rise=1

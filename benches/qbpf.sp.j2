@@ -77,8 +77,8 @@ XDUT vdd 0 inp inn outp outn cap3 cap2 cap1 cap0 tail3 tail2 tail1 tail0 cal_en 
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 VREF ref_clk 0 pulse(0 {vdd} 12.49n 20p 20p 12.48n 25n)
-VRST rst_n 0 pwl(0 0 24.99n 0 25.01n {vdd})
-VSTART start 0 pwl(0 0 49.99n 0 50.01n {vdd} 74.99n {vdd} 75.01n 0)
+VRST rst_n 0 pwl(0 0 4.99n 0 5.01n {vdd})
+VSTART start 0 pwl(0 0 5.99n 0 6.01n {vdd} 29.99n {vdd} 30.01n 0)
 VT9 target9 0 {vdd*(floor(target/512)-2*floor(target/1024))}
 {% for bit in range(8, 0, -1) -%}
 VT{{ bit }} target{{ bit }} 0 {vdd*(floor(target/{{ 2 ** bit }})-2*floor(target/{{ 2 ** (bit + 1) }}))}
@@ -113,11 +113,11 @@ set wr_vecnames
 set numdgt=10
 {% if bench == "filter" %}
 * CALIBRATION AND QUIET
-{{ calibrate("2.12u") }}
+{{ calibrate("1.92u") }}
 
 * The oscillation in the start-up window at cap 8, a diagnostic against the ac peak
-meas tran div_a when v(div)=0.6 rise=1 from=740n
-meas tran div_b when v(div)=0.6 rise=41 from=740n
+meas tran div_a when v(div)=0.6 rise=1 from=540n
+meas tran div_b when v(div)=0.6 rise=41 from=540n
 let f_osc_ghz = 80/(div_b - div_a)/1e9
 echo "f_osc_ghz = $&f_osc_ghz"
 
@@ -168,7 +168,7 @@ let vd = v(outp) - v(outn)
 wrdata tone.txt vd
 {% else %}
 * QUIET CALIBRATION
-{{ calibrate("1.9u", "_quiet") }}
+{{ calibrate("1.7u", "_quiet") }}
 let calibrated = ok_at
 set quiet_cap = $&cap_code
 set quiet_tail = $&tail_code
@@ -177,7 +177,7 @@ set quiet_tail = $&tail_code
 alterparam tone={{ tone }}
 reset
 delete all
-{{ calibrate("1.9u") }}
+{{ calibrate("1.7u") }}
 let calibrated = ok_at
 let code_moved = abs(cap_code - $quiet_cap) + abs(tail_code - $quiet_tail)
 echo "code_moved = $&code_moved"

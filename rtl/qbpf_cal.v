@@ -114,14 +114,16 @@ module qbpf_cal #(
         end else begin
             case (state)
                 IDLE: if (start && !(cal_en)) begin
-                    // Step 1: the threshold at cap 8
+                    // Step 1: the threshold at cap 8, over the upper three bits. Tail 8 is taken as
+                    // quiet there, so a tank that oscillates at 8 reads 9 and the cap search runs
+                    // further above its threshold, never below it.
                     cap       <= 4'd8;
                     cal_en    <= 1'b1;
                     done      <= 1'b0;
                     fail      <= 1'b0;
                     second    <= 1'b0;
-                    sar       <= 4'd0;
-                    bit_index <= 2'd3;
+                    sar       <= 4'd8;
+                    bit_index <= 2'd2;
                     tail      <= 4'd0;
                     state     <= QUENCH;
                 end

@@ -43,16 +43,30 @@ def test_model_ends_where_worked_by_hand(name):
     assert (cap, tail, done, fail) == case.expect and cal_en == 0
 
 
-def test_a_calibration_takes_73_cycles():
+def test_a_calibration_takes_67_cycles():
     inputs, outputs = calmodel.run(CASES["nominal"])
     assert inputs[1] == (1, 1)
-    assert [n for n, o in enumerate(outputs) if o[3]][0] == 1 + 73
+    assert [n for n, o in enumerate(outputs) if o[3]][0] == 1 + 67
+
+
+@pytest.mark.parametrize("thresholds, count_tail", [
+    ([8] * 16, 11),                 # oscillating at 8 on cap 8 reads 9, so 9 + MARGIN
+    ([9] * 16, 11),
+    ([10] * 16, 12),
+])
+def test_step_1_takes_tail_8_as_quiet(thresholds, count_tail):
+    """Step 1 tries 12, then 10 or 14, then one code more; the cap search runs at its threshold
+    + MARGIN, and a tank that already oscillates at 8 is counted at 11."""
+    case = calmodel.Case("step_1", calmodel.Tank(thresholds, calmodel.EDGES), 240)
+    _, outputs = calmodel.run(case)
+    assert outputs[2][1] == 12
+    assert {o[1] for o in outputs[24:40]} == {count_tail}
 
 
 def test_a_start_while_busy_is_not_taken():
     _, outputs = calmodel.run(CASES["start_twice"])
     done = [n for n, o in enumerate(outputs) if o[3]]
-    assert done[0] == 74 and outputs[89][3] == 1 and outputs[91][3] == 0
+    assert done[0] == 68 and outputs[89][3] == 1 and outputs[91][3] == 0
 
 
 @pytest.mark.parametrize("k,threshold,tail,edges", [
@@ -170,20 +184,20 @@ def test_a_garbled_vector_gives_no_verdict(tmp_path):
 
 # Icarus reads x, z and ? as numbers and would read a short header on into the thresholds
 @pytest.mark.parametrize("header", [
-    "241 2 -1 90 46 x",
-    "241 2 -1 90 46 ?",
+    "241 2 -1 90 40 x",
+    "241 2 -1 90 40 ?",
     "241 2 -1 90 x 2",
-    "241 2 -1 90 46 2x",
-    "241 2 -1 90 46",
+    "241 2 -1 90 40 2x",
+    "241 2 -1 90 40",
     "241 2 -1 90",
-    "241 2 -1 90 46 2 0",
-    "24x 2 -1 90 46 2",
+    "241 2 -1 90 40 2 0",
+    "24x 2 -1 90 40 2",
     "241 2 -1 90 -2 2",
-    "241 2 -1 90 46 -1",
+    "241 2 -1 90 40 -1",
 ])
 def test_a_garbled_header_gives_no_verdict(tmp_path, header):
     lines = (VECTORS / "recount_above_nearer.vec").read_text().splitlines()
-    assert lines[0] == "241 2 -1 90 46 2"
+    assert lines[0] == "241 2 -1 90 40 2"
     bad = tmp_path / "garbled.vec"
     bad.write_text("\n".join([header] + lines[1:]) + "\n")
     with pytest.raises(calrun.CalError, match="no verdict"):
@@ -191,14 +205,14 @@ def test_a_garbled_header_gives_no_verdict(tmp_path, header):
 
 
 # recount_above_farther's outputs keep code 5, which needs code 6's recount at 244 or more: a
-# glitch of at least 4 edges in one of the fifth window's cycles, 46 to 49
+# glitch of at least 4 edges in one of the fifth window's cycles, 40 to 43
 @pytest.mark.parametrize("glitch_at,glitch_edges,verdict", [
-    (46, 5, "PASS"), (49, 5, "PASS"), (45, 5, "FAIL"), (50, 5, "FAIL"), (-1, 5, "FAIL"),
-    (46, 4, "PASS"), (46, 3, "FAIL"),
+    (40, 5, "PASS"), (43, 5, "PASS"), (39, 5, "FAIL"), (44, 5, "FAIL"), (-1, 5, "FAIL"),
+    (40, 4, "PASS"), (40, 3, "FAIL"),
 ])
 def test_the_bench_places_the_glitch(tmp_path, glitch_at, glitch_edges, verdict):
     lines = (VECTORS / "recount_above_farther.vec").read_text().splitlines()
-    assert lines[0] == "241 2 -1 90 46 5"
+    assert lines[0] == "241 2 -1 90 40 5"
     moved = tmp_path / "moved.vec"
     moved.write_text("\n".join([f"241 2 -1 90 {glitch_at} {glitch_edges}"] + lines[1:]) + "\n")
     assert calrun.icarus([moved])["moved"]["verdict"] == verdict

@@ -87,8 +87,9 @@ class Machine:
 
         if self.state == IDLE:
             if start:
-                new.update(cap=8, cal_en=True, done=False, fail=False, second=False, sar=0,
-                           bit_index=3, tail=0, state=QUENCH)
+                # Step 1 over the upper three bits: tail 8 is taken as quiet at cap 8
+                new.update(cap=8, cal_en=True, done=False, fail=False, second=False, sar=8,
+                           bit_index=2, tail=0, state=QUENCH)
 
         elif self.state == QUENCH:
             trial = self.sar | (1 << self.bit_index)
@@ -244,8 +245,8 @@ CASES = [
          about="2 codes lower"),
     Case("moves_by_3", Tank(moving(3), EDGES), 240, expect=(6, 2, 1, 0),
          about="3 codes lower"),
-    # The tank goes quiet as step 2 begins (cycle 25): its start-up window sees no edges
-    Case("quiet_at_step_2", Tank(FLAT8, EDGES, quiet_from=25), 240, expect=(8, 0, 1, 1),
+    # The tank goes quiet as step 2 begins (cycle 19): its start-up window sees no edges
+    Case("quiet_at_step_2", Tank(FLAT8, EDGES, quiet_from=19), 240, expect=(8, 0, 1, 1),
          about="a tank quiet from the start of step 2"),
     # 200 is under code 15's 204 and 270 over code 0's 264: each end, with fail
     Case("target_below_code_15", Tank(FLAT8, EDGES), 200, expect=(15, 0, 1, 1),
@@ -270,13 +271,13 @@ CASES = [
     Case("target_tie", Tank(FLAT8, EDGES), 242, expect=(5, 3, 1, 0),
          about="target 242, halfway between codes 5 and 6: the result 5 is kept"),
     # The same pair at target 241, with code 6 recounted past the target. The fifth window holds
-    # cap 6 over cycles 46 to 49 (start in cycle 1, 4 x (WD + 1) of step 1, WD of start-up and
-    # 4 W of search), so a glitch in cycle 46 lands in it. 240 + 2 = 242 is 1 above the target
+    # cap 6 over cycles 40 to 43 (start in cycle 1, 3 x (WD + 1) of step 1, WD of start-up and
+    # 4 W of search), so a glitch in cycle 40 lands in it. 240 + 2 = 242 is 1 above the target
     # and nearer than code 5's 3, so 6 is kept; 240 + 5 = 245 is 4 above, and 5 is kept
-    Case("recount_above_nearer", Tank(FLAT8, EDGES, glitch_at=46, glitch_edges=2), 241,
+    Case("recount_above_nearer", Tank(FLAT8, EDGES, glitch_at=40, glitch_edges=2), 241,
          expect=(6, 3, 1, 0),
          about="target 241, code 6 recounted at 242, 1 above and nearer than code 5's 244"),
-    Case("recount_above_farther", Tank(FLAT8, EDGES, glitch_at=46, glitch_edges=5), 241,
+    Case("recount_above_farther", Tank(FLAT8, EDGES, glitch_at=40, glitch_edges=5), 241,
          expect=(5, 3, 1, 0),
          about="target 241, code 6 recounted at 245, 4 above and farther than code 5's 244"),
     # Between codes 6 (240) and 7 (236): the last trial, 7, is not kept, so its count is the
@@ -305,7 +306,7 @@ CASES = [
     Case("reset_in_step_3", Tank(FLAT8, EDGES), 240, cycles=140, resets=[0, 60], starts=[1, 62],
          expect=(6, 3, 1, 0),
          about="reset in step 3, then a new start"),
-    Case("reset_in_step_4", Tank(FLAT8, EDGES), 240, cycles=160, resets=[0, 74], starts=[1, 80],
+    Case("reset_in_step_4", Tank(FLAT8, EDGES), 240, cycles=160, resets=[0, 68], starts=[1, 80],
          expect=(6, 3, 1, 0),
          about="reset in step 4, then a new start"),
     # Start again while busy (cycles 2 and 30) is not taken; after done (cycle 90) it is

@@ -30,9 +30,11 @@ periods. A window's count is the sum at its end less the sum at its start, both 
 
 ## The steps
 
-1. Cap 8 and cal_en high. A successive approximation of the tail over four bits, each trial a
-   quench of one cycle at tail 0 and a detection window. A quiet trial raises the result, so the
-   threshold is one above the highest quiet code. Quiet at 15 fails.
+1. Cap 8 and cal_en high. A successive approximation of the tail over the upper three bits, with
+   tail 8 taken as quiet, each trial a quench of one cycle at tail 0 and a detection window. A
+   quiet trial raises the result, so the threshold is one above the highest quiet code. Quiet at
+   15 fails. A tank that already oscillates at tail 8 reads 9, so the cap search runs further
+   above its threshold than MARGIN, never below it.
 2. Tail at the threshold + MARGIN, saturated at 15, and one detection window of start-up, which
    must see the tank oscillate or fail. Then a successive approximation of the cap code over four
    bits, one count window each, where a count above the target keeps the bit (the frequency is
@@ -40,12 +42,16 @@ periods. A window's count is the sum at its end less the sum at its start, both 
    the far side of the target is not known yet, and the nearer of the two by absolute distance is
    kept, a tie keeping the result. A target beyond code 15's count, or short of code 0's, ends
    there with fail.
-3. At the kept cap code, the threshold again, as in step 1.
+3. At the kept cap code, the threshold again, over all four bits.
 4. Tail at that threshold less BACKOFF, cal_en low, done high. A threshold below BACKOFF fails.
    Tail 0 is a legal result.
 
 On a fail the outputs are tail 0, the last cap code, cal_en low, done and fail high. A calibration
-takes 4 (WD + 1) + WD + 5 W + 4 (WD + 1) = 73 REF cycles, 1.83 us.
+takes 3 (WD + 1) + WD + 5 W + 4 (WD + 1) = 67 REF cycles, 1.675 us.
+
+Step 1 only sets the tail of the cap search. The thresholds at cap 8 are 11, 14 and 9 at tt,
+slow_hot and fast_cold (the tuning bench's transients, make tuning, data/tuning.csv), so trial 8
+is quiet at all three, and leaving it out saves six cycles (150 ns) of every calibration.
 
 ## The model and the vectors
 
@@ -89,7 +95,7 @@ neighbour's distance as the 10-bit difference target - high_now, which wrapped t
 code 3, 6 edges off, instead of code 4, 1 edge off, and the calibrated centre landed at
 2.468 GHz, outside the centre row's 2.435 GHz. The RTL now takes each distance as the larger of
 count and target less the smaller, which holds on either side of the target. The two vectors
-put target 241 between codes 5 (244) and 6 (240) and add a glitch in cycle 46, the first of the
+put target 241 between codes 5 (244) and 6 (240) and add a glitch in cycle 40, the first of the
 four cycles in which the fifth window counts code 6. A glitch of 2 edges lifts that count to 242,
 1 above the target and nearer than code 5, and a glitch of 5 lifts it to 245, 4 above and
 farther. The wrapping comparison keeps code 5 in both, and recount_above_nearer is the vector
@@ -120,12 +126,13 @@ above the target.
 `make cal-doc` writes the list below from an Icarus run of every vector, with Verilator's lint and
 the coverage of a Verilator build of the same bench; the list here is from its run of 2026-12-26.
 The one line the vectors leave unrun is the `default` arm of the state's case, which no state
-reaches. In that run each planted fault failed vectors (tests/test_cal.py):
+reaches. Each planted fault, applied to a copy of the RTL with `make cal-check` run there
+(2026-12-26, at the schedule of 67 cycles), failed these vectors:
 
 | planted fault | vectors that fail |
 | --- | --- |
 | the neighbour check left out | 18 of 30 |
-| the backoff from step 1's threshold | 3 of 30, the three whose threshold moves with the cap code |
+| the backoff from step 1's threshold | 23 of 30: step 1 reads 9 where the threshold is 8, and the three moves_by vectors move it; the seven that pass end in fail or have threshold 15 |
 | each count window one REF cycle short | 28 of 30 |
 | the neighbour taken only when the target equals its count | 4 of 30, target_nearer_upper, between_6_7_nearer_7, between_0_1_nearer_1 and recount_above_nearer |
 | the wrapping 10-bit differences in place of absolute distances | 1 of 30, recount_above_nearer |
@@ -217,12 +224,12 @@ With the absolute distances and the two recount vectors we ran all 30 the same w
 
 `benches/filter.sp` and `benches/caltone.sp` (written by `python -m dowlq.qbpf.benches` from
 `benches/qbpf.sp.j2`) close the loop: the library drives the core's code pins on its schematic, and
-the prescaler's DIV drives the library. REF starts at 12.5 ns, reset is released at 25 ns and start
-is high for one cycle from 50 ns, so done rises at 1.8875 us. The tank starts from noise at its
-thermal level, as silicon does: two seeded Gaussians held for 1 ns (trrandom) on a 2.4 GHz carrier,
-in phase and in quadrature, so that a breakpoint falls only every nanosecond. Once the calibration
-is done the code pins are moved from the state machine to sources holding the codes found
-(alterparam and reset), and the rest of the run measures the core with CAL_EN low. A failed
+the prescaler's DIV drives the library. Reset is released at 5 ns and start is high from 6 to 30 ns,
+so the first REF edge, at 12.5 ns, takes it and done rises at 1.6875 us. The tank starts from noise
+at its thermal level, as silicon does: two seeded Gaussians held for 1 ns (trrandom) on a 2.4 GHz
+carrier, in phase and in quadrature, so that a breakpoint falls only every nanosecond. Once the
+calibration is done the code pins are moved from the state machine to sources holding the codes
+found (alterparam and reset), and the rest of the run measures the core with CAL_EN low. A failed
 calibration voids the run, since the quiet window and every later figure are placed from the time at
 which done rose without fail.
 
