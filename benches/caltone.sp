@@ -1,6 +1,6 @@
 * caltone: calibration quiet and again with a -20 dBm tone at 2.4 GHz on the input; the codes must not move (written by python -m dowlq.qbpf.benches from benches/qbpf.sp.j2)
 .param cal=1
-.param target=240
+.param target=239
 .param tone=0
 .param noise=1
 

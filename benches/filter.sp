@@ -1,6 +1,6 @@
 * filter: the qbpf core calibrated to 2.4 GHz through d_cosim, then measured at the codes found, two tones 10 MHz apart last (written by python -m dowlq.qbpf.benches from benches/qbpf.sp.j2)
 .param cal=1
-.param target=240
+.param target=239
 .param tone=0
 .param noise=1
 

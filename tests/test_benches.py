@@ -13,8 +13,16 @@ def test_committed_decks_are_a_rerun():
 
 
 def test_count_target_by_hand():
-    # 2.4 GHz and the oscillation's 0.68 MHz under the small-signal peak, 100 ns of tank periods
-    assert benches.target() == 240
+    # 2.4 GHz less tt's pull of 9.30 MHz, in 100 ns of tank periods: 2390.7 MHz x 100 ns = 239.07
+    assert benches.target() == 239
+
+
+def test_pull_is_the_committed_records_at_tt():
+    lines = [line.split(",") for line in (benches.ROOT / "data" / "tuning.csv").read_text()
+             .splitlines() if not line.startswith("#")]
+    header, rows = lines[0], {row[0]: dict(zip(lines[0], row)) for row in lines[1:]}
+    assert "pull_mhz" in header
+    assert benches.PULL == float(rows["tt"]["pull_mhz"]) * 1e6
 
 
 def test_decks_start_with_their_title_and_name_the_generator():

@@ -15,10 +15,11 @@ SIZING = ROOT / "cells" / "qbpf.json"
 
 F0 = 2.4e9
 COUNT_WINDOW = 100e-9       # W = 4 REF cycles; both DIV edges, so one count a tank period
-# The oscillation at threshold + MARGIN against the small-signal peak at cap 8, tt (make tuning,
-# 2026-12-26; -2.6 MHz at slow_hot, -6.5 MHz at fast_cold): the count that the state machine
-# compares is the oscillation's.
-OSCILLATION_OFFSET = -0.68e6
+# The pull at tt: the oscillation that the state machine counts (cap 8, threshold + MARGIN,
+# CAL_EN high) against the small-signal peak where the filter then operates (the calibrated tail,
+# CAL_EN low), from data/tuning.csv (make tuning). The target aims the count there, so that the
+# operating centre lands on F0.
+PULL = -9.30e6
 TONES = (2.395e9, 2.405e9)
 TONE_VOLTS = 0.01           # each tone, differential, -30 dBm referred to 50 Ohm
 CALTONE_VOLTS = 0.0316      # -20 dBm referred to 50 Ohm
@@ -48,7 +49,7 @@ def tank_noise():
 
 
 def target():
-    return round((F0 + OSCILLATION_OFFSET) * COUNT_WINDOW)
+    return round((F0 + PULL) * COUNT_WINDOW)
 
 
 def sources(vcm, first, second=None, ac=False):

@@ -93,20 +93,24 @@ def section(sizing, results):
                   f"CAL_EN high, cap 8, tail at the transient threshold + MARGIN, 1 us of simulated "
                   f"time at a 14 ps maximum step, {device_count()} PSP instances:", "",
                   "| corner | tail | CPU s per simulated us | peak memory | points | tank "
-                  "frequency | 2 x DIV | small-signal peak | offset | amplitude |",
-                  "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+                  "frequency | 2 x DIV | small-signal peak | offset | peak at the calibrated "
+                  "tail | pull | amplitude |",
+                  "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
         for name, c in costs:
-            offset = "none" if c["offset"] is None else f"{c['offset'] / 1e6:+.1f} MHz"
             lines.append(
                 f"| {name} | {c['tail']} | {c['seconds_per_us']:.0f} | "
                 f"{c['memory_bytes'] / 2 ** 20:.0f} MiB | {c['points']} | {ghz(c['f_tank'])} | "
-                f"{ghz(c['f_div2'])} | {ghz(c['f_small_signal'])} | {offset} | "
-                f"{c['amplitude'] * 1e3:.0f} mV |")
+                f"{ghz(c['f_div2'])} | {ghz(c['f_small_signal'])} | {mhz(c['offset'])} | "
+                f"{ghz(c['f_operating'])} | {mhz(c['pull'])} | {c['amplitude'] * 1e3:.0f} mV |")
     return lines + [END]
 
 
 def ghz(f):
     return "none" if f is None else f"{f / 1e9:.4f} GHz"
+
+
+def mhz(f):
+    return "none" if f is None else f"{f / 1e6:+.1f} MHz"
 
 
 def plot(results):

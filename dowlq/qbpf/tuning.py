@@ -182,7 +182,8 @@ def small_signal(corner, sizing, cells, jobs_pool, workdir):
 
 def cost(corner, sizing, cells, threshold, ac_result, workdir):
     """A transient of COST_STOP with CAL_EN high at threshold + MARGIN and cap 8: CPU seconds per
-    simulated us, peak memory, and the oscillation against the small-signal peak."""
+    simulated us, peak memory, and the oscillation against the small-signal peak at that tail and
+    at the calibrated tail, threshold - BACKOFF, where the filter operates (the pull)."""
     tail = min(threshold + sizing_rules.MARGIN, 15)
     folder = Path(workdir) / f"{corner.name}_cost"
     folder.mkdir()
@@ -194,10 +195,12 @@ def cost(corner, sizing, cells, threshold, ac_result, workdir):
     f_tank = frequency(t, vd, COST_STOP / 2)
     f_div = frequency(t, div - corner.vdd / 2, COST_STOP / 2)
     small = ac_result["tail"][tail]["f0"]
+    operating = ac_result["tail"][max(threshold - sizing_rules.BACKOFF, 0)]["f0"]
     return {"tail": tail, "seconds_per_us": seconds / (COST_STOP * 1e6), "memory_bytes": memory,
             "points": len(t), "f_tank": f_tank, "f_div2": None if f_div is None else 2 * f_div,
-            "f_small_signal": small,
+            "f_small_signal": small, "f_operating": operating,
             "offset": None if f_tank is None else f_tank - small,
+            "pull": None if f_tank is None else f_tank - operating,
             "amplitude": float(np.max(np.abs(vd[t > COST_STOP / 2])))}
 
 
@@ -232,7 +235,7 @@ def calibrated(r):
 
 SUMMARY_COLUMNS = ("corner", "threshold_sizing", "threshold_bench", "tail_sizing", "tail_bench",
                    "bw_sizing_mhz", "bw_bench_mhz", "step_sizing_mhz", "step_bench_mhz",
-                   "gain_bench_db", "offset_mhz")
+                   "gain_bench_db", "offset_mhz", "pull_mhz")
 
 
 def summary(command, sizing, results, cells="cells"):
@@ -243,7 +246,7 @@ def summary(command, sizing, results, cells="cells"):
         s = sizing["corners"][name]
         at = calibrated(r)
         cost = r.get("cost", {})
-        offset = cost.get("offset")
+        offset, pull = cost.get("offset"), cost.get("pull")
 
         def mhz(x):
             return "" if x is None else f"{x / 1e6:.2f}"
@@ -251,7 +254,8 @@ def summary(command, sizing, results, cells="cells"):
             name, f"{s['threshold']['value']:.2f}", str(r["threshold_tran"]),
             str(int(s["tail_cal"]["value"])), "" if at is None else str(at[0]),
             mhz(s["bw_cal"]["value"]), "" if at is None else mhz(at[1]), mhz(s["step"]["value"]),
-            "" if at is None else mhz(at[3]), "" if at is None else f"{at[2]:.2f}", mhz(offset)]))
+            "" if at is None else mhz(at[3]), "" if at is None else f"{at[2]:.2f}", mhz(offset),
+            mhz(pull)]))
     return "\n".join(lines) + "\n"
 
 
