@@ -232,7 +232,7 @@ def calibrated(r):
 
 SUMMARY_COLUMNS = ("corner", "threshold_sizing", "threshold_bench", "tail_sizing", "tail_bench",
                    "bw_sizing_mhz", "bw_bench_mhz", "step_sizing_mhz", "step_bench_mhz",
-                   "gain_bench_db", "offset_mhz")
+                   "gain_bench_db", "offset_mhz", "amplitude_mv")
 
 
 def summary(command, sizing, results, cells="cells"):
@@ -244,6 +244,7 @@ def summary(command, sizing, results, cells="cells"):
         at = calibrated(r)
         cost = r.get("cost", {})
         offset = cost.get("offset")
+        amplitude = cost.get("amplitude")
 
         def mhz(x):
             return "" if x is None else f"{x / 1e6:.2f}"
@@ -251,7 +252,8 @@ def summary(command, sizing, results, cells="cells"):
             name, f"{s['threshold']['value']:.2f}", str(r["threshold_tran"]),
             str(int(s["tail_cal"]["value"])), "" if at is None else str(at[0]),
             mhz(s["bw_cal"]["value"]), "" if at is None else mhz(at[1]), mhz(s["step"]["value"]),
-            "" if at is None else mhz(at[3]), "" if at is None else f"{at[2]:.2f}", mhz(offset)]))
+            "" if at is None else mhz(at[3]), "" if at is None else f"{at[2]:.2f}", mhz(offset),
+            "" if amplitude is None else f"{amplitude * 1e3:.1f}"]))
     return "\n".join(lines) + "\n"
 
 
