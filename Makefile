@@ -9,7 +9,7 @@ DOWLQ    := $(VENV)/bin/dowlq
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: qbpf venv test lock models spiral-layout check-spiral extract datasheet signoff signoff-spiral signoff-qbpf check-model test-model test-search check-deembed deembed-cases deembed-doc gmid gmid-doc cells presc-load tuning qbpf-doc cal-vectors cal cal-check cal-doc benches cosim study clean
+.PHONY: qbpf venv test lock models spiral-layout check-spiral extract datasheet signoff signoff-spiral signoff-qbpf check-model test-model test-search check-deembed deembed-cases deembed-doc gmid gmid-doc cells presc-load presc-margin tuning qbpf-doc cal-vectors cal cal-check cal-doc benches cosim study clean
 
 qbpf: signoff
 
@@ -86,6 +86,12 @@ tuning: venv
 # to a rerun.
 presc-load: venv
 	$(PY) -m dowlq.qbpf.presc load data/presc_load.txt
+
+# The prescaler alone over mismatch at the three corners: the least amplitude on OUT that it divides
+# and the largest that leaves DIV still, against the tank's oscillation (data/tuning.csv) and noise.
+# Writes data/presc_margin.txt; about 6 minutes on 4 cores, and no test reruns it.
+presc-margin: venv
+	$(PY) -m dowlq.qbpf.presc margin data/presc_margin.txt
 
 qbpf-doc: venv
 	$(PY) -m dowlq.qbpf.section doc/datasheet-qbpf.md

@@ -1,8 +1,12 @@
 * presc {{ kind }} at {{ corner }}: written by python -m dowlq.qbpf.presc from benches/presc.sp.j2
 .include {{ cell }}
-.lib cornerMOSlv.lib mos_{{ process }}
-.lib cornerCAP.lib cap_{{ cap }}
-.lib cornerRES.lib res_{{ res }}
+{% set drawn = "_mismatch" if seed is not none else "" -%}
+.lib cornerMOSlv.lib mos_{{ process }}{{ drawn }}
+.lib cornerCAP.lib cap_{{ cap }}{{ drawn }}
+.lib cornerRES.lib res_{{ res }}{{ drawn }}
+{% if seed is not none -%}
+.option seed={{ seed }}
+{% endif -%}
 .temp {{ temp }}
 
 Vdd vdd 0 {{ vdd }}
@@ -27,6 +31,22 @@ let c_{{ name }} = imag(-i(v{{ name }})) / (2 * {{ pi }} * {{ freq }})
 echo "g_{{ name }} = $&g_{{ name }}"
 echo "c_{{ name }} = $&c_{{ name }}"
 {% endfor -%}
+.endc
+{% elif kind == "margin" %}
+VCAL cal_en 0 {{ vdd }}
+VTANK out 0 dc {{ vdd }} sin({{ vdd }} {{ amp }} {{ freq }})
+XPRESC out vdd 0 cal_en div presc
+CDIV div 0 10f  ; counter input
+
+.control
+op
+let rest = v(xpresc.lim)
+echo "rest = $&rest"
+tran {{ step }} {{ stop }} 0 {{ step }}
+set wr_singlescale
+set wr_vecnames
+set numdgt=8
+wrdata div.txt v(div)
 .endc
 {% else %}
 VCAL cal_en 0 {{ vdd }}

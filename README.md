@@ -188,13 +188,21 @@ cap 8, the threshold code from the bandwidth and from kicked transients, idd, an
 1 us transient with the prescaler running, for its cost and the oscillation's offset from the
 small-signal peak. It takes a few minutes on 8 cores and writes `build/tuning/results.json` and
 `data/tuning.csv`, each corner's calibrated point by the sizing and by the bench, which a test
-holds within one code and 15% of bandwidth; `make qbpf-doc` writes the results into
-`doc/datasheet-qbpf.md`.
+holds within one code and 15% of bandwidth, and the oscillation's amplitude in that transient;
+`make qbpf-doc` writes the results into `doc/datasheet-qbpf.md`.
 
 `make presc-load` writes `data/presc_load.txt`, the prescaler's input admittance at 2.4 GHz on
 OUTP (CAL_EN high and low) and on OUTN (prescload) at the three corners, for the sizing to read.
 `python -m dowlq.qbpf.presc cost [--cell FILE]` times 400 ns of the prescaler alone on a 0.1 V
 sine at tt, on one thread.
+
+`make presc-margin` runs the prescaler alone over 30 mismatch samples and the nominal devices at
+each corner, and finds by bisection the least sine amplitude on OUT at 2.4 GHz that it divides and
+the largest that leaves DIV still. It writes `data/presc_margin.txt` with each corner's worst
+against the tank's amplitude from `data/tuning.csv` and the tank's noise, in about 6 minutes on 4
+cores; no test reruns it, and a test holds the file's rows to each other.
+`python -m dowlq.qbpf.presc point AMP [--corner NAME] [--seed N]` runs one amplitude. Both refuse
+an amplitude outside 1 mV to 0.6 V or an unknown corner with one line and exit 2.
 
 ## The calibration state machine
 
