@@ -297,6 +297,50 @@ from 30 mV at tt, 15 to 20 mV at fast_cold and 80 to 100 mV at slow_hot, as the 
 within one step of the sweep. The oscillation at threshold + MARGIN is 139 to 178 mV differential,
 the prescaler's input half of it (make tuning, 2026-12-26).
 
+#### Margins over mismatch
+
+`make presc-margin` (`python -m dowlq.qbpf.presc margin data/presc_margin.txt`, run of
+2026-12-26 on the cells of commit 919de80, 5.9 minutes on 4 cores) runs the prescaler alone with
+the kit's mismatch libraries, 30 samples a corner (seeds 24001 to 24030) and the nominal devices.
+Each run is 40 ns of a 2.4 GHz sine on OUT with CAL_EN high, at the calibration's 14 ps step. DIV
+divides when it crosses VDD/2, the state machine's threshold, at f/2 both ways within one edge over
+the last 30 ns, and it is still when it swings less than 0.1 V there. Two bisections of eight
+geometric steps between 2 and 400 mV find the least amplitude that divides and the largest that
+leaves DIV still, each to 2.1%. A corner's worst is the greatest of the first over its samples and
+the least of the second.
+
+The tank's amplitude on OUTP is half the oscillation at threshold + MARGIN at cap 8, 178.0, 138.8
+and 163.3 mV differential at tt, slow_hot and fast_cold (make tuning, 2026-12-26, now a column of
+data/tuning.csv). The noise is worked out from the filter bench's source, 4kT/R with R 802 Ohm
+across the tank, on OUTP with the tank one code's step wide (25.0, 21.0 and 29.3 MHz on the tuning
+bench). It grows as 1/sqrt(B) nearer the threshold, and it is 23 to 28 uV rms with the tank open.
+
+| corner | divides from, nominal | worst (seed) | tank on OUTP | margin | still up to, nominal | worst (seed) | noise on OUTP | margin |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 24.98 mV | 28.88 mV (24001) | 89.0 mV | +9.8 dB | 23.48 mV | 12.88 mV (24008) | 91.0 uV rms | 43.0 dB |
+| slow_hot | 67.46 mV | 79.61 mV (24012) | 69.4 mV | -1.2 dB | 64.73 mV | none (24008) | 92.1 uV rms | none |
+| fast_cold | 14.29 mV | 16.51 mV (24009) | 81.7 mV | +13.9 dB | 13.43 mV | 8.69 mV (24008) | 90.8 uV rms | 39.6 dB |
+
+At slow_hot the prescaler has no margin. The nominal devices divide from 0.25 dB under the tank's
+69.4 mV, and 16 of the 30 samples need more than it. The hand sweep above required DIV's full
+swing, and this search counts crossings of VDD/2, so its 80 to 100 mV and the nominal 67.5 mV
+agree (at 70 mV the stand-alone bench gave DIV from 0.05 to 0.80 V at f/2). Seed 24008 is never
+still at slow_hot, and DIV moves between 0.62 and 1.08 V from 1 mV on (`python -m dowlq.qbpf.presc
+point 0.001 --corner slow_hot --seed 24008`). A hand deck of that sample rests CLK at 0.56 V, half
+the supply, and the divider then runs by itself at about 230 MHz. Its DIV stayed over VDD/2 in that
+run, so no edge was counted, but this is how samples 70002 and 70024 of the seed-7 draw failed on
+the core of a4a9b18. There the old chain's CLK rested at 0.79 V and DIV gave 14 to 17 edges a REF
+cycle from a quiet tank, so step 1 found a threshold of 1 and the cap search ran at tail 3, where
+the tank did not start (hand reruns of the sign-off's sample decks at a4a9b18, 2026-12-26). The same
+seed has the smallest dead zone at the other corners, 12.9 mV at tt and 8.7 mV at fast_cold, still
+39 dB or more over the noise. The sign-off draws mismatch at tt alone, so neither shortfall at
+slow_hot shows in its figures.
+
+tests/test_presc.py reruns the tt nominal point in the stand-alone bench, with a 1 ps step and its
+own edge count. In a run of the test (2026-12-26) 27.5 mV, 10% over the least amplitude divided,
+gave 24 edges in 20 ns and 22.5 mV gave none, and 21.1 mV, 10% under the largest still, left DIV
+within 4 mV while 25.8 mV divided.
+
 ### The prescaler's load and cost
 
 The prescaler is a self-biased limiter, one squaring inverter, a TSPC divide-by-2 and an output
@@ -375,3 +419,6 @@ rerun every row of the filter bench for it, which CI's time doesn't allow yet.
   slow_hot, and the fixed loss and the rppd's corner leave the rest.
 - The largest cap step, 47.2 MHz, leaves 2.8 MHz to the tuning_step row.
 - The doubled tail has no [[fault]] entry, and the quiet row can't catch it.
+- The prescaler at slow_hot: 16 of 30 mismatch samples divide only over the tank's 69.4 mV at
+  threshold + MARGIN (the worst at 79.6 mV, 1.2 dB short), and in one sample CLK rests at half the
+  supply and the divider runs without a tank (the prescaler's margins above).
