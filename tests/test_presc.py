@@ -348,6 +348,7 @@ def test_tuning_record_without_amplitude_is_refused(tmp_path):
     (["margin", "{out}", "--corner", "nocorner"], "no corner nocorner"),
     (["margin", "{out}", "--corner", "tt", "--samples", "0"], "--samples 0"),
     (["margin", "{out}", "--low", "0.05", "--high", "0.02"], "is not under --high"),
+    (["margin", "{out}/margin.txt"], "no such folder"),
     (["point", "0.7"], "outside the 1 mV to 0.6 V"),
     (["point", "0.03", "--corner", "nocorner"], "no corner nocorner"),
 ])

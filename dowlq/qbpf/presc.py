@@ -531,6 +531,8 @@ def run_margin(args, work):
         raise PrescError(f"--steps {args.steps}: 1 to 20")
     if args.low >= args.high:
         raise PrescError(f"--low {args.low:g} V is not under --high {args.high:g} V")
+    if not Path(args.file).resolve().parent.is_dir():
+        raise PrescError(f"{args.file}: no such folder to write into")
     tank = tank_amplitudes()
     steps = tank_steps()
     sizing = json.loads(SIZING_FILE.read_text())
