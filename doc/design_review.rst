@@ -4,7 +4,7 @@ Design review table
 We keep one row for each finding of the plan's design review (DR1 to DR11), of its review of the
 revised budget and calibration (BR1 to BR5), for each case of the second review (S1 to S4), and
 for each finding of the review of the calibrated core on the schematic (CR1 to CR9) and of its
-sign-off runs since (CR10 to CR12). The last column names the test or run that covers the row. Where that part is not built
+sign-off runs since (CR10 to CR13). The last column names the test or run that covers the row. Where that part is not built
 yet, it names the row of ``signoff/pending`` that holds it, and the finding stays open until that
 row is dropped.
 
@@ -138,7 +138,10 @@ hold has none.
        56.6 s per simulated us on one core with 60 PSP instances (2026-12-25), over the 40 it is
        held to, pending in ``dowlq:size-qbpf``. ``.ci/run`` held to 2 cores took 54.2 minutes,
        50.9 of them in the qbpf sign-off, over its 42 (commit 56424e3). The two-tone runs inside
-       the filter bench, because the specification's row reads ``filter.iip3_dbm``.
+       the filter bench, because the specification's row reads ``filter.iip3_dbm``. A calibration
+       of 67 REF cycles in place of 73 cut a filter run's CPU time by 11% (commit 256ec84,
+       ``doc/datasheet-qbpf.md``); the maximum step stays at 14 ps, since 17 ps moves the count
+       3.8 MHz.
    * - BR5. A doubled tail cannot make the calibrated tank oscillate, so the quiet row may not
        catch that planted fault.
      - medium
@@ -216,13 +219,15 @@ hold has none.
        at worst, code 15 at slow_hot with the node at 0.6 V).
    * - CR4. The centre was pulled 11 to 13 MHz between counting and operation.
      - medium
-     - The count target takes the oscillation's offset from the small-signal peak at tt
-       (``OSCILLATION_OFFSET``), now -0.68 MHz, with -2.6 and -6.5 MHz at slow_hot and fast_cold
-       in the same record.
-     - ``make tuning`` (``data/tuning.csv``, 2026-12-26) and the centre row: 2.4039, 2.4211 and
-       2.4279 GHz at tt, slow_hot and fast_cold (``signoff run signoff/qbpf.toml`` at aa2939f,
-       2026-12-26). fast_cold is 7.1 MHz inside 2.435 GHz, under the 10 MHz asked, and
-       stays open in ``qbpf:spec:centre``.
+     - The count target takes the pull at tt (``PULL`` in ``dowlq/qbpf/benches.py``): the
+       oscillation at threshold + MARGIN against the small-signal peak at the calibrated tail,
+       where the filter operates, -9.3 MHz, so the target is 239. The offset it took before was
+       read against the peak at threshold + MARGIN, -0.68 MHz, and left fast_cold on the far code.
+     - ``make tuning`` (``data/tuning.csv``, pull -9.3, -10.2 and -15.1 MHz at tt, slow_hot and
+       fast_cold, 2026-12-26), ``tests/test_benches.py::test_pull_is_the_committed_records_at_tt``
+       and the centre row: 2.4039, 2.3843 and 2.3961 GHz at tt, slow_hot and fast_cold, each at
+       least 19.3 MHz inside its bounds (``signoff run signoff/qbpf.toml`` at af9a300,
+       2026-12-26), still open in ``qbpf:spec:centre`` until the layout.
    * - CR5. The limiter loaded one side of the tank.
      - medium
      - prescload repeats the prescaler's limiter and squaring inverter on OUTN, and the sizing
@@ -305,3 +310,14 @@ hold has none.
      - The core is back to eight devices of one emitter against one.
      - ``tests/test_size_qbpf.py::test_ptat_core_is_single_emitter_devices``; the mismatch rows
        on ``qbpf:spec:bandwidth_mismatch`` and ``qbpf:spec:gain_mismatch``.
+   * - CR13. The prescaler at slow_hot has no margin over mismatch. It divides from 67.5 mV on
+       OUTP with nominal devices and from 79.6 mV at worst over 30 samples, against the tank's
+       69.4 mV at threshold + MARGIN, and with one sample its CLK rests at half the supply and
+       the divider runs with a quiet tank, the fault that failed samples 70002 and 70024 of the
+       seed-7 draw on the core of a4a9b18. Sign-off draws mismatch at tt alone, so it does not
+       see this.
+     - high
+     - None yet. The count at slow_hot already runs at tail 15, so the tank cannot give more; the
+       prescaler's gain at slow_hot and its dead zone have to change.
+     - ``make presc-margin`` (``data/presc_margin.txt``, 2026-12-26) and
+       ``tests/test_presc.py``; open in ``dowlq:size-qbpf``.

@@ -145,38 +145,46 @@ CAL_EN high, cap 8, tail at the transient threshold + MARGIN, 1 us of simulated 
 `benches/filter.sp` calibrates the core to 2.4 GHz through the state machine's d_cosim build
 (doc/calibration.md), holds the codes found and measures every row with CAL_EN low. The tank
 starts from noise at its thermal level, two seeded Gaussians held for 1 ns on a 2.4 GHz carrier
-(the deck says why). The count target is 240, the oscillation's 0.68 MHz under the small-signal
-peak at tt included (2.6 and 6.5 MHz under it at slow_hot and fast_cold, make tuning, 2026-12-26).
-Until the core has a layout these figures are the schematic's, and every row stays open in
-`signoff/pending`. The figures below are from `signoff run signoff/qbpf.toml` at commit aa2939f,
-2026-12-26, whose cells are the committed ones.
+(the deck says why). The count target is 239: 2.4 GHz with tt's pull added, the oscillation that
+the state machine counts (cap 8, threshold + MARGIN, CAL_EN high) 9.3 MHz under the small-signal
+peak at the calibrated tail, where the filter then operates (10.2 and 15.1 MHz under it at
+slow_hot and fast_cold, make tuning, 2026-12-26, the table above). The pull takes in the
+trapezoidal rule's 7.9 MHz at the 14 ps step (Cost, below). A second reading of it is the filter
+bench's own: its oscillation in the start-up window at cap 8 against its ac peak at cap 8 and the
+calibrated tail gives -7.0 MHz at tt (2.3528 against 2.3598 GHz, the sign-off run below). The
+target was 240 until commit af9a300, from the oscillation against the peak at threshold + MARGIN
+(-0.68 MHz), which left the centre 3.9, 21.1 and 27.9 MHz over 2.4 GHz. At fast_cold the count
+then put code 9 nearer the target than code 10, whose centre lies 3.9 MHz under 2.4 GHz. Until the core has a layout
+these figures are the schematic's, and every row stays open in `signoff/pending`. The figures below
+are from `signoff run signoff/qbpf.toml` at commit af9a300, 2026-12-26 (4 cores, 31.7 minutes),
+whose cells are the committed ones.
 
 | row | limit | tt | slow_hot | fast_cold |
 | --- | --- | --- | --- | --- |
-| calibrated cap, tail | | 7, 6 | 4, 8 | 9, 4 |
-| tuning_low (fmin) | at most 2.3 GHz | 2.1631 | 2.0756 | 2.2605 |
-| tuning_high (fmax) | at least 2.5 GHz | 2.6831 | 2.5976 | 2.7748 |
-| tuning_step | at most 50 MHz | 47.14 | 47.24 | 46.71 |
-| centre (f0) | 2.365 to 2.435 GHz | 2.4039 | 2.4211 | 2.4279 |
-| bandwidth | 60 to 160 MHz | 96.2 | 90.8 | 115.3 |
-| gain | 9 to 15 dB | 11.66 | 11.38 | 10.94 |
-| supply | at most 5 mA | 1.980 | 2.014 | 2.053 |
-| quiet | at most 1 mV | 0.422 | 0.453 | 0.367 |
-| noise figure (stretch) | at most 15 dB | 12.04 | 13.16 | 10.88 |
-| IIP3 (stretch) | at least -15 dBm | +10.27 | +7.03 | +8.49 |
+| calibrated cap, tail | | 7, 6 | 5, 9 | 10, 4 |
+| tuning_low (fmin) | at most 2.3 GHz | 2.1631 | 2.0744 | 2.2605 |
+| tuning_high (fmax) | at least 2.5 GHz | 2.6831 | 2.5957 | 2.7748 |
+| tuning_step | at most 50 MHz | 47.14 | 47.17 | 46.71 |
+| centre (f0) | 2.365 to 2.435 GHz | 2.4039 | 2.3843 | 2.3961 |
+| bandwidth | 60 to 160 MHz | 96.2 | 72.1 | 115.7 |
+| gain | 9 to 15 dB | 11.66 | 13.15 | 10.69 |
+| supply | at most 5 mA | 1.980 | 2.078 | 2.053 |
+| quiet | at most 1 mV | 0.191 | 0.252 | 0.160 |
+| noise figure (stretch) | at most 15 dB | 12.04 | 13.26 | 10.88 |
+| IIP3 (stretch) | at least -15 dBm | +10.93 | +1.07 | +8.49 |
 | codes moved by a -20 dBm tone (caltone) | 0 | 0 | 0 | 0 |
 
 Over 30 mismatch samples at tt, each calibrating its own sample:
 
 | figure | mean | sigma | least | greatest | row |
 | --- | --- | --- | --- | --- | --- |
-| bandwidth | 97.2 MHz | 10.1 MHz | 69.6 MHz | 115.5 MHz | mean - 3 sigma 66.9 MHz, mean + 3 sigma 127.5 MHz, met |
-| gain | 11.48 dB | 0.76 dB | 10.27 dB | 13.74 dB | mean - 3 sigma 9.19 dB, mean + 3 sigma 13.77 dB, met |
-| quiet | 0.278 mV | 0.057 mV | | 0.397 mV | every sample met |
-| f0 | 2.4042 GHz | 0.6 MHz | 2.4032 GHz | 2.4053 GHz | |
+| bandwidth | 98.8 MHz | 8.6 MHz | 84.2 MHz | 115.5 MHz | mean - 3 sigma 72.9 MHz, mean + 3 sigma 124.6 MHz, met |
+| gain | 11.33 dB | 0.66 dB | 10.07 dB | 12.37 dB | mean - 3 sigma 9.35 dB, mean + 3 sigma 13.31 dB, met |
+| quiet | 0.282 mV | 0.068 mV | | 0.521 mV | every sample met |
+| f0 | 2.4043 GHz | 0.6 MHz | 2.4033 GHz | 2.4054 GHz | |
 
-Every sample calibrated without fail, 19 of them to cap 7 and tail 6, six to tail 7, four to
-tail 5 and one to tail 8. The gain's mean - 3 sigma is 0.19 dB over the row's floor. A draw of 30
+Every sample calibrated without fail, 20 of them to cap 7 and tail 6, six to tail 7 and four to
+tail 5, the same codes as at commit 256ec84 with the target at 240. The gain's mean - 3 sigma is 0.35 dB over the row's floor. A draw of 30
 samples with a seed that sign-off does not use (`signoff sim signoff/qbpf.toml filter --schematic
 --corner tt --samples 30 --seed 7` at aa2939f, 2026-12-26) calibrated every sample, 20 to cap 7
 and tail 6, six to tail 5 and four to tail 7: bandwidth 98.3 +- 9.8 MHz (mean - 3 sigma 68.8 MHz)
@@ -189,7 +197,13 @@ products from 30 to 150 ns, the worse side taken, with the tank noise switched o
 on, the fit at the third-order products read the noise in their bins: -16.11 dBm at tt with the
 100 ps source (commit 2b01398) and -11.60 dBm with the 1 ns one (87c7fa8). Hand runs of the tone
 part of the deck at tt, cap 7 and tail 6, without the noise, gave +10.3, +11.0 and +10.9 dBm with
-tones of 10, 30 and 100 mV, so the fit follows the third-order law over 20 dB (2026-12-26).
+tones of 10, 30 and 100 mV, so the fit follows the third-order law over 20 dB (2026-12-26). The
+third-order products of 10 mV tones lie about 80 dB under the tones, where the simulator's step
+sequence shows: at commit 256ec84, whose only change to the tone run was the time of the reset and
+start sources, the fit moved from +10.27, +7.03 and +8.49 dBm to +10.93, +8.40 and +9.82 dBm at
+the same codes (`signoff sim signoff/qbpf.toml filter --schematic --samples 0`, 2026-12-26). At
+af9a300 slow_hot calibrates to cap 5 and tail 9, with 1.8 dB more gain than at cap 4 and tail 8,
+and its IIP3 reads +1.07 dBm, still 16 dB over the stretch row.
 
 Two changes since commit 2b01398 moved the corners. The cap search now keeps the nearer code by
 absolute distance (doc/calibration.md, CR10 of the review table): in a run at slow_hot the
@@ -227,8 +241,8 @@ decks; the closer a corner sits to a decision, the less a single run says.
 
 The sign-off runs the filter bench 33 times (three corners and 30 samples at tt) and caltone three
 times, each on one thread; a caltone run calibrates twice. A filter run is a calibration transient
-of 2.12 us at a 14 ps maximum step, at least 151,429 points, then the op, the ac sweeps, the
-noise and the two tones. Measured on 2 cores (`taskset -c 0,1`, `.ci/run` on clean clones with an
+of 1.92 us at a 14 ps maximum step (2.12 us before commit 256ec84), at least 137,143 points, then
+the op, the ac sweeps, the noise and the two tones. Measured on 2 cores (`taskset -c 0,1`, `.ci/run` on clean clones with an
 empty HOME, each with the machine's other cores busy with other runs). Both ended at the sign-off's
 FAIL of a fault that a later commit mended, after every run of the spec check:
 
@@ -260,9 +274,38 @@ KLU took three times as many iterations, and a looser reltol loosens every figur
 kept. The prescaler and its load are 38% of the transient. One npn13G2 of eight emitters in place of
 eight devices saved 3 to 4% on the tuning bench's cost deck (84, 73 and 83 s per us against 86 to
 88, 76 to 80 and 86 to 87 at tt, slow_hot and fast_cold, make tuning, 2026-12-26) and was reverted
-(CR12). The calibration's schedule is the next lever: 73 REF cycles, of which the second threshold
-search takes 24; a search over three bits around the first threshold would save 6 cycles, 150 ns of
-a filter run's 2.27 us. It is not built.
+(CR12).
+
+The calibration's schedule was the next lever. Step 1's search now leaves out tail 8, which is
+quiet at cap 8 at every corner (doc/calibration.md), and the start is taken at the first REF edge,
+12.5 ns into the run, not at 62.5 ns. The calibration takes 67 REF cycles, done rises at
+1.6875 us, the filter's transient ends at 1.92 us and each of caltone's two at 1.7 us (commit
+256ec84). The tt deck of the sign-off took 180.2 CPU seconds against 202.8 for the deck before
+(its transient 167.5 against 190.0 s, 143,987 against 158,885 points, 445,511 against 480,602
+Newton iterations), the two decks side by side on one core each with other runs on the machine
+(2026-12-26), so 11% less. The codes at the three corners did not move, and the 30 samples all
+calibrated (the sign-off's runs of 256ec84, whose post-processing of 17 samples was rerun by hand
+after a file under edit broke it). A second threshold search over three bits around the first
+would save another six cycles, but a move of more than three codes between cap codes would then
+read wrong; it is not built.
+
+The maximum step was measured again on the tt deck over its first 0.8 us, where the start-up window
+at cap 8 gives the oscillation's frequency over 80 periods (hand runs side by side, 2026-12-26):
+
+| maximum step | f_osc | transient CPU time | points | Newton iterations |
+| --- | --- | --- | --- | --- |
+| 10 ps | 2.35583 GHz | 89.1 s | 83,072 | 227,778 |
+| 14 ps (the bench) | 2.35179 GHz | 70.6 s | 60,024 | 172,136 |
+| 17 ps | 2.34802 GHz | 62.9 s | 50,413 | 147,067 |
+| 20 ps | 2.34369 GHz | 55.3 s | 44,641 | 131,177 |
+
+The frequency falls as the square of the step, 0.0405 MHz a ps squared, from 2.3599 GHz at no
+step: the trapezoidal rule's phase error, (omega h)^2 / 12 of the frequency, which is 8.4 MHz at
+14 ps by hand against 7.9 MHz from the fit. 17 ps would save 11% and move the count 3.8 MHz, over
+the plan's 2 MHz, so the bench keeps 14 ps. The count target takes the 14 ps error in with the
+pull (below). At 14 ps, reltol 2e-3 saved 2% of the iterations, vntol 1e-5 with abstol 1e-11 4%
+with more CPU time, and error control in place of the maximum step (50 ps, trtol 0.3) took 3.5
+iterations a point and moved the calibration.
 
 The maximum step was tried on a slower host at commit 7cc78a7 (hand runs of the filter deck at the
 three corners, 2026-12-25):
@@ -405,13 +448,11 @@ rerun every row of the filter bench for it, which CI's time doesn't allow yet.
 
 ## What stays open
 
-- The sign-off's cost on 2 cores: 57.5 minutes for the spec check (above), against the plan's 30
-  minutes, and 62.5 minutes for all of CI, against the specification's 60. The eight HBTs of
-  commit aa2939f cost 3 to 4% more on the tuning bench's cost deck, so that run understates them.
-- The centre at fast_cold, 2.4279 GHz, is 7.1 MHz inside its bound, under the 10 MHz that the
-  design review asks.
-- The gain's mean - 3 sigma over the 30 samples is 0.19 dB over the row's floor, and the
-  bandwidth's 6.9 MHz.
+- The sign-off's cost on 2 cores, against the plan's 30 minutes (Cost, above). The calibration's
+  schedule took 11% off a filter run. What is left is the count of PSP instances at each point and
+  the 1.9 us that the windows and the quiet row's 200 ns set, since the step cannot grow.
+- The gain's mean - 3 sigma over the 30 samples is 0.35 dB over the row's floor, and slow_hot's
+  bandwidth 12.1 MHz over its floor.
 - The calibration at the slow and fast corners sits near decisions at a window's edge, and
   ngspice's d_cosim reads uninitialised memory (above).
 - One code's step is 25.0, 21.0 and 29.3 MHz at tt, slow_hot and fast_cold on the tuning bench,
