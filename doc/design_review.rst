@@ -149,7 +149,9 @@ hold has none.
        against the bandwidth row.
      - ``tests/faults/tail_doubled.patch``, run once on the schematic at the three corners
        (doc/datasheet-qbpf.md): quiet stays under 0.2 mV at tt and slow_hot, bandwidth reaches
-       222.8 and 263.4 MHz, and at fast_cold the calibration fails. Both entries wait for the
+       222.8 and 263.4 MHz, and at fast_cold the calibration fails. On the core of af9a300 at
+       tt the filter bench calibrates to tail 1 with 225.8 MHz and 4.26 dB, and quiet reads
+       0.104 mV (``signoff sim`` on a patched copy, 2026-12-26). Both entries wait for the
        layout, pending as ``dowlq:qbpf-fault-tail-doubled``.
    * - S1. The tail DAC has no room below the fast corner's threshold for the backoff.
      - high
@@ -317,7 +319,8 @@ hold has none.
        seed-7 draw on the core of a4a9b18. Sign-off draws mismatch at tt alone, so it does not
        see this.
      - high
-     - None yet. The count at slow_hot already runs at tail 15, so the tank cannot give more; the
-       prescaler's gain at slow_hot and its dead zone have to change.
+     - None yet. The count at slow_hot already runs at tail 15, so the tank cannot give more.
+       Over 48 sizings the amplitude that divides fell only as CLK's rest moved toward
+       mid-supply, where a sample runs by itself, so the chain itself has to change.
      - ``make presc-margin`` (``data/presc_margin.txt``, 2026-12-26) and
        ``tests/test_presc.py``; open in ``dowlq:size-qbpf``.

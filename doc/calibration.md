@@ -13,7 +13,7 @@ periods. A window's count is the sum at its end less the sum at its start, both 
 | rst_n | in | 1 | asynchronous reset, active low |
 | start | in | 1 | begins a calibration when idle; ignored while one runs |
 | div | in | 1 | the prescaler's output |
-| target | in | 10 | the count in one count window for the wanted frequency, 240 for 2.4 GHz |
+| target | in | 10 | the count in one count window for the wanted frequency: 240 for 2.4 GHz, 239 in the benches, which add the pull between counting and operation |
 | cap | out | 4 | cap code, 8 after reset |
 | tail | out | 4 | tail code |
 | cal_en | out | 1 | high while the calibration runs |
@@ -211,14 +211,18 @@ matched on every cycle with 0.1 to 1.3 s of ngspice each, and the four planted f
 19 and 1 of 21, as under Icarus. The crossing time of the outputs was not measured in that run.
 Later that day we ran all 27 vectors once more (`make cosim`, then `python -m dowlq.cal.cosim
 --jobs 1` naming every vector). The build took 8.9 s, and every vector matched on every cycle
-with 0.1 to 1.1 s of ngspice each. The planted faults were not built for d_cosim in that run.
+with 0.1 to 1.1 s of ngspice each. The planted faults were not built for d_cosim in that run. With the
+schedule of 67 cycles we ran all 30 again (`python -m dowlq.cal.cosim --jobs 3`, 2026-12-26), and
+every vector matched on every cycle with 0.1 to 1.7 s of ngspice each.
 After BACKOFF went from 4 to 5 we ran all 28 vectors again on 2026-12-26 (`make cosim`, then
 `python -m dowlq.cal.cosim --jobs 1` naming every vector). The build took 8.4 s, and every vector
 matched on every cycle with 0.1 to 1.1 s of ngspice each. The planted faults were not built for
 d_cosim in that run either.
 With the absolute distances and the two recount vectors we ran all 30 the same way on
 2026-12-26 (`python -m dowlq.cal.cosim --jobs 4`), and every vector matched on every cycle with
-0.1 to 1.1 s of ngspice each. The planted faults were not built for d_cosim in that run.
+0.1 to 1.1 s of ngspice each. The planted faults were not built for d_cosim in that run. With the
+schedule of 67 cycles we ran all 30 again (`python -m dowlq.cal.cosim --jobs 3`, 2026-12-26), and
+every vector matched on every cycle with 0.1 to 1.7 s of ngspice each.
 
 ## In the filter benches
 

@@ -379,6 +379,19 @@ seed has the smallest dead zone at the other corners, 12.9 mV at tt and 8.7 mV a
 39 dB or more over the noise. The sign-off draws mismatch at tt alone, so neither shortfall at
 slow_hot shows in its figures.
 
+What limits at slow_hot was looked for in the stand-alone bench (hand runs of `python -m
+dowlq.qbpf.presc point` and `margin` on candidate sizes, 2026-12-26). With the present sizes CLK
+rests at 0.39, 0.34 and 0.29 V at slow_hot, tt and fast_cold, not at a rail, and the dead zone is
+the TSPC's, which toggles only on a nearly rail-to-rail CLK because its clocked PMOS must turn
+off. The limiter's gain from OUT to lim at 2.4 GHz is about 1.6 at slow_hot, 2.1 at tt and 3.3 at
+fast_cold, on about 35 uA at slow_hot. Over 48 sizings of the coupling cap, the squaring inverter
+and the TSPC, the amplitude that divides fell only as CLK's rest moved toward mid-supply, which is
+where a sample runs by itself, and wider TSPC devices made it worse by loading CLK. The best sizing
+that kept every slow_hot sample still (coupling cap 6 x 6 um, squaring inverter 1.6 and 1.6 um,
+two fingers) divided from 97.9 mV at worst there, worse than the present 79.6 mV, so the cell was
+not changed. Sizes alone do not give both margins; the next step is a change of the chain within
+its 17 instances, such as more gain before the squaring stage or a squaring stage with hysteresis.
+
 tests/test_presc.py reruns the tt nominal point in the stand-alone bench, with a 1 ps step and its
 own edge count. In a run of the test (2026-12-26) 27.5 mV, 10% over the least amplitude divided,
 gave 24 edges in 20 ns and 22.5 mV gave none, and 21.1 mV, 10% under the largest still, left DIV
@@ -441,10 +454,13 @@ and tail 4. The sign-off's time on 2 cores was not measured.
 twice its current. `tests/test_tail_fault.py` applies it to a copy of the cells and runs the tuning
 bench at tt: the threshold where the small-signal bandwidth reaches zero falls to half, the
 calibration's rule (that threshold less BACKOFF) leaves tail 0, and the bandwidth there is 329.2
-MHz, over the 160 MHz of the bandwidth row (the test's run, 2026-12-26). The quiet row
-can't catch it: the tail ends BACKOFF doubled codes under the threshold, where the tank is far from
-oscillating. That was worked out, not run. The fault has no [[fault]] entry, since signoff would
-rerun every row of the filter bench for it, which CI's time doesn't allow yet.
+MHz, over the 160 MHz of the bandwidth row (the test's run, 2026-12-26). The filter bench itself,
+run at tt on a copy of commit af9a300 with the patch applied (`signoff sim signoff/qbpf.toml filter
+--schematic --corner tt --samples 0`, 2026-12-26), calibrates to cap 7 and tail 1 without fail and
+misses two rows: bandwidth 225.8 MHz (at most 160) and gain 4.26 dB (at least 9). The quiet row
+can't catch it: the tail ends BACKOFF doubled codes under the threshold, and the tank read 0.104 mV
+in that run, under the row's 1 mV. The fault has no [[fault]] entry, since signoff would rerun every
+row of the filter bench for it, which CI's time doesn't allow yet.
 
 ## What stays open
 
@@ -459,7 +475,8 @@ rerun every row of the filter bench for it, which CI's time doesn't allow yet.
   +-16% round their mean, not the +-10% aimed at: the unit rises 1.29 times from fast_cold to
   slow_hot, and the fixed loss and the rppd's corner leave the rest.
 - The largest cap step, 47.2 MHz, leaves 2.8 MHz to the tuning_step row.
-- The doubled tail has no [[fault]] entry, and the quiet row can't catch it.
+- The doubled tail has no [[fault]] entry, and the quiet row can't catch it (0.104 mV at tt with the
+  fault, against 1 mV).
 - The prescaler at slow_hot: 16 of 30 mismatch samples divide only over the tank's 69.4 mV at
   threshold + MARGIN (the worst at 79.6 mV, 1.2 dB short), and in one sample CLK rests at half the
   supply and the divider runs without a tank (the prescaler's margins above).
