@@ -37,10 +37,13 @@ DEFAULTS = {
     "c_couple_w": "8u", "c_couple_l": "8u",         # about 97 fF
     "r_bias_w": "0.5u", "r_bias_l": "60u",          # about 31 kOhm at res_typ
     "inv1_wn": "4u", "inv1_wp": "8u", "inv1_ng": 2,
-    # SQUARING, NMOS 60% wider than the limiter's ratio: the dead zone
-    "inv2_wn": "3.2u", "inv2_wp": "4u", "inv2_ng": 4,
+    # GAIN STAGE, AC-coupled and self-biased as the limiter is
+    "c_gain_w": "8u", "c_gain_l": "8u",             # about 97 fF
+    "inv2_wn": "4u", "inv2_wp": "8u", "inv2_ng": 2,
+    # SQUARING, NMOS 2.4 times wider than the gain stage's ratio: the dead zone
+    "square_wn": "2.4u", "square_wp": "2u", "square_ng": 2,
     # DIVIDER, ENABLE AND OUTPUT
-    "tspc_wn": "0.3u", "tspc_wp": "0.45u",
+    "tspc_wn": "0.15u", "tspc_wp": "0.3u",
     "hold_w": "0.6u", "pullup_w": "0.3u",
     "buf_wn": "0.3u", "buf_wp": "0.6u",
     # LOAD ON OUTN
