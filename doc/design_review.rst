@@ -140,8 +140,10 @@ hold has none.
        50.9 of them in the qbpf sign-off, over its 42 (commit 56424e3). The two-tone runs inside
        the filter bench, because the specification's row reads ``filter.iip3_dbm``. A calibration
        of 67 REF cycles in place of 73 cut a filter run's CPU time by 11% (commit 256ec84,
-       ``doc/datasheet-qbpf.md``); the maximum step stays at 14 ps, since 17 ps moves the count
-       3.8 MHz.
+       ``doc/datasheet-qbpf.md``), and the prescaler's gain stage (CR13) added 11.6%; the maximum
+       step stays at 14 ps, since 17 ps moves the count 3.8 MHz. ``.ci/run`` held to 2 cores at
+       347ec96 took 62.8 minutes with the other cores busy, 56.9 of them in the qbpf sign-off,
+       over the specification's 60.
    * - BR5. A doubled tail cannot make the calibrated tank oscillate, so the quiet row may not
        catch that planted fault.
      - medium
@@ -223,12 +225,12 @@ hold has none.
      - medium
      - The count target takes the pull at tt (``PULL`` in ``dowlq/qbpf/benches.py``): the
        oscillation at threshold + MARGIN against the small-signal peak at the calibrated tail,
-       where the filter operates, -9.3 MHz, so the target is 239. The offset it took before was
+       where the filter operates, -8.5 MHz, so the target is 239. The offset it took before was
        read against the peak at threshold + MARGIN, -0.68 MHz, and left fast_cold on the far code.
-     - ``make tuning`` (``data/tuning.csv``, pull -9.3, -10.2 and -15.1 MHz at tt, slow_hot and
+     - ``make tuning`` (``data/tuning.csv``, pull -8.5, -10.6 and -10.8 MHz at tt, slow_hot and
        fast_cold, 2026-12-26), ``tests/test_benches.py::test_pull_is_the_committed_records_at_tt``
-       and the centre row: 2.4039, 2.3843 and 2.3961 GHz at tt, slow_hot and fast_cold, each at
-       least 19.3 MHz inside its bounds (``signoff run signoff/qbpf.toml`` at af9a300,
+       and the centre row: 2.4040, 2.3869 and 2.3951 GHz at tt, slow_hot and fast_cold, each at
+       least 21.9 MHz inside its bounds (``signoff run signoff/qbpf.toml`` at 4866eee,
        2026-12-26), still open in ``qbpf:spec:centre`` until the layout.
    * - CR5. The limiter loaded one side of the tank.
      - medium
@@ -319,8 +321,12 @@ hold has none.
        seed-7 draw on the core of a4a9b18. Sign-off draws mismatch at tt alone, so it does not
        see this.
      - high
-     - None yet. The count at slow_hot already runs at tail 15, so the tank cannot give more.
-       Over 48 sizings the amplitude that divides fell only as CLK's rest moved toward
-       mid-supply, where a sample runs by itself, so the chain itself has to change.
-     - ``make presc-margin`` (``data/presc_margin.txt``, 2026-12-26) and
-       ``tests/test_presc.py``; open in ``dowlq:size-qbpf``.
+     - A second gain stage, AC-coupled and self-biased like the limiter, before a squaring
+       inverter skewed so that CLK rests near VSS (commit 4866eee). Every sample is still at every
+       corner, and slow_hot divides from 63.4 mV at worst against 70.3 mV, 0.9 dB and not the 3 dB
+       aimed at. Sizes alone were tried first: over 48 sizings the amplitude that divides fell only
+       as CLK's rest moved toward mid-supply, where a sample runs by itself. The stage costs four
+       PSP instances and 11.6% of a filter run.
+     - ``make presc-margin`` (``data/presc_margin.txt``, 2026-12-26), ``tests/test_presc.py``
+       and ``signoff run signoff/qbpf.toml`` at 4866eee (every row met on the schematic); the
+       missing 2.1 dB stays open in ``dowlq:size-qbpf``.

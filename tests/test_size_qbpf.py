@@ -244,7 +244,7 @@ def test_a_bandwidth_the_bands_cant_hold_is_refused_naming_the_band(capsys, tmp_
 
 @pytest.mark.xfail(reason="listed miss: the search takes the corners' ratios of the reference at its "
                           "first aim, and with the reference drawn for the plan fast_cold's band "
-                          "starts at 100.29 MHz, over the 100 MHz asked for", strict=True)
+                          "starts at 100.38 MHz, over the 100 MHz asked for", strict=True)
 def test_the_committed_bands_hold_the_request_at_every_corner(committed):
     for name, c in committed["corners"].items():
         assert c["bw_low"]["value"] <= committed["target"]["bw"]["value"] <= c["bw_high"]["value"], name

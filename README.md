@@ -186,10 +186,11 @@ that they can hold, and an `-o` that can't be made is refused alike.
 (`benches/tuning.sp.j2`): the centre at each cap code, bandwidth and gain against the tail code at
 cap 8, the threshold code from the bandwidth and from kicked transients, idd, and at each corner a
 1 us transient with the prescaler running, for its cost and the oscillation's offset from the
-small-signal peak. It takes a few minutes on 8 cores and writes `build/tuning/results.json` and
-`data/tuning.csv`, each corner's calibrated point by the sizing and by the bench, which a test
-holds within one code and 15% of bandwidth, and the oscillation's amplitude in that transient;
-`make qbpf-doc` writes the results into `doc/datasheet-qbpf.md`.
+small-signal peak at its own tail and at the calibrated tail (the pull, whose tt figure sets the
+benches' count target). It takes a few minutes on 8 cores and writes `build/tuning/results.json`
+and `data/tuning.csv`, each corner's calibrated point by the sizing and by the bench, which a test
+holds within one code and 15% of bandwidth, the pull and the oscillation's amplitude in that
+transient; `make qbpf-doc` writes the results into `doc/datasheet-qbpf.md`.
 
 `make presc-load` writes `data/presc_load.txt`, the prescaler's input admittance at 2.4 GHz on
 OUTP (CAL_EN high and low) and on OUTN (prescload) at the three corners, for the sizing to read.

@@ -27,8 +27,8 @@ templates by `dowlq size qbpf --f0 2.4G --bw 100M`.
 | taildac | NMOS units in binary-weighted bits with series switches, under one cascode |
 | cgbias | the PTAT reference (one npn13G2 against eight over an rppd) with start-up, the DAC's unit, the cascode's bias VCAS, and VBIN |
 | gmstage | the input pair, 0.25 um, its tail, and the transmission gates that move its gates to VBIN while CAL_EN is high |
-| presc | an AC-coupled self-biased limiter, a squaring inverter, one TSPC divide-by-2 whose output stage CAL_EN enables, and an output inverter |
-| prescload | the prescaler's limiter and squaring inverter alone, on OUTN |
+| presc | an AC-coupled self-biased limiter, an AC-coupled self-biased gain stage, a squaring inverter skewed so that CLK rests near VSS, one TSPC divide-by-2 whose output stage CAL_EN enables, and an output inverter |
+| prescload | the prescaler's limiter, gain stage and squaring inverter alone, on OUTN |
 | qbpf | the core, with the fixed rppd loss from OUTP to OUTN |
 
 ## How the core is sized
@@ -146,50 +146,60 @@ CAL_EN high, cap 8, tail at the transient threshold + MARGIN, 1 us of simulated 
 (doc/calibration.md), holds the codes found and measures every row with CAL_EN low. The tank
 starts from noise at its thermal level, two seeded Gaussians held for 1 ns on a 2.4 GHz carrier
 (the deck says why). The count target is 239: 2.4 GHz with tt's pull added, the oscillation that
-the state machine counts (cap 8, threshold + MARGIN, CAL_EN high) 9.3 MHz under the small-signal
-peak at the calibrated tail, where the filter then operates (10.2 and 15.1 MHz under it at
-slow_hot and fast_cold, make tuning, 2026-12-26, the table above). The pull takes in the
-trapezoidal rule's 7.9 MHz at the 14 ps step (Cost, below). A second reading of it is the filter
-bench's own: its oscillation in the start-up window at cap 8 against its ac peak at cap 8 and the
-calibrated tail gives -7.0 MHz at tt (2.3528 against 2.3598 GHz, the sign-off run below). The
-target was 240 until commit af9a300, from the oscillation against the peak at threshold + MARGIN
-(-0.68 MHz), which left the centre 3.9, 21.1 and 27.9 MHz over 2.4 GHz. At fast_cold the count
-then put code 9 nearer the target than code 10, whose centre lies 3.9 MHz under 2.4 GHz. Until the core has a layout
-these figures are the schematic's, and every row stays open in `signoff/pending`. The figures below
-are from `signoff run signoff/qbpf.toml` at commit af9a300, 2026-12-26 (4 cores, 31.7 minutes),
-whose cells are the committed ones.
+the state machine counts (cap 8, threshold + MARGIN, CAL_EN high) 8.5 MHz under the small-signal
+peak at the calibrated tail, where the filter then operates (10.6 and 10.8 MHz under it at
+slow_hot and fast_cold, make tuning on the cells of 4866eee, 2026-12-26, the table above). The pull
+takes in the trapezoidal rule's 7.9 MHz at the 14 ps step (Cost, below). A second reading of it is
+the filter bench's own: its oscillation in the start-up window at cap 8 against its ac peak at cap
+8 and the calibrated tail gives -5.5 MHz at tt (2.3541 against 2.3596 GHz, the sign-off run
+below). The target was 240 until commit af9a300, from the oscillation against the peak at
+threshold + MARGIN (-0.68 MHz), which left the centre 3.9, 21.1 and 27.9 MHz over 2.4 GHz. At
+fast_cold the count then put code 9 nearer the target than code 10, whose centre lies 3.9 MHz
+under 2.4 GHz. Until the core has a layout these figures are the schematic's, and every row stays
+open in `signoff/pending`. The figures below are from `signoff run signoff/qbpf.toml` at commit
+4866eee, 2026-12-26 (6 cores, 28.6 minutes), whose cells are the committed ones, with the
+prescaler's gain stage (The prescaler's dead zone, below); the run at af9a300, before it, is in
+the last column for slow_hot, where the two differ most.
 
-| row | limit | tt | slow_hot | fast_cold |
-| --- | --- | --- | --- | --- |
-| calibrated cap, tail | | 7, 6 | 5, 9 | 10, 4 |
-| tuning_low (fmin) | at most 2.3 GHz | 2.1631 | 2.0744 | 2.2605 |
-| tuning_high (fmax) | at least 2.5 GHz | 2.6831 | 2.5957 | 2.7748 |
-| tuning_step | at most 50 MHz | 47.14 | 47.17 | 46.71 |
-| centre (f0) | 2.365 to 2.435 GHz | 2.4039 | 2.3843 | 2.3961 |
-| bandwidth | 60 to 160 MHz | 96.2 | 72.1 | 115.7 |
-| gain | 9 to 15 dB | 11.66 | 13.15 | 10.69 |
-| supply | at most 5 mA | 1.980 | 2.078 | 2.053 |
-| quiet | at most 1 mV | 0.191 | 0.252 | 0.160 |
-| noise figure (stretch) | at most 15 dB | 12.04 | 13.26 | 10.88 |
-| IIP3 (stretch) | at least -15 dBm | +10.93 | +1.07 | +8.49 |
-| codes moved by a -20 dBm tone (caltone) | 0 | 0 | 0 | 0 |
+| row | limit | tt | slow_hot | fast_cold | slow_hot at af9a300 |
+| --- | --- | --- | --- | --- | --- |
+| calibrated cap, tail | | 7, 6 | 5, 8 | 10, 4 | 5, 9 |
+| tuning_low (fmin) | at most 2.3 GHz | 2.1630 | 2.0764 | 2.2596 | 2.0744 |
+| tuning_high (fmax) | at least 2.5 GHz | 2.6833 | 2.5988 | 2.7733 | 2.5957 |
+| tuning_step | at most 50 MHz | 47.41 | 47.50 | 46.88 | 47.17 |
+| centre (f0) | 2.365 to 2.435 GHz | 2.4040 | 2.3869 | 2.3951 | 2.3843 |
+| bandwidth | 60 to 160 MHz | 97.8 | 95.2 | 115.2 | 72.1 |
+| gain | 9 to 15 dB | 11.53 | 10.74 | 10.73 | 13.15 |
+| supply | at most 5 mA | 2.123 | 2.064 | 2.373 | 2.078 |
+| quiet | at most 1 mV | 0.188 | 0.199 | 0.161 | 0.252 |
+| noise figure (stretch) | at most 15 dB | 12.04 | 13.17 | 10.88 | 13.26 |
+| IIP3 (stretch) | at least -15 dBm | +5.09 | +9.14 | +3.24 | +1.07 |
+| codes moved by a -20 dBm tone (caltone) | 0 | 0 | 0 | 0 | 0 |
 
 Over 30 mismatch samples at tt, each calibrating its own sample:
 
 | figure | mean | sigma | least | greatest | row |
 | --- | --- | --- | --- | --- | --- |
-| bandwidth | 98.8 MHz | 8.6 MHz | 84.2 MHz | 115.5 MHz | mean - 3 sigma 72.9 MHz, mean + 3 sigma 124.6 MHz, met |
-| gain | 11.33 dB | 0.66 dB | 10.07 dB | 12.37 dB | mean - 3 sigma 9.35 dB, mean + 3 sigma 13.31 dB, met |
-| quiet | 0.282 mV | 0.068 mV | | 0.521 mV | every sample met |
-| f0 | 2.4043 GHz | 0.6 MHz | 2.4033 GHz | 2.4054 GHz | |
+| bandwidth | 99.7 MHz | 10.2 MHz | 82.1 MHz | 121.8 MHz | mean - 3 sigma 69.2 MHz, mean + 3 sigma 130.3 MHz, met |
+| gain | 11.27 dB | 0.73 dB | 9.73 dB | 12.77 dB | mean - 3 sigma 9.09 dB, mean + 3 sigma 13.44 dB, met |
+| quiet | 0.292 mV | 0.065 mV | | 0.427 mV | every sample met |
+| f0 | 2.4044 GHz | 0.5 MHz | 2.4032 GHz | 2.4053 GHz | |
 
-Every sample calibrated without fail, 20 of them to cap 7 and tail 6, six to tail 7 and four to
-tail 5, the same codes as at commit 256ec84 with the target at 240. The gain's mean - 3 sigma is 0.35 dB over the row's floor. A draw of 30
-samples with a seed that sign-off does not use (`signoff sim signoff/qbpf.toml filter --schematic
---corner tt --samples 30 --seed 7` at aa2939f, 2026-12-26) calibrated every sample, 20 to cap 7
-and tail 6, six to tail 5 and four to tail 7: bandwidth 98.3 +- 9.8 MHz (mean - 3 sigma 68.8 MHz)
-and gain 11.53 +- 0.73 dB (mean - 3 sigma 9.33 dB). The same draw on the core of commit a4a9b18
-had left two samples with a failed calibration. A draw is a score, not a gate. The noise
+Every sample calibrated without fail, 17 of them to cap 7 and tail 6, eight to tail 7 and five to
+tail 5. The gain's mean - 3 sigma is 0.09 dB over the row's floor. At af9a300, before the gain
+stage, the same 30 samples split 20, six and four, with bandwidth 98.8 +- 8.6 MHz and gain
+11.33 +- 0.66 dB (mean - 3 sigma 9.35 dB). Between the two runs the prescaler changed and one
+bit of the bank moved by 0.01 um, nothing else. A draw of 30 samples with a seed that sign-off
+does not use (`signoff sim signoff/qbpf.toml filter --schematic --corner tt --samples 30 --seed 7`,
+2026-12-26) calibrated every sample at each commit it was run on:
+
+| commit | tail 5, 6, 7 (all at cap 7) | bandwidth | gain |
+| --- | --- | --- | --- |
+| aa2939f | 6, 20, 4 | 98.3 +- 9.8 MHz, mean - 3 sigma 68.8 MHz | 11.53 +- 0.73 dB, mean - 3 sigma 9.33 dB |
+| 347ec96 | 5, 22, 3 | 98.1 +- 8.8 MHz, mean - 3 sigma 71.8 MHz | 11.53 +- 0.69 dB, mean - 3 sigma 9.45 dB |
+| 4866eee | SEED7_S4 |
+
+The same draw on the core of commit a4a9b18 had left two samples with a failed calibration. A draw is a score, not a gate. The noise
 figure is the input-referred noise at f0 against both 50 Ohm sources at the circuit's own
 temperature, not at 290 K. IIP3 comes from two tones at 2.395 and 2.405 GHz, each 10 mV
 differential at the input (-30 dBm referred to 50 Ohm), fitted at the tones and both third-order
@@ -251,6 +261,7 @@ FAIL of a fault that a later commit mended, after every run of the spec check:
 | commit 2b01398 (8 cores, 139 CPU minutes in all) | 100 ps hold | | | 22.3 min on 8 cores | at least 70 min on 2 cores |
 | commit ba36e87, 2026-12-26 | comb of tones | 162 to 195 s | 310 to 354 s | 57.8 min | 62.1 min, ended by the sign-off's FAIL (CR10) |
 | commit 87c7fa8, 2026-12-26 | 1 ns hold | 152 to 199 s | 307 to 324 s | 57.5 min | 62.5 min, ended by the sign-off's FAIL (CR12) |
+| commit 347ec96, 2026-12-26, the other six cores running a sign-off, a margin sweep and the tuning bench | 1 ns hold | | | 56.9 min | 62.8 min, over the limit, so CI failed; make test 4.4 min |
 
 Every hold of the tank noise is a breakpoint, after which ngspice takes a step of a tenth of the
 last. The sign-off's tt deck at ca873f3 took 214,704 points in its calibration transient, 42% over
@@ -288,6 +299,14 @@ calibrated (the sign-off's runs of 256ec84, whose post-processing of 17 samples 
 after a file under edit broke it). A second threshold search over three bits around the first
 would save another six cycles, but a move of more than three codes between cap codes would then
 read wrong; it is not built.
+
+The schedule's saving did not show in the 2-core run of `.ci/run` at commit 347ec96, whose other
+six cores were busier than in the earlier runs (a sign-off on all six, then a margin sweep and the
+tuning bench), so the two runs do not compare well. The run failed on its own limit of 60 minutes.
+The prescaler's gain stage (commit 4866eee) then added 11.6% to a filter run: the tt decks of
+af9a300 and 4866eee took 186.4 and 208.0 CPU seconds side by side on one core each (the transient
+173.3 against 193.0 s, 144,014 against 149,692 points, 445,134 against 483,805 Newton iterations,
+2026-12-26). Four more PSP instances make about 5% of it, and the rest is the iterations.
 
 The maximum step was measured again on the tt deck over its first 0.8 us, where the start-up window
 at cap 8 gives the oscillation's frequency over 80 periods (hand runs side by side, 2026-12-26):
@@ -328,35 +347,49 @@ run was stopped there.
 ### The prescaler's dead zone
 
 The first closed-loop run, at tt (`signoff sim signoff/qbpf.toml filter --schematic --corner tt
---samples 0`, 2026-12-25), failed its calibration. The prescaler gave DIV edges
-from the tank's thermal noise, about 0.2 mV, so every tail code counted as oscillating. A dead
-zone was added then, and the squaring inverter now provides it: its NMOS is 60% wider than the
-limiter's ratio, so it trips 9.4 mV (slow_hot) to 22.6 mV (fast_cold) below the level at which the
-limiter's output rests, and CLK rests low. The replica bias it replaced gave 9.1 to 12.7 mV (DC
-runs of both at the three corners, 2026-12-26). The stand-alone test (tests/test_presc.py) holds
+--samples 0`, 2026-12-25), failed its calibration. The prescaler gave DIV edges from the tank's
+thermal noise, about 0.2 mV, so every tail code counted as oscillating. A dead zone was added then.
+Up to commit 919de80 the squaring inverter provided it: its NMOS was 60% wider than the limiter's
+ratio, so it tripped 9.4 mV (slow_hot) to 22.6 mV (fast_cold) below the level at which the limiter's
+output rested, and CLK rested at 0.29 to 0.39 V. The replica bias it replaced gave 9.1 to 12.7 mV
+(DC runs of both at the three corners, 2026-12-26). The stand-alone test (tests/test_presc.py) holds
 DIV still with 5 mV at 2.3 and 2.5 GHz and dividing with 100 mV and 400 mV, at every corner. In a
-hand sweep of its bench (2026-12-26) DIV stayed still up to 10 mV at every corner and divided
-from 30 mV at tt, 15 to 20 mV at fast_cold and 80 to 100 mV at slow_hot, as the old chain did
-within one step of the sweep. The oscillation at threshold + MARGIN is 139 to 178 mV differential,
-the prescaler's input half of it (make tuning, 2026-12-26).
+hand sweep of its bench (2026-12-26) DIV stayed still up to 10 mV at every corner and divided from
+30 mV at tt, 15 to 20 mV at fast_cold and 80 to 100 mV at slow_hot, as the old chain did within one
+step of the sweep. The oscillation at threshold + MARGIN is 141 to 188 mV differential, the
+prescaler's input half of it (make tuning on the cells of 4866eee, 2026-12-26).
 
 #### Margins over mismatch
 
-`make presc-margin` (`python -m dowlq.qbpf.presc margin data/presc_margin.txt`, run of
-2026-12-26 on the cells of commit 919de80, 5.9 minutes on 4 cores) runs the prescaler alone with
-the kit's mismatch libraries, 30 samples a corner (seeds 24001 to 24030) and the nominal devices.
-Each run is 40 ns of a 2.4 GHz sine on OUT with CAL_EN high, at the calibration's 14 ps step. DIV
-divides when it crosses VDD/2, the state machine's threshold, at f/2 both ways within one edge over
-the last 30 ns, and it is still when it swings less than 0.1 V there. Two bisections of eight
-geometric steps between 2 and 400 mV find the least amplitude that divides and the largest that
-leaves DIV still, each to 2.1%. A corner's worst is the greatest of the first over its samples and
-the least of the second.
+`make presc-margin` (`python -m dowlq.qbpf.presc margin data/presc_margin.txt`) runs the prescaler
+alone with the kit's mismatch libraries, 30 samples a corner (seeds 24001 to 24030) and the nominal
+devices. Each run is 40 ns of a 2.4 GHz sine on OUT with CAL_EN high, at the calibration's 14 ps
+step. DIV divides when it crosses VDD/2, the state machine's threshold, at f/2 both ways within one
+edge over the last 30 ns, and it is still when it swings less than 0.1 V there. Two bisections of
+eight geometric steps between 2 and 400 mV find the least amplitude that divides and the largest
+that leaves DIV still, each to 2.1%. A corner's worst is the greatest of the first over its samples
+and the least of the second.
 
-The tank's amplitude on OUTP is half the oscillation at threshold + MARGIN at cap 8, 178.0, 138.8
-and 163.3 mV differential at tt, slow_hot and fast_cold (make tuning, 2026-12-26, now a column of
-data/tuning.csv). The noise is worked out from the filter bench's source, 4kT/R with R 802 Ohm
-across the tank, on OUTP with the tank one code's step wide (25.0, 21.0 and 29.3 MHz on the tuning
-bench). It grows as 1/sqrt(B) nearer the threshold, and it is 23 to 28 uV rms with the tank open.
+The tank's amplitude on OUTP is half the oscillation at threshold + MARGIN at cap 8 (the
+amplitude_mv column of data/tuning.csv, make tuning). The noise is worked out from the filter
+bench's source, 4kT/R with R 802 Ohm across the tank, on OUTP with the tank one code's step wide
+(25.0, 21.1 and 29.3 MHz on the tuning bench). It grows as 1/sqrt(B) nearer the threshold, and it
+is 23 to 28 uV rms with the tank open.
+
+The prescaler of commit 4866eee has a second gain stage, AC-coupled and biased at its own trip
+point like the limiter, and a squaring inverter skewed hard enough that CLK rests at 0.07 to
+0.21 V over every sample (the run of 2026-12-26, 18.6 minutes on 2 cores):
+
+| corner | divides from, nominal | worst (seed) | tank on OUTP | margin | still up to, nominal | worst (seed) | noise on OUTP | margin |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 11.62 mV | 13.99 mV (24016) | 93.9 mV | +16.5 dB | 11.14 mV | 6.24 mV (24003) | 90.9 uV rms | 36.7 dB |
+| slow_hot | 49.46 mV | 63.40 mV (24014) | 70.3 mV | +0.9 dB | 43.68 mV | 23.48 mV (24003) | 92.1 uV rms | 48.1 dB |
+| fast_cold | 5.75 mV | 6.92 mV (24013) | 86.3 mV | +21.9 dB | 5.51 mV | 3.29 mV (24005) | 90.8 uV rms | 31.2 dB |
+
+Every sample is still on a quiet tank and every slow_hot sample divides under the tank's amplitude,
+but slow_hot's worst is 0.9 dB under it, not the 3 dB aimed at. The chain before it (commit
+919de80: the limiter, one squaring inverter and the divider) had no margin at slow_hot (run of
+2026-12-26 on those cells, 5.9 minutes on 4 cores, with the tanks of that commit):
 
 | corner | divides from, nominal | worst (seed) | tank on OUTP | margin | still up to, nominal | worst (seed) | noise on OUTP | margin |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -364,66 +397,68 @@ bench). It grows as 1/sqrt(B) nearer the threshold, and it is 23 to 28 uV rms wi
 | slow_hot | 67.46 mV | 79.61 mV (24012) | 69.4 mV | -1.2 dB | 64.73 mV | none (24008) | 92.1 uV rms | none |
 | fast_cold | 14.29 mV | 16.51 mV (24009) | 81.7 mV | +13.9 dB | 13.43 mV | 8.69 mV (24008) | 90.8 uV rms | 39.6 dB |
 
-At slow_hot the prescaler has no margin. The nominal devices divide from 0.25 dB under the tank's
-69.4 mV, and 16 of the 30 samples need more than it. The hand sweep above required DIV's full
-swing, and this search counts crossings of VDD/2, so its 80 to 100 mV and the nominal 67.5 mV
-agree (at 70 mV the stand-alone bench gave DIV from 0.05 to 0.80 V at f/2). Seed 24008 is never
-still at slow_hot, and DIV moves between 0.62 and 1.08 V from 1 mV on (`python -m dowlq.qbpf.presc
-point 0.001 --corner slow_hot --seed 24008`). A hand deck of that sample rests CLK at 0.56 V, half
-the supply, and the divider then runs by itself at about 230 MHz. Its DIV stayed over VDD/2 in that
-run, so no edge was counted, but this is how samples 70002 and 70024 of the seed-7 draw failed on
-the core of a4a9b18. There the old chain's CLK rested at 0.79 V and DIV gave 14 to 17 edges a REF
-cycle from a quiet tank, so step 1 found a threshold of 1 and the cap search ran at tail 3, where
-the tank did not start (hand reruns of the sign-off's sample decks at a4a9b18, 2026-12-26). The same
-seed has the smallest dead zone at the other corners, 12.9 mV at tt and 8.7 mV at fast_cold, still
-39 dB or more over the noise. The sign-off draws mismatch at tt alone, so neither shortfall at
-slow_hot shows in its figures.
+With that chain 16 of the 30 slow_hot samples needed more than the tank gave, and seed 24008 was
+never still: its CLK rested at 0.56 V, half the supply, and the divider ran by itself at about
+230 MHz (a hand deck of that sample). This is how samples 70002 and 70024 of the seed-7 draw failed
+on the core of a4a9b18. There the old chain's CLK rested at 0.79 V and DIV gave 14 to 17 edges a
+REF cycle from a quiet tank, so step 1 found a threshold of 1 and the cap search ran at tail 3,
+where the tank did not start (hand reruns of the sign-off's sample decks at a4a9b18, 2026-12-26).
+The sign-off draws mismatch at tt alone, so neither shortfall showed in its figures.
 
-What limits at slow_hot was looked for in the stand-alone bench (hand runs of `python -m
-dowlq.qbpf.presc point` and `margin` on candidate sizes, 2026-12-26). With the present sizes CLK
-rests at 0.39, 0.34 and 0.29 V at slow_hot, tt and fast_cold, not at a rail, and the dead zone is
-the TSPC's, which toggles only on a nearly rail-to-rail CLK because its clocked PMOS must turn
-off. The limiter's gain from OUT to lim at 2.4 GHz is about 1.6 at slow_hot, 2.1 at tt and 3.3 at
-fast_cold, on about 35 uA at slow_hot. Over 48 sizings of the coupling cap, the squaring inverter
-and the TSPC, the amplitude that divides fell only as CLK's rest moved toward mid-supply, which is
-where a sample runs by itself, and wider TSPC devices made it worse by loading CLK. The best sizing
-that kept every slow_hot sample still (coupling cap 6 x 6 um, squaring inverter 1.6 and 1.6 um,
-two fingers) divided from 97.9 mV at worst there, worse than the present 79.6 mV, so the cell was
-not changed. Sizes alone do not give both margins; the next step is a change of the chain within
-its 17 instances, such as more gain before the squaring stage or a squaring stage with hysteresis.
+The chain was changed after a search in the stand-alone bench (hand runs of `python -m
+dowlq.qbpf.presc point` and `margin` on candidates, 2026-12-26). With the old sizes CLK rested at
+0.39, 0.34 and 0.29 V at slow_hot, tt and fast_cold, not at a rail, and the dead zone was the
+TSPC's, which toggles only on a nearly rail-to-rail CLK because its clocked PMOS must turn off. The
+limiter's gain from OUT to lim at 2.4 GHz is about 1.6 at slow_hot, 2.1 at tt and 3.3 at
+fast_cold. Over 48 sizings of the coupling cap, the squaring inverter and the TSPC, the amplitude
+that divides fell only as CLK's rest moved toward mid-supply, where a sample runs by itself. Of 33
+changes of the chain, the gain stage gave the most: the swing at the squaring inverter roughly
+doubles at slow_hot, so that inverter can be skewed to rest near VSS, and minimum TSPC widths keep
+its CLK pulses wide. A third stage added little at slow_hot (a gain of about 4 from OUT), a
+resistor for hysteresis raised the amplitude that divides three to six times, and a DC-coupled
+gain stage passed on the limiter's offset (0.85 V at its output with seed 24008). The gain stage
+costs four PSP instances, two in presc and two in prescload, which repeats it so that OUTN stays
+loaded as OUTP (within 1.5%; a MIM in its place missed by up to 6.8%), and the prescaler's rest
+current rises by about half (presc alone 147 to 219 uA at tt).
 
 tests/test_presc.py reruns the tt nominal point in the stand-alone bench, with a 1 ps step and its
-own edge count. In a run of the test (2026-12-26) 27.5 mV, 10% over the least amplitude divided,
-gave 24 edges in 20 ns and 22.5 mV gave none, and 21.1 mV, 10% under the largest still, left DIV
-within 4 mV while 25.8 mV divided.
+own edge count. On the cells of 4866eee (the test's point bench run by hand, 2026-12-26) 12.78 mV,
+10% over the least amplitude divided, gave 24 edges in 20 ns and 10.46 mV gave none, and 10.03 mV,
+10% under the largest still, left DIV within 1.5 mV while 12.25 mV divided.
 
 ### The prescaler's load and cost
 
-The prescaler is a self-biased limiter, one squaring inverter, a TSPC divide-by-2 and an output
-inverter, 17 PSP instances against 23 before. The squaring inverter is DC-coupled and stays
+Before the gain stage (commit 919de80) the prescaler was a self-biased limiter, one squaring
+inverter, a TSPC divide-by-2 and an output inverter, 17 PSP instances against 23 before that; with
+the gain stage it is 19, and prescload 6. The squaring inverter is DC-coupled and stays
 powered, and CAL_EN acts on the divider alone. While CAL_EN is low an NMOS in series with the
 divider's output stage is off and a PMOS holds q high, so DIV stays low even when CLK runs on a
 large tank. The second squaring inverter, its replica bias, the enable inverter and the PMOS
 header are gone. Because the squaring inverter no longer switches off, the limiter's load, and so
 the tank's, moves by less than 2% with CAL_EN (it moved by 41% in G before).
 
-prescload on OUTN repeats the limiter and the squaring inverter with the prescaler's sizes. The
-kit's smallest MIM (about 2 fF) stands for the divider's clock gates on the inverter's output. The
-input admittance at 2.4 GHz, Y = I/V into each node (`make presc-load`, data/presc_load.txt,
-2026-12-26), is:
+prescload on OUTN repeats the limiter, the gain stage and the squaring inverter with the
+prescaler's sizes. The kit's smallest MIM (about 2 fF) stands for the divider's clock gates on the
+inverter's output. The input admittance at 2.4 GHz, Y = I/V into each node (`make presc-load`,
+data/presc_load.txt, on the cells of 4866eee, 2026-12-26), is:
 
 | corner | OUTP, CAL_EN high | OUTP, CAL_EN low | OUTN | largest difference |
 | --- | --- | --- | --- | --- |
-| tt | 158.2 uS, 20.34 fF | 155.4 uS, 20.17 fF | 157.1 uS, 20.36 fF | 1.1% |
-| slow_hot | 130.3 uS, 17.59 fF | 127.8 uS, 17.63 fF | 132.6 uS, 17.67 fF | 3.7% |
-| fast_cold | 215.0 uS, 22.15 fF | 214.6 uS, 21.90 fF | 214.4 uS, 21.95 fF | 0.9% |
+| tt | 174.3 uS, 20.51 fF | 174.4 uS, 20.53 fF | 174.0 uS, 20.42 fF | 0.6% |
+| slow_hot | 122.5 uS, 16.00 fF | 122.9 uS, 15.98 fF | 121.0 uS, 16.09 fF | 1.5% |
+| fast_cold | 208.0 uS, 23.66 fF | 207.9 uS, 23.67 fF | 208.3 uS, 23.65 fF | 0.2% |
+
+Before the gain stage (commit 919de80) it was 158.2 uS and 20.34 fF at tt, 130.3 uS and 17.59 fF
+at slow_hot and 215.0 uS and 22.15 fF at fast_cold on OUTP with CAL_EN high, with OUTN within
+3.7%. The sizing reads the file, and the new load moved one bit of the bank by 0.01 um.
 
 The same ac on the previous prescaler (cells/presc.spice of d8e9889) gave 233.6 uS and 22.08 fF
 at tt with CAL_EN high, and 329.5 uS and 25.09 fF with it low. tests/test_presc.py reruns the ac,
 holds the file to it and holds OUTN within 5% of OUTP at every corner.
 
-The cost was measured on one thread with a 14 ps maximum step, in runs one after the other, three
-of each prescaler alone and two of each cost deck (2026-12-26):
+The cost of the 17-instance cell against the one before it was measured on one thread with a 14 ps
+maximum step, in runs one after the other, three of each prescaler alone and two of each cost deck
+(2026-12-26):
 
 | run | before | after |
 | --- | --- | --- |
@@ -464,19 +499,21 @@ row of the filter bench for it, which CI's time doesn't allow yet.
 
 ## What stays open
 
-- The sign-off's cost on 2 cores, against the plan's 30 minutes (Cost, above). The calibration's
-  schedule took 11% off a filter run. What is left is the count of PSP instances at each point and
-  the 1.9 us that the windows and the quiet row's 200 ns set, since the step cannot grow.
-- The gain's mean - 3 sigma over the 30 samples is 0.35 dB over the row's floor, and slow_hot's
-  bandwidth 12.1 MHz over its floor.
+- The sign-off's cost on 2 cores: all of CI took 62.8 minutes at 347ec96, over the
+  specification's 60, and the qbpf stage 56.9 against the plan's 30 (Cost, above). The
+  calibration's schedule took 11% off a filter run and the prescaler's gain stage added 11.6%.
+  What is left is the count of PSP instances at each point and the 1.9 us that the windows and the
+  quiet row's 200 ns set, since the step cannot grow.
+- The gain's mean - 3 sigma over the 30 samples is 0.09 dB over the row's floor (0.35 dB before
+  the gain stage).
 - The calibration at the slow and fast corners sits near decisions at a window's edge, and
   ngspice's d_cosim reads uninitialised memory (above).
-- One code's step is 25.0, 21.0 and 29.3 MHz at tt, slow_hot and fast_cold on the tuning bench,
+- One code's step is 25.0, 21.1 and 29.3 MHz at tt, slow_hot and fast_cold on the tuning bench,
   +-16% round their mean, not the +-10% aimed at: the unit rises 1.29 times from fast_cold to
   slow_hot, and the fixed loss and the rppd's corner leave the rest.
-- The largest cap step, 47.2 MHz, leaves 2.8 MHz to the tuning_step row.
+- The largest cap step, 47.5 MHz at slow_hot, leaves 2.5 MHz to the tuning_step row.
 - The doubled tail has no [[fault]] entry, and the quiet row can't catch it (0.104 mV at tt with the
   fault, against 1 mV).
-- The prescaler at slow_hot: 16 of 30 mismatch samples divide only over the tank's 69.4 mV at
-  threshold + MARGIN (the worst at 79.6 mV, 1.2 dB short), and in one sample CLK rests at half the
-  supply and the divider runs without a tank (the prescaler's margins above).
+- The prescaler at slow_hot divides from 63.4 mV at worst over 30 mismatch samples, 0.9 dB under
+  the tank's 70.3 mV at threshold + MARGIN, not the 3 dB aimed at (the prescaler's margins
+  above).
