@@ -197,9 +197,13 @@ does not use (`signoff sim signoff/qbpf.toml filter --schematic --corner tt --sa
 | --- | --- | --- | --- |
 | aa2939f | 6, 20, 4 | 98.3 +- 9.8 MHz, mean - 3 sigma 68.8 MHz | 11.53 +- 0.73 dB, mean - 3 sigma 9.33 dB |
 | 347ec96 | 5, 22, 3 | 98.1 +- 8.8 MHz, mean - 3 sigma 71.8 MHz | 11.53 +- 0.69 dB, mean - 3 sigma 9.45 dB |
-| 4866eee | SEED7_S4 |
+| 4866eee | 8, 18, 4 | 101.6 +- 10.5 MHz, mean - 3 sigma 70.3 MHz | 11.25 +- 0.73 dB, mean - 3 sigma 9.05 dB |
 
-The same draw on the core of commit a4a9b18 had left two samples with a failed calibration. A draw is a score, not a gate. The noise
+The same draw on the core of commit a4a9b18 had left two samples with a failed calibration. With
+the gain stage both draws lose about 0.3 dB of the gain's mean - 3 sigma, and more samples end at
+tail 5 (8 of the seed-7 draw against 5), as slow_hot ends at tail 8 where it ended at 9. A
+prescaler that divides from less lets a detection window see a code nearer the threshold, which
+would read the threshold lower; that was not isolated in a run of its own. A draw is a score, not a gate. The noise
 figure is the input-referred noise at f0 against both 50 Ohm sources at the circuit's own
 temperature, not at 290 K. IIP3 comes from two tones at 2.395 and 2.405 GHz, each 10 mV
 differential at the input (-30 dBm referred to 50 Ohm), fitted at the tones and both third-order
@@ -505,7 +509,8 @@ row of the filter bench for it, which CI's time doesn't allow yet.
   What is left is the count of PSP instances at each point and the 1.9 us that the windows and the
   quiet row's 200 ns set, since the step cannot grow.
 - The gain's mean - 3 sigma over the 30 samples is 0.09 dB over the row's floor (0.35 dB before
-  the gain stage).
+  the gain stage), and 0.05 dB in the seed-7 draw. The sizing's detector delay (DETECT) was not
+  measured again with the new prescaler.
 - The calibration at the slow and fast corners sits near decisions at a window's edge, and
   ngspice's d_cosim reads uninitialised memory (above).
 - One code's step is 25.0, 21.1 and 29.3 MHz at tt, slow_hot and fast_cold on the tuning bench,
