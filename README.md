@@ -200,8 +200,8 @@ sine at tt, on one thread.
 `make presc-margin` runs the prescaler alone over 30 mismatch samples and the nominal devices at
 each corner, and finds by bisection the least sine amplitude on OUT at 2.4 GHz that it divides and
 the largest that leaves DIV still. It writes `data/presc_margin.txt` with each corner's worst
-against the tank's amplitude from `data/tuning.csv` and the tank's noise, in about 6 minutes on 4
-cores; no test reruns it, and a test holds the file's rows to each other.
+against the tank's amplitude from `data/tuning.csv` and the tank's noise; its header gives the run's
+minutes and jobs. No test reruns it, and a test holds the file's rows to each other.
 `python -m dowlq.qbpf.presc point AMP [--corner NAME] [--seed N]` runs one amplitude. Both refuse
 an amplitude outside 1 mV to 0.6 V or an unknown corner with one line and exit 2.
 

@@ -239,17 +239,18 @@ gain's mean - 3 sigma at 8.54 dB (signoff run at 87c7fa8). The core is back to e
 The calibrated codes at the slow and fast corners hang on decisions at a window's edge. At
 fast_cold, cap 9, tail 9 gave exactly the 16 DIV edges that count as oscillating in one run and tail
 10 grew to only 11 mV in another, so the tail ended at 4 or 6 (115 or 58 MHz). At slow_hot, tail 12
-at cap 3 grew to 86 mV without a DIV edge, since the prescaler divides from 80 to 100 mV there (hand
-runs that wrote the waveforms, 2026-12-26). Which way such a decision falls depends on the run's
-exact numbers, and ngspice 45 did not give the same numbers for the same circuit: the fast_cold deck
-of the sign-off (commit ca873f3, noise of a 100 ps hold) calibrated to tail 4 as written and to tail
-6 with the lines after its calibration transient removed (hand runs of the deck, 2026-12-26). A deck
-with the tone-comb noise of commit ba36e87 did the same, and moved as well when only the path of its
-d_cosim library changed length. The same deck run twice gave the same codes. valgrind (memcheck)
-finds reads of uninitialised heap memory in the code model library digital.cm, which holds d_cosim,
-from the first steps of a 90-cycle d_cosim run of the calibration vectors alone, so we take that to
-be where the runs part, without having followed it further. Sign-off's figures are those of its own
-decks; the closer a corner sits to a decision, the less a single run says.
+at cap 3 grew to 86 mV without a DIV edge, since the prescaler of that run, before the gain stage,
+divided from 80 to 100 mV there (hand runs that wrote the waveforms, 2026-12-26). Which way such a
+decision falls depends on the run's exact numbers, and ngspice 45 did not give the same numbers for
+the same circuit: the fast_cold deck of the sign-off (commit ca873f3, noise of a 100 ps hold)
+calibrated to tail 4 as written and to tail 6 with the lines after its calibration transient removed
+(hand runs of the deck, 2026-12-26). A deck with the tone-comb noise of commit ba36e87 did the same,
+and moved as well when only the path of its d_cosim library changed length. The same deck run twice
+gave the same codes. valgrind (memcheck) finds reads of uninitialised heap memory in the code model
+library digital.cm, which holds d_cosim, from the first steps of a 90-cycle d_cosim run of the
+calibration vectors alone, so we take that to be where the runs part, without having followed it
+further. Sign-off's figures are those of its own decks; the closer a corner sits to a decision, the
+less a single run says.
 
 ### Cost
 
