@@ -8,9 +8,9 @@
 * Each input is driven through 50 Ohm at the sizing's common mode (0.8232 V).
 VDD vdd 0 {vdd}
 VINP sp xp dc 0 ac 0.5 sin(0 {tone/2} 2.395e+09 0 0 0)
-VINP2 xp 0 dc 0.8232 sin(0 {tone/2} 2.405e+09 0 0 0)
+VINP2 xp 0 dc 0.8232 sin(0.8232 {tone/2} 2.405e+09 0 0 0)
 VINN sn xn dc 0 ac 0.5 180 sin(0 {tone/2} 2.395e+09 0 0 180)
-VINN2 xn 0 dc 0.8232 sin(0 {tone/2} 2.405e+09 0 0 180)
+VINN2 xn 0 dc 0.8232 sin(0.8232 {tone/2} 2.405e+09 0 0 180)
 RSP sp inp 50
 RSN sn inn 50
 CLP outp 0 50f
@@ -169,9 +169,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * TWO TONES AT THE CODES FOUND
-* Without the tank noise: with it the fit at the third-order products read the noise, -11.6 dBm
-* at tt against +10.3 dBm without it (+11.0 and +10.9 dBm with tones of 30 and 100 mV), hand runs
-* of this deck at cap 7 and tail 6, 2026-12-26.
+* Without the tank noise, so that the run repeats: at tt, cap 7 and tail 6 the noise moved IIP3 by
+* 0.1 dB (-12.4 against -12.3 dBm, hand runs of this deck, 2026-12-27).
 alterparam cal=0
 alterparam tone=0.01
 alterparam noise=0

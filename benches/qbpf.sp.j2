@@ -156,9 +156,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * TWO TONES AT THE CODES FOUND
-* Without the tank noise: with it the fit at the third-order products read the noise, -11.6 dBm
-* at tt against +10.3 dBm without it (+11.0 and +10.9 dBm with tones of 30 and 100 mV), hand runs
-* of this deck at cap 7 and tail 6, 2026-12-26.
+* Without the tank noise, so that the run repeats: at tt, cap 7 and tail 6 the noise moved IIP3 by
+* 0.1 dB (-12.4 against -12.3 dBm, hand runs of this deck, 2026-12-27).
 {% call hold() %}alterparam tone={{ tone }}
 alterparam noise=0
 {% endcall %}

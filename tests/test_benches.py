@@ -86,3 +86,34 @@ def test_two_tones_run_without_the_tank_noise():
     tone_tran = control.index("tran 14p 150n")
     assert first_tran < noise_off < tone_tran
     assert "alterparam noise=0" not in benches.decks(SIZING)["caltone"]
+
+
+def input_levels(tmp_path, drives, label):
+    """The inputs' levels (V) on sp and sn in an operating point and at the start of a transient,
+    with tone at zero and the inputs open behind 50 Ohm into 1 pF."""
+    folder = tmp_path / label
+    folder.mkdir()
+    deck = (f"* {label}\n.param tone=0\n{drives}\nRSP sp inp 50\nRSN sn inn 50\n"
+            "CP inp 0 1p\nCN inn 0 1p\n.control\nop\nlet op_p = v(sp)\nlet op_n = v(sn)\n"
+            "echo \"op = $&op_p $&op_n\"\ntran 10p 100p\nmeas tran tr_p find v(inp) at=50p\n"
+            "meas tran tr_n find v(inn) at=50p\necho \"tran = $&tr_p $&tr_n\"\n.endc\n.end\n")
+    log, _, _ = ngspice.run(folder, "in.sp", deck, label, 60)
+    found = {k: [float(p), float(n)]
+             for k, p, n in re.findall(r"^(op|tran) = (\S+) (\S+)", log, re.M)}
+    assert set(found) == {"op", "tran"}, log[-2000:]
+    return found
+
+
+def test_inputs_sit_at_the_common_mode_in_a_transient(tmp_path):
+    # A transient's operating point takes a sin's offset, not the source's dc value: the filter
+    # deck's second tone once had offset 0, so after calibration its inputs sat at 0 V.
+    vcm = SIZING["cgbias"]["vcm"]["value"]
+    for label, second in (("two", benches.TONES[1]), ("one", None)):
+        levels = input_levels(tmp_path, benches.sources(f"{vcm:.4f}", benches.TONES[0], second,
+                                                        ac=True), label)
+        for value in levels["op"] + levels["tran"]:
+            assert abs(value - vcm) < 1e-4, (label, levels)
+    old = benches.sources(f"{vcm:.4f}", *benches.TONES, ac=True)
+    old = old.replace(f"sin({vcm:.4f} ", "sin(0 ")
+    levels = input_levels(tmp_path, old, "offset_zero")
+    assert abs(levels["op"][0] - vcm) < 1e-4 and abs(levels["tran"][0]) < 1e-4

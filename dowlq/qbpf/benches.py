@@ -54,7 +54,9 @@ def target():
 
 def sources(vcm, first, second=None, ac=False):
     """Input sources on sp and sn: a tone of the parameter tone (differential amplitude, zero
-    until the run raises it) at first, optionally a second, and the ac drive on the first."""
+    until the run raises it) at first, optionally a second, and the ac drive on the first. A
+    transient and its operating point take a source's sin offset, not its dc value, so each
+    source's offset is its dc value and the inputs sit at vcm in every analysis."""
     lines = []
     for side, phase in (("P", 0), ("N", 180)):
         node = f"s{side.lower()}"
@@ -63,7 +65,7 @@ def sources(vcm, first, second=None, ac=False):
             lines.append(f"VIN{side} {node} 0 dc {vcm}{drive} sin({vcm} {{tone/2}} {first:g} 0 0 {phase})")
         else:
             lines.append(f"VIN{side} {node} x{side.lower()} dc 0{drive} sin(0 {{tone/2}} {first:g} 0 0 {phase})")
-            lines.append(f"VIN{side}2 x{side.lower()} 0 dc {vcm} sin(0 {{tone/2}} {second:g} 0 0 {phase})")
+            lines.append(f"VIN{side}2 x{side.lower()} 0 dc {vcm} sin({vcm} {{tone/2}} {second:g} 0 0 {phase})")
     return "\n".join(lines)
 
 
