@@ -297,15 +297,12 @@ hold has none.
      - ``tests/test_cal.py::test_model_ends_where_worked_by_hand`` and
        ``tests/test_cal.py::test_planted_fault_is_caught``; ``cal_neighbour_wrap`` fails
        ``recount_above_nearer`` (``make cal-check`` on a patched copy, 2026-12-26).
-   * - CR11. The two-tone run measured the tank noise. Its fit at the third-order products read
-       the noise in their bins, so IIP3 read -16.1 dBm at tt with the noise source of a 100 ps
-       hold and -11.6 dBm with the 1 ns one, against +10.3 dBm with no noise.
+   * - CR11. The second tone's sin offset was 0 V, so after calibration the input pair sat
+       at 0 V and IIP3 read the fit's floor, +5.09 dBm at tt.
      - medium
-     - The two-tone transient runs without the tank noise. With tones of 10, 30 and 100 mV the
-       fit gives +10.3, +11.0 and +10.9 dBm at tt, cap 7 and tail 6, as a third-order product
-       should (hand runs of the tone part of the filter deck, 2026-12-26).
-     - ``tests/test_benches.py::test_two_tones_run_without_the_tank_noise``; the stretch row
-       stays on ``dowlq:qbpf-stretch`` with its figure.
+     - Each source's offset is the common mode (commit 94da625); IIP3 is -12.41 dBm at worst.
+     - ``tests/test_benches.py::test_inputs_sit_at_the_common_mode_in_a_transient``;
+       ``signoff run signoff/qbpf.toml`` at 94da625; ``dowlq:qbpf-stretch``.
    * - CR12. One npn13G2 of eight emitters in the PTAT core. The kit draws each HBT's area with
        a 10% sigma whatever its emitters, so the wide device varied the reference 2.8 times as
        much as eight in parallel, and the 30 samples spread over tail codes 4 to 9, with gain's

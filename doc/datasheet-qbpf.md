@@ -143,7 +143,12 @@ CAL_EN high, cap 8, tail at the transient threshold + MARGIN, 1 us of simulated 
 ## Calibrated, on the schematic
 
 `benches/filter.sp` calibrates the core to 2.4 GHz through the state machine's d_cosim build
-(doc/calibration.md), holds the codes found and measures every row with CAL_EN low. The tank
+(doc/calibration.md), holds the codes found and measures every row with CAL_EN low. The codes
+hold for the temperature and supply at which the calibration ran; after either changes, the filter
+is calibrated again. Gain is Vout/Vs: the differential output against the differential EMF of the
+two sources behind their 50 Ohm. Against the differential voltage at INP and INN it reads 0.55 dB
+higher (tt, cap 7, tail 6: 12.08 against 11.53 dB at the peak, a hand run of the filter deck's ac
+part, 2026-12-27). The tank
 starts from noise at its thermal level, two seeded Gaussians held for 1 ns on a 2.4 GHz carrier
 (the deck says why). The count target is 239: 2.4 GHz with tt's pull added, the oscillation that
 the state machine counts (cap 8, threshold + MARGIN, CAL_EN high) 8.5 MHz under the small-signal
@@ -157,9 +162,10 @@ threshold + MARGIN (-0.68 MHz), which left the centre 3.9, 21.1 and 27.9 MHz ove
 fast_cold the count then put code 9 nearer the target than code 10, whose centre lies 3.9 MHz
 under 2.4 GHz. Until the core has a layout these figures are the schematic's, and every row stays
 open in `signoff/pending`. The figures below are from `signoff run signoff/qbpf.toml` at commit
-4866eee, 2026-12-26 (6 cores, 28.6 minutes), whose cells are the committed ones, with the
+94da625, 2026-12-27 (8 cores, 27.5 minutes), whose cells are the committed ones, with the
 prescaler's gain stage (The prescaler's dead zone, below); the run at af9a300, before it, is in
-the last column for slow_hot, where the two differ most.
+the last column for slow_hot, where the two differ most. Before 94da625 the inputs sat at 0 V in
+every transient after the calibration, so that column gives no quiet or IIP3.
 
 | row | limit | tt | slow_hot | fast_cold | slow_hot at af9a300 |
 | --- | --- | --- | --- | --- | --- |
@@ -171,9 +177,9 @@ the last column for slow_hot, where the two differ most.
 | bandwidth | 60 to 160 MHz | 97.8 | 95.2 | 115.2 | 72.1 |
 | gain | 9 to 15 dB | 11.53 | 10.74 | 10.73 | 13.15 |
 | supply | at most 5 mA | 2.123 | 2.064 | 2.373 | 2.078 |
-| quiet | at most 1 mV | 0.188 | 0.199 | 0.161 | 0.252 |
+| quiet | at most 1 mV | 0.161 | 0.166 | 0.148 | |
 | noise figure (stretch) | at most 15 dB | 12.04 | 13.17 | 10.88 | 13.26 |
-| IIP3 (stretch) | at least -15 dBm | +5.09 | +9.14 | +3.24 | +1.07 |
+| IIP3 (stretch) | at least -15 dBm | -12.30 | -11.33 | -12.41 | |
 | codes moved by a -20 dBm tone (caltone) | 0 | 0 | 0 | 0 | 0 |
 
 Over 30 mismatch samples at tt, each calibrating its own sample:
@@ -182,7 +188,7 @@ Over 30 mismatch samples at tt, each calibrating its own sample:
 | --- | --- | --- | --- | --- | --- |
 | bandwidth | 99.7 MHz | 10.2 MHz | 82.1 MHz | 121.8 MHz | mean - 3 sigma 69.2 MHz, mean + 3 sigma 130.3 MHz, met |
 | gain | 11.27 dB | 0.73 dB | 9.73 dB | 12.77 dB | mean - 3 sigma 9.09 dB, mean + 3 sigma 13.44 dB, met |
-| quiet | 0.292 mV | 0.065 mV | | 0.427 mV | every sample met |
+| quiet | 0.274 mV | 0.056 mV | 0.174 mV | 0.366 mV | every sample met |
 | f0 | 2.4044 GHz | 0.5 MHz | 2.4032 GHz | 2.4053 GHz | |
 
 Every sample calibrated without fail, 17 of them to cap 7 and tail 6, eight to tail 7 and five to
@@ -205,19 +211,14 @@ tail 5 (8 of the seed-7 draw against 5), as slow_hot ends at tail 8 where it end
 prescaler that divides from less lets a detection window see a code nearer the threshold, which
 would read the threshold lower; that was not isolated in a run of its own. A draw is a score, not a gate. The noise
 figure is the input-referred noise at f0 against both 50 Ohm sources at the circuit's own
-temperature, not at 290 K. IIP3 comes from two tones at 2.395 and 2.405 GHz, each 10 mV
-differential at the input (-30 dBm referred to 50 Ohm), fitted at the tones and both third-order
-products from 30 to 150 ns, the worse side taken, with the tank noise switched off. With the noise
-on, the fit at the third-order products read the noise in their bins: -16.11 dBm at tt with the
-100 ps source (commit 2b01398) and -11.60 dBm with the 1 ns one (87c7fa8). Hand runs of the tone
-part of the deck at tt, cap 7 and tail 6, without the noise, gave +10.3, +11.0 and +10.9 dBm with
-tones of 10, 30 and 100 mV, so the fit follows the third-order law over 20 dB (2026-12-26). The
-third-order products of 10 mV tones lie about 80 dB under the tones, where the simulator's step
-sequence shows: at commit 256ec84, whose only change to the tone run was the time of the reset and
-start sources, the fit moved from +10.27, +7.03 and +8.49 dBm to +10.93, +8.40 and +9.82 dBm at
-the same codes (`signoff sim signoff/qbpf.toml filter --schematic --samples 0`, 2026-12-26). At
-af9a300 slow_hot calibrates to cap 5 and tail 9, with 1.8 dB more gain than at cap 4 and tail 8,
-and its IIP3 reads +1.07 dBm, still 16 dB over the stretch row.
+temperature, not at 290 K. IIP3 comes from two tones at 2.395 and 2.405 GHz at the calibrated
+codes, each 10 mV differential at the sources (-30 dBm referred to 50 Ohm), with the inputs at
+their common mode and the tank noise off, fitted at the tones and both third-order products from
+30 to 150 ns, the worse side taken. At tt the tones come out 11.0 dB over the sources against
+11.4 dB in the ac, and the third-order products 35 dB under the tones, where frequencies that are
+no product fit 58 dB or more under them; with the tank noise on, IIP3 reads -12.4 against -12.3
+dBm, and at tail 0 +4.0 dBm (hand runs of the filter deck's tone part, cap 7 and tail 6,
+2026-12-27).
 
 Two changes since commit 2b01398 moved the corners. The cap search now keeps the nearer code by
 absolute distance (doc/calibration.md, CR10 of the review table): in a run at slow_hot the
@@ -504,6 +505,8 @@ row of the filter bench for it, which CI's time doesn't allow yet.
 
 ## What stays open
 
+- At the slow and cold crossing (ss, -40 C, 1.08 V) the calibration fails: the prescaler does not
+  divide the tank's oscillation, so step 1 ends quiet at tail 15. The other crossings are not run.
 - The sign-off's cost on 2 cores: all of CI took 62.8 minutes at 347ec96, over the
   specification's 60, and the qbpf stage 56.9 against the plan's 30 (Cost, above). The
   calibration's schedule took 11% off a filter run and the prescaler's gain stage added 11.6%.
