@@ -117,7 +117,7 @@ benches: venv
 # The same RTL as a Verilator library for ngspice's d_cosim, built by ngspice's vlnggen script in
 # build/cosim (it leaves its work folder there). vlnggen exits 0 when Verilator or g++ fails, so the
 # old library is removed first and the new one must exist at the end.
-COSIM_RTL := rtl/qbpf_cal.v rtl/ripple10.v
+COSIM_RTL := rtl/qbpf_cal.v rtl/div_count.v rtl/ripple10.v
 
 cosim: build/cosim/qbpf_cal.so
 build/cosim/qbpf_cal.so: $(COSIM_RTL)

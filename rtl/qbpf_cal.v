@@ -1,7 +1,7 @@
 // Calibration of the Q-enhanced bandpass core: tail threshold, cap search, threshold again, backoff.
 module qbpf_cal #(
-    parameter integer WD      = 5,   // detection window, REF cycles
-    parameter integer W       = 4,   // count window, REF cycles
+    parameter integer WD      = 5,   // detection window, REF cycles of trial tail and of count
+    parameter integer W       = 4,   // count window, REF cycles of count
     parameter integer BACKOFF = 5,   // tail codes below the threshold at the end
     parameter integer MARGIN  = 2,   // tail codes above the threshold for the cap search
     parameter integer DETECT  = 16   // DIV edges in a detection window that count as oscillating
@@ -19,17 +19,16 @@ module qbpf_cal #(
 );
 
     // EDGE COUNT
-    // Two free-running ripple counters take DIV's rising and falling edges; a window's count is
-    // their sum at its end less the sum at its start, both read on REF.
-    wire [9:0] rise;
-    wire [9:0] fall;
-    ripple10 #(.FALLING(0)) u_rise (.clk(div), .rst_n(rst_n), .q(rise));
-    ripple10 #(.FALLING(1)) u_fall (.clk(div), .rst_n(rst_n), .q(fall));
-    wire [9:0] edges = rise + fall;
+    // DIV's edges are counted while count_en, taken half a REF cycle late; a window's count is
+    // the sum at its end less the sum at its start, both read while the counters stand still.
+    reg        count_en;
+    wire [9:0] edges;
+    div_count u_count (.ref_clk(ref_clk), .rst_n(rst_n), .count_en(count_en), .div(div),
+                       .edges(edges));
 
     // STATES
     localparam [2:0] IDLE     = 3'd0,
-                     QUENCH   = 3'd1,  // tail at 0 for one cycle before a detection window
+                     QUENCH   = 3'd1,  // tail at 0 for one cycle before a search's first trial
                      DETECT_W = 3'd2,  // a threshold trial
                      STARTUP  = 3'd3,  // the tank must start at threshold + MARGIN
                      COUNT    = 3'd4,  // a cap trial
@@ -71,12 +70,15 @@ module qbpf_cal #(
     wire [9:0] low_distance  = (low_now > target) ? low_now - target : target - low_now;
     wire [9:0] high_distance = (high_now > target) ? high_now - target : target - high_now;
 
-    // A window of the given length in REF cycles opens on the next edge, in the given state
+    // A window that counts for the given number of REF cycles opens on this edge, in the given
+    // state. The count stops half a cycle before the last of them ends and is read one cycle
+    // later, so a window takes cycles + 1.
     task automatic open_window(input [2:0] cycles, input [2:0] next);
         begin
-            mark  <= edges;
-            timer <= cycles - 3'd1;
-            state <= next;
+            mark     <= edges;
+            count_en <= 1'b1;
+            timer    <= cycles;
+            state    <= next;
         end
     endtask
 
@@ -96,6 +98,7 @@ module qbpf_cal #(
             second     <= 1'b0;
             bit_index  <= 2'd0;
             timer      <= 3'd0;
+            count_en   <= 1'b0;
             mark       <= 10'd0;
             sar        <= 4'd0;
             trial      <= 4'd0;
@@ -109,8 +112,13 @@ module qbpf_cal #(
             done       <= 1'b0;
             fail       <= 1'b0;
         end else if (state != IDLE && state != QUENCH && timer != 3'd0) begin
-            // A window runs to its end before its state acts
+            // A window runs to its end before its state acts. In its last cycle the count stops,
+            // and a threshold trial quenches the tank: tail 0 for the cycle before the read.
             timer <= timer - 3'd1;
+            if (timer == 3'd1) begin
+                count_en <= 1'b0;
+                if (state == DETECT_W) tail <= 4'd0;
+            end
         end else begin
             case (state)
                 IDLE: if (start && !(cal_en)) begin
@@ -135,11 +143,13 @@ module qbpf_cal #(
                 end
 
                 DETECT_W: begin
+                    // The tank was quenched in the window's last cycle: the next trial starts now
                     if (!oscillates) sar <= trial;
-                    tail <= 4'd0;
                     if (bit_index != 2'd0) begin
                         bit_index <= bit_index - 2'd1;
-                        state     <= QUENCH;
+                        trial     <= (oscillates ? sar : trial) | (4'd1 << (bit_index - 2'd1));
+                        tail      <= (oscillates ? sar : trial) | (4'd1 << (bit_index - 2'd1));
+                        open_window(WD[2:0], DETECT_W);
                     end else if (!oscillates && trial == 4'd15) begin
                         failed;
                     end else if (!second) begin

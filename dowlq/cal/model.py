@@ -52,6 +52,7 @@ class Machine:
     second: bool = False
     bit_index: int = 0
     timer: int = 0
+    count_en: bool = False
     mark: int = 0
     sar: int = 0
     trial: int = 0
@@ -70,6 +71,12 @@ class Machine:
 
     def outputs(self):
         return (self.cap, self.tail, int(self.cal_en), int(self.done), int(self.fail))
+
+    @staticmethod
+    def _window(edges, cycles, state):
+        """A window that counts for cycles REF cycles, opening on this edge; it is read one cycle
+        after its count stops, so it takes cycles + 1."""
+        return dict(mark=edges, count_en=True, timer=cycles, state=state)
 
     def _failed(self, new):
         new.update(tail=0, cal_en=False, done=True, fail=True, state=IDLE)
@@ -91,63 +98,62 @@ class Machine:
                 new.update(cap=8, cal_en=True, done=False, fail=False, second=False, sar=8,
                            bit_index=2, tail=0, state=QUENCH)
 
+        elif self.state in (DETECT_W, STARTUP, COUNT, NEIGHBOUR) and self.timer != 0:
+            # A window runs to its end; in its last cycle the count stops, and a threshold trial
+            # quenches the tank
+            new.update(timer=self.timer - 1)
+            if self.timer == 1:
+                new.update(count_en=False)
+                if self.state == DETECT_W:
+                    new.update(tail=0)
+
         elif self.state == QUENCH:
             trial = self.sar | (1 << self.bit_index)
-            new.update(trial=trial, tail=trial, mark=edges, timer=WD - 1, state=DETECT_W)
+            new.update(trial=trial, tail=trial, **self._window(edges, WD, DETECT_W))
 
         elif self.state == DETECT_W:
-            if self.timer != 0:
-                new.update(timer=self.timer - 1)
-            else:
-                if not oscillates:
-                    new.update(sar=self.trial)
-                new.update(tail=0)
-                if self.bit_index != 0:
-                    new.update(bit_index=self.bit_index - 1, state=QUENCH)
-                elif not oscillates and self.trial == 15:
-                    self._failed(new)
-                elif not self.second:
-                    new.update(tail=min(threshold + MARGIN, 15), mark=edges, timer=WD - 1,
-                               state=STARTUP)
-                elif threshold < BACKOFF:
-                    self._failed(new)
-                else:
-                    new.update(tail=threshold - BACKOFF, cal_en=False, done=True, state=IDLE)
-
-        elif self.state == STARTUP:
-            if self.timer != 0:
-                new.update(timer=self.timer - 1)
-            elif not oscillates:
+            sar = self.sar if oscillates else self.trial
+            new.update(sar=sar)
+            if self.bit_index != 0:
+                trial = sar | (1 << (self.bit_index - 1))
+                new.update(bit_index=self.bit_index - 1, trial=trial, tail=trial,
+                           **self._window(edges, WD, DETECT_W))
+            elif not oscillates and self.trial == 15:
+                self._failed(new)
+            elif not self.second:
+                new.update(tail=min(threshold + MARGIN, 15), **self._window(edges, WD, STARTUP))
+            elif threshold < BACKOFF:
                 self._failed(new)
             else:
-                new.update(sar=0, bit_index=3, low_known=False, cap=8, trial=8, mark=edges,
-                           timer=W - 1, state=COUNT)
+                new.update(tail=threshold - BACKOFF, cal_en=False, done=True, state=IDLE)
+
+        elif self.state == STARTUP:
+            if not oscillates:
+                self._failed(new)
+            else:
+                new.update(sar=0, bit_index=3, low_known=False, cap=8, trial=8,
+                           **self._window(edges, W, COUNT))
 
         elif self.state == COUNT:
-            if self.timer != 0:
-                new.update(timer=self.timer - 1)
+            new.update(last_kept=high_freq)
+            if high_freq:
+                new.update(sar=self.trial, count_low=window, low_known=True)
+            elif self.bit_index == 0:
+                new.update(count_high=window)
+            new.update(**self._window(edges, W, COUNT if self.bit_index != 0 else NEIGHBOUR))
+            if self.bit_index != 0:
+                base = self.trial if high_freq else self.sar
+                trial = base | (1 << (self.bit_index - 1))
+                new.update(bit_index=self.bit_index - 1, trial=trial, cap=trial)
             else:
-                new.update(last_kept=high_freq)
                 if high_freq:
-                    new.update(sar=self.trial, count_low=window, low_known=True)
-                elif self.bit_index == 0:
-                    new.update(count_high=window)
-                new.update(mark=edges, timer=W - 1)
-                if self.bit_index != 0:
-                    base = self.trial if high_freq else self.sar
-                    trial = base | (1 << (self.bit_index - 1))
-                    new.update(bit_index=self.bit_index - 1, trial=trial, cap=trial)
+                    trial = 15 if self.trial == 15 else self.trial + 1
                 else:
-                    if high_freq:
-                        trial = 15 if self.trial == 15 else self.trial + 1
-                    else:
-                        trial = self.sar
-                    new.update(trial=trial, cap=trial, state=NEIGHBOUR)
+                    trial = self.sar
+                new.update(trial=trial, cap=trial)
 
         elif self.state == NEIGHBOUR:
-            if self.timer != 0:
-                new.update(timer=self.timer - 1)
-            elif self.sar == 15 and low_now > target:
+            if self.sar == 15 and low_now > target:
                 new.update(cap=15)
                 self._failed(new)
             elif self.sar == 0 and low_now < target:
@@ -177,11 +183,13 @@ class Case:
 def run(case):
     """[(rst_n, start) a cycle], [outputs a cycle]: the machine as the Icarus bench drives it.
     A cycle's inputs are applied half a cycle before its rising edge, its outputs are read just
-    after it, and the tank's edges fall in the first half of the cycle."""
+    after it, and the tank's edges fall in the first half of the cycle. The gate takes count_en
+    on the falling edge, so a cycle's edges count when count_en was set after the edge before."""
     machine, tank = Machine(), Tank(list(case.tank.thresholds), list(case.tank.edges),
                                     case.tank.startup, case.tank.quiet_from,
                                     case.tank.glitch_at, case.tank.glitch_edges)
     total = 0
+    gate = False
     inputs, outputs = [], []
     for n in range(case.cycles):
         in_reset = n in case.resets
@@ -193,10 +201,13 @@ def run(case):
             machine.step(start, total % 1024, case.target)
         inputs.append((0 if in_reset else 1, int(start)))
         outputs.append(machine.outputs())
-        total += tank.cycle(machine.cap, machine.tail, n)
-        # The counters are held at zero through a reset cycle, its edges with them
+        edges = tank.cycle(machine.cap, machine.tail, n)
+        # The counters and the gate are held at zero through a reset cycle
         if in_reset:
-            total = 0
+            total, gate = 0, False
+        elif gate:
+            total += edges
+        gate = machine.count_en and not in_reset
     return inputs, outputs
 
 
@@ -245,8 +256,8 @@ CASES = [
          about="2 codes lower"),
     Case("moves_by_3", Tank(moving(3), EDGES), 240, expect=(6, 2, 1, 0),
          about="3 codes lower"),
-    # The tank goes quiet as step 2 begins (cycle 19): its start-up window sees no edges
-    Case("quiet_at_step_2", Tank(FLAT8, EDGES, quiet_from=19), 240, expect=(8, 0, 1, 1),
+    # The tank goes quiet as step 2 begins (cycle 20): its start-up window sees no edges
+    Case("quiet_at_step_2", Tank(FLAT8, EDGES, quiet_from=20), 240, expect=(8, 0, 1, 1),
          about="a tank quiet from the start of step 2"),
     # 200 is under code 15's 204 and 270 over code 0's 264: each end, with fail
     Case("target_below_code_15", Tank(FLAT8, EDGES), 200, expect=(15, 0, 1, 1),
@@ -270,14 +281,15 @@ CASES = [
          about="target 241, between codes 5 and 6, nearer code 6's 240"),
     Case("target_tie", Tank(FLAT8, EDGES), 242, expect=(5, 3, 1, 0),
          about="target 242, halfway between codes 5 and 6: the result 5 is kept"),
-    # The same pair at target 241, with code 6 recounted past the target. The fifth window holds
-    # cap 6 over cycles 40 to 43 (start in cycle 1, 3 x (WD + 1) of step 1, WD of start-up and
-    # 4 W of search), so a glitch in cycle 40 lands in it. 240 + 2 = 242 is 1 above the target
-    # and nearer than code 5's 3, so 6 is kept; 240 + 5 = 245 is 4 above, and 5 is kept
-    Case("recount_above_nearer", Tank(FLAT8, EDGES, glitch_at=40, glitch_edges=2), 241,
+    # The same pair at target 241, with code 6 recounted past the target. The fifth window sets
+    # cap 6 at cycle 46 (start in cycle 1, a quench, 3 (WD + 1) of step 1, WD + 1 of start-up and
+    # 4 (W + 1) of search) and counts cycles 47 to 50, so a glitch in cycle 47 lands in it.
+    # 240 + 2 = 242 is 1 above the target and nearer than code 5's 3, so 6 is kept; 240 + 5 = 245
+    # is 4 above, and 5 is kept
+    Case("recount_above_nearer", Tank(FLAT8, EDGES, glitch_at=47, glitch_edges=2), 241,
          expect=(6, 3, 1, 0),
          about="target 241, code 6 recounted at 242, 1 above and nearer than code 5's 244"),
-    Case("recount_above_farther", Tank(FLAT8, EDGES, glitch_at=40, glitch_edges=5), 241,
+    Case("recount_above_farther", Tank(FLAT8, EDGES, glitch_at=47, glitch_edges=5), 241,
          expect=(5, 3, 1, 0),
          about="target 241, code 6 recounted at 245, 4 above and farther than code 5's 244"),
     # Between codes 6 (240) and 7 (236): the last trial, 7, is not kept, so its count is the
@@ -306,7 +318,7 @@ CASES = [
     Case("reset_in_step_3", Tank(FLAT8, EDGES), 240, cycles=140, resets=[0, 60], starts=[1, 62],
          expect=(6, 3, 1, 0),
          about="reset in step 3, then a new start"),
-    Case("reset_in_step_4", Tank(FLAT8, EDGES), 240, cycles=160, resets=[0, 68], starts=[1, 80],
+    Case("reset_in_step_4", Tank(FLAT8, EDGES), 240, cycles=160, resets=[0, 76], starts=[1, 84],
          expect=(6, 3, 1, 0),
          about="reset in step 4, then a new start"),
     # Start again while busy (cycles 2 and 30) is not taken; after done (cycle 90) it is
