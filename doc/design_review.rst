@@ -4,7 +4,7 @@ Design review table
 We keep one row for each finding of the plan's design review (DR1 to DR11), of its review of the
 revised budget and calibration (BR1 to BR5), for each case of the second review (S1 to S4), and
 for each finding of the review of the calibrated core on the schematic (CR1 to CR9) and of its
-sign-off runs since (CR10 to CR13). The last column names the test or run that covers the row. Where that part is not built
+sign-off runs since (CR10 to CR14). The last column names the test or run that covers the row. Where that part is not built
 yet, it names the row of ``signoff/pending`` that holds it, and the finding stays open until that
 row is dropped.
 
@@ -327,3 +327,9 @@ hold has none.
      - ``make presc-margin`` (``data/presc_margin.txt``, 2026-12-26), ``tests/test_presc.py``
        and ``signoff run signoff/qbpf.toml`` at 4866eee (every row met on the schematic); the
        missing 2.1 dB stays open in ``dowlq:size-qbpf``.
+   * - CR14. The calibration read free-running ripple counters on REF while DIV rippled them,
+       so a read could be tens of edges low and move the cap code.
+     - high
+     - A gate stops the count half a REF cycle before each read (commit e667dea).
+     - ``make count-read`` (``data/count_read.txt``); ``cal_count_free`` in
+       ``tests/test_cal.py``.

@@ -4,8 +4,9 @@
 code at which the tank starts to oscillate, tunes the cap code until the oscillation's count in a
 window is nearest the target, finds the threshold again at that cap code, and backs the tail off
 from it. The count is taken on DIV, the prescaler's output at half the tank's frequency. Two
-free-running ripple counters take DIV's rising and falling edges, so their sum counts tank
-periods. A window's count is the sum at its end less the sum at its start, both read on REF.
+ripple counters take DIV's rising and falling edges, so their sum counts tank periods. A window's
+count is the sum at its end less the sum at its start, and both are read on REF while the
+counters stand still (The edge count, below).
 
 | port | direction | width | function |
 | --- | --- | --- | --- |
@@ -22,8 +23,8 @@ periods. A window's count is the sum at its end less the sum at its start, both 
 
 | parameter | default | meaning |
 | --- | --- | --- |
-| WD | 5 | detection window, REF cycles |
-| W | 4 | count window, REF cycles |
+| WD | 5 | detection window: REF cycles at the trial tail, and of counting |
+| W | 4 | count window: REF cycles of counting |
 | BACKOFF | 5 | tail codes below the threshold at the end |
 | MARGIN | 2 | tail codes above the threshold during the cap search |
 | DETECT | 16 | DIV edges in a detection window that count as oscillating |
@@ -31,10 +32,10 @@ periods. A window's count is the sum at its end less the sum at its start, both 
 ## The steps
 
 1. Cap 8 and cal_en high. A successive approximation of the tail over the upper three bits, with
-   tail 8 taken as quiet, each trial a quench of one cycle at tail 0 and a detection window. A
-   quiet trial raises the result, so the threshold is one above the highest quiet code. Quiet at
-   15 fails. A tank that already oscillates at tail 8 reads 9, so the cap search runs further
-   above its threshold than MARGIN, never below it.
+   tail 8 taken as quiet, each trial a detection window after a cycle at tail 0 that quenches the
+   tank. A quiet trial raises the result, so the threshold is one above the highest quiet code.
+   Quiet at 15 fails. A tank that already oscillates at tail 8 reads 9, so the cap search runs
+   further above its threshold than MARGIN, never below it.
 2. Tail at the threshold + MARGIN, saturated at 15, and one detection window of start-up, which
    must see the tank oscillate or fail. Then a successive approximation of the cap code over four
    bits, one count window each, where a count above the target keeps the bit (the frequency is
@@ -47,7 +48,20 @@ periods. A window's count is the sum at its end less the sum at its start, both 
    Tail 0 is a legal result.
 
 On a fail the outputs are tail 0, the last cap code, cal_en low, done and fail high. A calibration
-takes 3 (WD + 1) + WD + 5 W + 4 (WD + 1) = 67 REF cycles, 1.675 us.
+takes 1 + 3 (WD + 1) + (WD + 1) + 5 (W + 1) + 1 + 4 (WD + 1) = 75 REF cycles, 1.875 us, where each
+1 is the quench before a search's first trial.
+
+## The edge count
+
+`rtl/div_count.v` holds the two counters. A gate takes count_en on REF's falling edge, and each
+counter's clock passes through a latch that is open only while that clock is idle, as in a clock
+gate, so opening or shutting the gate never cuts an edge of DIV short. A window sets count_en on the
+REF edge at which its codes change. The count starts half a cycle later, when the tank has had 12.5
+ns at the new codes, runs for the window's cycles and stops half a cycle before the edge that reads
+it, so a window takes one cycle more than it counts. A threshold trial's tail falls to 0 in that
+last cycle, which is the quench before the next trial. Free-running counters read on REF were off
+whenever a read fell inside a ripple, since each stage toggles some tenths of a nanosecond after the
+one before (data/count_read.txt).
 
 Step 1 only sets the tail of the cap search. The thresholds at cap 8 are 11, 14 and 9 at tt,
 slow_hot and fast_cold (the tuning bench's transients, make tuning, data/tuning.csv), so trial 8
@@ -65,7 +79,7 @@ same tank under Icarus and compares every output of every cycle. The test also h
 final codes to a value worked by hand in dowlq/cal/model.py, so that the model and the RTL cannot
 agree on a wrong answer. The sizing of the core (dowlq/qbpf/sizing.py) takes BACKOFF and MARGIN from
 the model, and the test reads both from the RTL's header and requires them to equal the model's.
-Five planted faults (tests/faults/cal_*.patch) must each fail at least one vector. `make cal-check`
+Six planted faults (tests/faults/cal_*.patch) must each fail at least one vector. `make cal-check`
 prints a line for each vector, with its cycles and final codes when it passes and the number of
 cycles that differ when it fails (`FAIL nominal: 40 of 90 cycles differ`), and the text each
 [[fault]] entry of signoff/qbpf.toml looks for is the start of such a line.
@@ -95,8 +109,8 @@ neighbour's distance as the 10-bit difference target - high_now, which wrapped t
 code 3, 6 edges off, instead of code 4, 1 edge off, and the calibrated centre landed at
 2.468 GHz, outside the centre row's 2.435 GHz. The RTL now takes each distance as the larger of
 count and target less the smaller, which holds on either side of the target. The two vectors
-put target 241 between codes 5 (244) and 6 (240) and add a glitch in cycle 40, the first of the
-four cycles in which the fifth window counts code 6. A glitch of 2 edges lifts that count to 242,
+put target 241 between codes 5 (244) and 6 (240) and add a glitch in cycle 47, the first of the
+four cycles that the fifth window counts at code 6. A glitch of 2 edges lifts that count to 242,
 1 above the target and nearer than code 5, and a glitch of 5 lifts it to 245, 4 above and
 farther. The wrapping comparison keeps code 5 in both, and recount_above_nearer is the vector
 that catches it.
@@ -124,10 +138,10 @@ The RTL takes the neighbour only when its distance is strictly the smaller
 above the target.
 
 `make cal-doc` writes the list below from an Icarus run of every vector, with Verilator's lint and
-the coverage of a Verilator build of the same bench; the list here is from its run of 2026-12-26.
+the coverage of a Verilator build of the same bench; the list here is from its run of 2026-12-27.
 The one line the vectors leave unrun is the `default` arm of the state's case, which no state
 reaches. Each planted fault, applied to a copy of the RTL with `make cal-check` run there
-(2026-12-26, at the schedule of 67 cycles), failed these vectors:
+(2026-12-27, at the schedule of 75 cycles), failed these vectors:
 
 | planted fault | vectors that fail |
 | --- | --- |
@@ -136,6 +150,7 @@ reaches. Each planted fault, applied to a copy of the RTL with `make cal-check` 
 | each count window one REF cycle short | 28 of 30 |
 | the neighbour taken only when the target equals its count | 4 of 30, target_nearer_upper, between_6_7_nearer_7, between_0_1_nearer_1 and recount_above_nearer |
 | the wrapping 10-bit differences in place of absolute distances | 1 of 30, recount_above_nearer |
+| the count's gate always open, the counters free-running | 27 of 30; never_oscillates, quiet_at_step_2 and target_below_code_15 end in the same fail |
 
 <!-- vectors section: generated by python -m dowlq.cal.icarus --doc (make cal-doc) -->
 | vector | case | cycles | cap | tail | done | fail | Icarus against the model |
@@ -178,13 +193,13 @@ Coverage of the RTL over the vectors (a Verilator build of the same bench): bran
 
 ## The d_cosim build
 
-The filter benches run the same RTL inside ngspice through the d_cosim code model, with the
-tank producing DIV. `make cosim` builds the library with ngspice's vlnggen script, run in
-build/cosim as `ngspice -n vlnggen -- --top-module qbpf_cal rtl/qbpf_cal.v rtl/ripple10.v` (the
-paths absolute), which verilates both files and links them with ngspice's shim into
-build/cosim/qbpf_cal.so. It is remade only when either RTL file changes. The shim orders the ports
-as Verilator's header lists them (ref_clk, rst_n, div, start, target, then cap, tail, cal_en,
-done, fail, every bus most significant bit first) and not as the module declares them, so
+The filter benches run the same RTL inside ngspice through the d_cosim code model, with the tank
+producing DIV. `make cosim` builds the library with ngspice's vlnggen script, run in build/cosim as
+`ngspice -n vlnggen -- --top-module qbpf_cal rtl/qbpf_cal.v rtl/div_count.v rtl/ripple10.v` (the
+paths absolute), which verilates the three files and links them with ngspice's shim into
+build/cosim/qbpf_cal.so. It is remade only when an RTL file changes. The shim orders the ports as
+Verilator's header lists them (ref_clk, rst_n, div, start, target, then cap, tail, cal_en, done,
+fail, every bus most significant bit first) and not as the module declares them, so
 `dowlq/cal/cosim.py` reads the order from the build's inputs.h and outputs.h.
 
 `tests/test_cosim.py` runs the vectors nominal, moves_by_2, quiet_at_step_2, target_below_code_15,
@@ -201,35 +216,17 @@ both. Every output of every cycle is read 1 ns after REF rises and must equal th
 also requires a garbled or short vector, a missing or unloadable library, an unread line of
 ngspice's output and one altered output of a vector to fail.
 
-In our run of 2026-12-25 (`make cosim`, then `python -m dowlq.cal.cosim --jobs 1` on all 18 vectors)
-the build took 8.6 s and every vector matched on every cycle. One vector took 0.1 to 1.0 s of
-ngspice on one thread (0.4 s for nominal). In nominal and reset_in_step_3 the outputs crossed
-0.6 V 43 ps after REF rose, well ahead of the check. The three planted faults, each built with
-vlnggen from the patched RTL, failed as many vectors as under Icarus (13, 3 and 16 of 18). We
-ran the same again on 2026-12-26 with all 21 vectors. The build took 8.2 s, every vector
-matched on every cycle with 0.1 to 1.3 s of ngspice each, and the four planted faults failed 14, 3,
-19 and 1 of 21, as under Icarus. The crossing time of the outputs was not measured in that run.
-Later that day we ran all 27 vectors once more (`make cosim`, then `python -m dowlq.cal.cosim
---jobs 1` naming every vector). The build took 8.9 s, and every vector matched on every cycle
-with 0.1 to 1.1 s of ngspice each. The planted faults were not built for d_cosim in that run. With the
-schedule of 67 cycles we ran all 30 again (`python -m dowlq.cal.cosim --jobs 3`, 2026-12-26), and
-every vector matched on every cycle with 0.1 to 1.7 s of ngspice each.
-After BACKOFF went from 4 to 5 we ran all 28 vectors again on 2026-12-26 (`make cosim`, then
-`python -m dowlq.cal.cosim --jobs 1` naming every vector). The build took 8.4 s, and every vector
-matched on every cycle with 0.1 to 1.1 s of ngspice each. The planted faults were not built for
-d_cosim in that run either.
-With the absolute distances and the two recount vectors we ran all 30 the same way on
-2026-12-26 (`python -m dowlq.cal.cosim --jobs 4`), and every vector matched on every cycle with
-0.1 to 1.1 s of ngspice each. The planted faults were not built for d_cosim in that run. With the
-schedule of 67 cycles we ran all 30 again (`python -m dowlq.cal.cosim --jobs 3`, 2026-12-26), and
-every vector matched on every cycle with 0.1 to 1.7 s of ngspice each.
+With the gated count (commit e667dea) we built the library (`make cosim`) and ran all 30 vectors
+(`python -m dowlq.cal.cosim --jobs 6`, 2026-12-27). Verilator took the two latches as they are
+written, and every vector matched on every cycle with 0.1 to 2.3 s of ngspice each. The planted
+faults were not built for d_cosim in that run.
 
 ## In the filter benches
 
 `benches/filter.sp` and `benches/caltone.sp` (written by `python -m dowlq.qbpf.benches` from
 `benches/qbpf.sp.j2`) close the loop: the library drives the core's code pins on its schematic, and
 the prescaler's DIV drives the library. Reset is released at 5 ns and start is high from 6 to 30 ns,
-so the first REF edge, at 12.5 ns, takes it and done rises at 1.6875 us. The tank starts from noise
+so the first REF edge, at 12.5 ns, takes it and done rises at 1.8875 us. The tank starts from noise
 at its thermal level, as silicon does: two seeded Gaussians held for 1 ns (trrandom) on a 2.4 GHz
 carrier, in phase and in quadrature, so that a breakpoint falls only every nanosecond. Once the
 calibration is done the code pins are moved from the state machine to sources holding the codes

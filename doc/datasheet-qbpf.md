@@ -257,10 +257,10 @@ less a single run says.
 
 The sign-off runs the filter bench 33 times (three corners and 30 samples at tt) and caltone three
 times, each on one thread; a caltone run calibrates twice. A filter run is a calibration transient
-of 1.92 us at a 14 ps maximum step (2.12 us before commit 256ec84), at least 137,143 points, then
-the op, the ac sweeps, the noise and the two tones. Measured on 2 cores (`taskset -c 0,1`, `.ci/run` on clean clones with an
-empty HOME, each with the machine's other cores busy with other runs). Both ended at the sign-off's
-FAIL of a fault that a later commit mended, after every run of the spec check:
+of 2.12 us at a 14 ps maximum step, at least 151,429 points, then the op, the ac sweeps, the noise
+and the two tones. Measured on 2 cores (`taskset -c 0,1`, `.ci/run` on clean clones with an empty
+HOME, each with the machine's other cores busy with other runs). Both ended at the sign-off's FAIL
+of a fault that a later commit mended, after every run of the spec check:
 
 | run | tank noise | a filter run | a caltone run | qbpf's spec check | all of CI |
 | --- | --- | --- | --- | --- | --- |
@@ -293,18 +293,16 @@ eight devices saved 3 to 4% on the tuning bench's cost deck (84, 73 and 83 s per
 88, 76 to 80 and 86 to 87 at tt, slow_hot and fast_cold, make tuning, 2026-12-26) and was reverted
 (CR12).
 
-The calibration's schedule was the next lever. Step 1's search now leaves out tail 8, which is
-quiet at cap 8 at every corner (doc/calibration.md), and the start is taken at the first REF edge,
-12.5 ns into the run, not at 62.5 ns. The calibration takes 67 REF cycles, done rises at
-1.6875 us, the filter's transient ends at 1.92 us and each of caltone's two at 1.7 us (commit
-256ec84). The tt deck of the sign-off took 180.2 CPU seconds against 202.8 for the deck before
-(its transient 167.5 against 190.0 s, 143,987 against 158,885 points, 445,511 against 480,602
-Newton iterations), the two decks side by side on one core each with other runs on the machine
-(2026-12-26), so 11% less. The codes at the three corners did not move, and the 30 samples all
-calibrated (the sign-off's runs of 256ec84, whose post-processing of 17 samples was rerun by hand
-after a file under edit broke it). A second threshold search over three bits around the first
-would save another six cycles, but a move of more than three codes between cap codes would then
-read wrong; it is not built.
+The calibration's schedule was the next lever. Step 1's search now leaves out tail 8, which is quiet
+at cap 8 at every corner (doc/calibration.md), and the start is taken at the first REF edge, 12.5 ns
+into the run, not at 62.5 ns. At commit 256ec84 the calibration took 67 REF cycles. The tt deck of
+the sign-off took 180.2 CPU seconds against 202.8 for the deck before (its transient 167.5 against
+190.0 s, 143,987 against 158,885 points, 445,511 against 480,602 Newton iterations), the two decks
+side by side on one core each with other runs on the machine (2026-12-26), so 11% less. The codes at
+the three corners did not move, and the 30 samples all calibrated (the sign-off's runs of 256ec84,
+whose post-processing of 17 samples was rerun by hand after a file under edit broke it). A second
+threshold search over three bits around the first would save another six cycles, but a move of more
+than three codes between cap codes would then read wrong; it is not built.
 
 The schedule's saving did not show in the 2-core run of `.ci/run` at commit 347ec96, whose other
 six cores were busier than in the earlier runs (a sign-off on all six, then a margin sweep and the
@@ -313,6 +311,12 @@ The prescaler's gain stage (commit 4866eee) then added 11.6% to a filter run: th
 af9a300 and 4866eee took 186.4 and 208.0 CPU seconds side by side on one core each (the transient
 173.3 against 193.0 s, 144,014 against 149,692 points, 445,134 against 483,805 Newton iterations,
 2026-12-26). Four more PSP instances make about 5% of it, and the rest is the iterations.
+
+The gated edge count (commit e667dea, doc/calibration.md) adds a cycle to every window that is
+read, so the calibration takes 75 REF cycles, done rises at 1.8875 us, the filter's transient ends
+at 2.12 us and each of caltone's two at 1.9 us. The tt decks of 94da625 and e667dea took 315.0 and
+358.0 CPU seconds side by side on one core each, on a machine loaded with two sign-offs (2026-12-27),
+so 13.6% more, with the same codes (cap 7, tail 6).
 
 The maximum step was measured again on the tt deck over its first 0.8 us, where the start-up window
 at cap 8 gives the oscillation's frequency over 80 periods (hand runs side by side, 2026-12-26):
