@@ -9,7 +9,7 @@ DOWLQ    := $(VENV)/bin/dowlq
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: qbpf venv test lock models spiral-layout check-spiral extract datasheet signoff signoff-spiral signoff-qbpf check-model test-model test-search check-deembed deembed-cases deembed-doc gmid gmid-doc cells presc-load presc-margin tuning qbpf-doc cal-vectors cal cal-check cal-doc benches cosim study clean
+.PHONY: qbpf venv test lock models spiral-layout check-spiral extract datasheet signoff signoff-spiral signoff-qbpf check-model test-model test-search check-deembed deembed-cases deembed-doc gmid gmid-doc cells presc-load presc-margin tuning qbpf-doc cal-vectors cal cal-check cal-doc count-read benches cosim study clean
 
 qbpf: signoff
 
@@ -109,6 +109,13 @@ cal-check: venv
 
 cal-doc: venv
 	$(PY) -m dowlq.cal.icarus --doc doc/calibration.md
+
+# DIV's edge count read on REF, as the kit's gates: the free-running counters of 5a5e178 and
+# rtl/div_count.v synthesized by benches/count_read/synth.tcl, transistor transients at tt and
+# slow_hot on two cores (about 40 minutes), and the cap search drawn with the read errors found.
+# Writes data/count_read.txt; no test reruns it.
+count-read: venv
+	$(PY) -m dowlq.cal.countread
 
 # The qbpf sign-off decks from benches/qbpf.sp.j2 (a test holds them to a rerun).
 benches: venv
