@@ -112,7 +112,7 @@ cal-doc: venv
 
 # DIV's edge count read on REF, as the kit's gates: the free-running counters of 5a5e178 and
 # rtl/div_count.v synthesized by benches/count_read/synth.tcl, transistor transients at tt and
-# slow_hot on two cores (about 40 minutes), and the cap search drawn with the read errors found.
+# slow_hot on two cores (about an hour), and the cap search drawn with the read errors found.
 # Writes data/count_read.txt; no test reruns it.
 count-read: venv
 	$(PY) -m dowlq.cal.countread
