@@ -59,9 +59,23 @@ gate, so opening or shutting the gate never cuts an edge of DIV short. A window 
 REF edge at which its codes change. The count starts half a cycle later, when the tank has had 12.5
 ns at the new codes, runs for the window's cycles and stops half a cycle before the edge that reads
 it, so a window takes one cycle more than it counts. A threshold trial's tail falls to 0 in that
-last cycle, which is the quench before the next trial. Free-running counters read on REF were off
-whenever a read fell inside a ripple, since each stage toggles some tenths of a nanosecond after the
-one before (data/count_read.txt).
+last cycle, which is the quench before the next trial.
+
+`make count-read` synthesizes the counting to the kit's standard cells (benches/count_read) and runs
+it as transistors at tt and slow_hot, DIV at 1.203 GHz (data/count_read.txt, 2026-12-27):
+
+| counting | reads | off by 4 or more | off by 16 or more | cap search, 1000 draws: centre outside 2.365 to 2.435 GHz |
+| --- | --- | --- | --- | --- |
+| free-running, read at random instants, tt | 20,000 | 25.7% | 5.5% | 54.0% |
+| free-running, slow_hot | 20,000 | 45.6% | 8.4% | 40.2% |
+| gated, read at the REF edge after each window, tt | 3 | none | none | none |
+| gated, slow_hot | 3 | none | none | none |
+
+The free-running reads are low, since the upper bits lag the lower ones. The gated outputs settled
+0.90 ns (tt) and 2.39 ns (slow_hot) after the gate shut, against the 12.5 ns before the read. The
+draws give each window's count the read errors found, on the core's small-signal peaks at the
+calibrated tail plus the pull. The gated runs cover three windows a corner, since a transistor
+window costs about 700 CPU seconds.
 
 Step 1 only sets the tail of the cap search. The thresholds at cap 8 are 11, 14 and 9 at tt,
 slow_hot and fast_cold (the tuning bench's transients, make tuning, data/tuning.csv), so trial 8
