@@ -80,7 +80,7 @@ set numdgt=10
 * QUIET CALIBRATION
 save v(outp) v(outn) v(div) v(done) v(fail) v(fsm_c3) v(fsm_c2) v(fsm_c1) v(fsm_c0)
 + v(fsm_q3) v(fsm_q2) v(fsm_q1) v(fsm_q0)
-tran 14p 1.9u 0 14p
+tran 14p 1.82u 0 14p
 let okay = (v(done) gt 0.6) * (v(fail) lt 0.6)
 meas tran done_at when v(done)=0.6 rise=1
 meas tran ok_at when okay=0.5 rise=1
@@ -112,7 +112,7 @@ reset
 delete all
 save v(outp) v(outn) v(div) v(done) v(fail) v(fsm_c3) v(fsm_c2) v(fsm_c1) v(fsm_c0)
 + v(fsm_q3) v(fsm_q2) v(fsm_q1) v(fsm_q0)
-tran 14p 1.9u 0 14p
+tran 14p 1.82u 0 14p
 let okay = (v(done) gt 0.6) * (v(fail) lt 0.6)
 meas tran done_at when v(done)=0.6 rise=1
 meas tran ok_at when okay=0.5 rise=1

@@ -82,7 +82,7 @@ set numdgt=10
 * CALIBRATION AND QUIET
 save v(outp) v(outn) v(div) v(done) v(fail) v(fsm_c3) v(fsm_c2) v(fsm_c1) v(fsm_c0)
 + v(fsm_q3) v(fsm_q2) v(fsm_q1) v(fsm_q0)
-tran 14p 2.12u 0 14p
+tran 14p 2.04u 0 14p
 let okay = (v(done) gt 0.6) * (v(fail) lt 0.6)
 meas tran done_at when v(done)=0.6 rise=1
 meas tran ok_at when okay=0.5 rise=1
@@ -106,8 +106,8 @@ echo "tail_code = $&tail_code"
 echo "done_us = $&done_us"
 
 * The oscillation in the start-up window at cap 8, a diagnostic against the ac peak
-meas tran div_a when v(div)=0.6 rise=1 from=565n
-meas tran div_b when v(div)=0.6 rise=41 from=565n
+meas tran div_a when v(div)=0.6 rise=1 from=540n
+meas tran div_b when v(div)=0.6 rise=41 from=540n
 let f_osc_ghz = 80/(div_b - div_a)/1e9
 echo "f_osc_ghz = $&f_osc_ghz"
 

@@ -113,11 +113,11 @@ set wr_vecnames
 set numdgt=10
 {% if bench == "filter" %}
 * CALIBRATION AND QUIET
-{{ calibrate("2.12u") }}
+{{ calibrate("2.04u") }}
 
 * The oscillation in the start-up window at cap 8, a diagnostic against the ac peak
-meas tran div_a when v(div)=0.6 rise=1 from=565n
-meas tran div_b when v(div)=0.6 rise=41 from=565n
+meas tran div_a when v(div)=0.6 rise=1 from=540n
+meas tran div_b when v(div)=0.6 rise=41 from=540n
 let f_osc_ghz = 80/(div_b - div_a)/1e9
 echo "f_osc_ghz = $&f_osc_ghz"
 
@@ -167,7 +167,7 @@ let vd = v(outp) - v(outn)
 wrdata tone.txt vd
 {% else %}
 * QUIET CALIBRATION
-{{ calibrate("1.9u", "_quiet") }}
+{{ calibrate("1.82u", "_quiet") }}
 let calibrated = ok_at
 set quiet_cap = $&cap_code
 set quiet_tail = $&tail_code
@@ -176,7 +176,7 @@ set quiet_tail = $&tail_code
 alterparam tone={{ tone }}
 reset
 delete all
-{{ calibrate("1.9u") }}
+{{ calibrate("1.82u") }}
 let calibrated = ok_at
 let code_moved = abs(cap_code - $quiet_cap) + abs(tail_code - $quiet_tail)
 echo "code_moved = $&code_moved"

@@ -1,6 +1,6 @@
 // Calibration of the Q-enhanced bandpass core: tail threshold, cap search, threshold again, backoff.
 module qbpf_cal #(
-    parameter integer WD      = 5,   // detection window, REF cycles of trial tail and of count
+    parameter integer WD      = 5,   // detection window, REF cycles at the trial tail
     parameter integer W       = 4,   // count window, REF cycles of count
     parameter integer BACKOFF = 5,   // tail codes below the threshold at the end
     parameter integer MARGIN  = 2,   // tail codes above the threshold for the cap search
@@ -28,7 +28,7 @@ module qbpf_cal #(
 
     // STATES
     localparam [2:0] IDLE     = 3'd0,
-                     QUENCH   = 3'd1,  // tail at 0 for one cycle before a search's first trial
+                     QUENCH   = 3'd1,  // tail at 0 for one cycle before a detection window
                      DETECT_W = 3'd2,  // a threshold trial
                      STARTUP  = 3'd3,  // the tank must start at threshold + MARGIN
                      COUNT    = 3'd4,  // a cap trial
@@ -71,8 +71,9 @@ module qbpf_cal #(
     wire [9:0] high_distance = (high_now > target) ? high_now - target : target - high_now;
 
     // A window that counts for the given number of REF cycles opens on this edge, in the given
-    // state. The count stops half a cycle before the last of them ends and is read one cycle
-    // later, so a window takes cycles + 1.
+    // state. The count starts and stops half a cycle late, so it is read one cycle after its last
+    // cycle begins and the window takes cycles + 1. A detection window counts WD - 1 cycles, so
+    // the trial tail holds for WD and no count spans a change of the codes.
     task automatic open_window(input [2:0] cycles, input [2:0] next);
         begin
             mark     <= edges;
@@ -112,13 +113,9 @@ module qbpf_cal #(
             done       <= 1'b0;
             fail       <= 1'b0;
         end else if (state != IDLE && state != QUENCH && timer != 3'd0) begin
-            // A window runs to its end before its state acts. In its last cycle the count stops,
-            // and a threshold trial quenches the tank: tail 0 for the cycle before the read.
+            // A window runs to its end before its state acts; the count stops in its last cycle
             timer <= timer - 3'd1;
-            if (timer == 3'd1) begin
-                count_en <= 1'b0;
-                if (state == DETECT_W) tail <= 4'd0;
-            end
+            if (timer == 3'd1) count_en <= 1'b0;
         end else begin
             case (state)
                 IDLE: if (start && !(cal_en)) begin
@@ -139,23 +136,21 @@ module qbpf_cal #(
                 QUENCH: begin
                     trial <= sar | (4'd1 << bit_index);
                     tail  <= sar | (4'd1 << bit_index);
-                    open_window(WD[2:0], DETECT_W);
+                    open_window(WD[2:0] - 3'd1, DETECT_W);
                 end
 
                 DETECT_W: begin
-                    // The tank was quenched in the window's last cycle: the next trial starts now
                     if (!oscillates) sar <= trial;
+                    tail <= 4'd0;
                     if (bit_index != 2'd0) begin
                         bit_index <= bit_index - 2'd1;
-                        trial     <= (oscillates ? sar : trial) | (4'd1 << (bit_index - 2'd1));
-                        tail      <= (oscillates ? sar : trial) | (4'd1 << (bit_index - 2'd1));
-                        open_window(WD[2:0], DETECT_W);
+                        state     <= QUENCH;
                     end else if (!oscillates && trial == 4'd15) begin
                         failed;
                     end else if (!second) begin
                         // Step 2: start-up at threshold + MARGIN, then the cap search
                         tail  <= (raised > 5'd15) ? 4'd15 : raised[3:0];
-                        open_window(WD[2:0], STARTUP);
+                        open_window(WD[2:0] - 3'd1, STARTUP);
                     end else begin
                         // Step 4: back off from the threshold at the kept cap code
                         if (threshold < BACKOFF_CODES) begin

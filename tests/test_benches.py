@@ -81,7 +81,7 @@ def test_two_tones_run_without_the_tank_noise():
     # The calibration keeps the noise; the two-tone transient after it does not
     text = benches.decks(SIZING)["filter"]
     control = text[text.index(".control"):]
-    first_tran = control.index("tran 14p 2.12u")
+    first_tran = control.index("tran 14p 2.04u")
     noise_off = control.index("alterparam noise=0")
     tone_tran = control.index("tran 14p 150n")
     assert first_tran < noise_off < tone_tran

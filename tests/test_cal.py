@@ -43,11 +43,11 @@ def test_model_ends_where_worked_by_hand(name):
     assert (cap, tail, done, fail) == case.expect and cal_en == 0
 
 
-def test_a_calibration_takes_75_cycles():
-    # 1 + 1 quench + 3 (WD + 1) + (WD + 1) + 5 (W + 1) + 1 quench + 4 (WD + 1) = 75
+def test_a_calibration_takes_72_cycles():
+    # 3 (WD + 1) + WD + 5 (W + 1) + 4 (WD + 1) = 72
     inputs, outputs = calmodel.run(CASES["nominal"])
     assert inputs[1] == (1, 1)
-    assert [n for n, o in enumerate(outputs) if o[3]][0] == 1 + 75
+    assert [n for n, o in enumerate(outputs) if o[3]][0] == 1 + 72
 
 
 @pytest.mark.parametrize("thresholds, count_tail", [
@@ -61,13 +61,13 @@ def test_step_1_takes_tail_8_as_quiet(thresholds, count_tail):
     case = calmodel.Case("step_1", calmodel.Tank(thresholds, calmodel.EDGES), 240)
     _, outputs = calmodel.run(case)
     assert outputs[2][1] == 12
-    assert {o[1] for o in outputs[26:46]} == {count_tail}
+    assert {o[1] for o in outputs[24:44]} == {count_tail}
 
 
 def test_a_start_while_busy_is_not_taken():
     _, outputs = calmodel.run(CASES["start_twice"])
     done = [n for n, o in enumerate(outputs) if o[3]]
-    assert done[0] == 76 and outputs[89][3] == 1 and outputs[91][3] == 0
+    assert done[0] == 73 and outputs[89][3] == 1 and outputs[91][3] == 0
 
 
 @pytest.mark.parametrize("k,threshold,tail,edges", [
@@ -194,11 +194,11 @@ def test_a_garbled_vector_gives_no_verdict(tmp_path):
     "241 2 -1 90 40 2 0",
     "24x 2 -1 90 40 2",
     "241 2 -1 90 -2 2",
-    "241 2 -1 90 47 -1",
+    "241 2 -1 90 45 -1",
 ])
 def test_a_garbled_header_gives_no_verdict(tmp_path, header):
     lines = (VECTORS / "recount_above_nearer.vec").read_text().splitlines()
-    assert lines[0] == "241 2 -1 90 47 2"
+    assert lines[0] == "241 2 -1 90 45 2"
     bad = tmp_path / "garbled.vec"
     bad.write_text("\n".join([header] + lines[1:]) + "\n")
     with pytest.raises(calrun.CalError, match="no verdict"):
@@ -206,15 +206,15 @@ def test_a_garbled_header_gives_no_verdict(tmp_path, header):
 
 
 # recount_above_farther's outputs keep code 5, which needs code 6's recount at 244 or more: a
-# glitch of at least 4 edges in one of the cycles that the fifth window counts, 47 to 50. Cycle 46,
+# glitch of at least 4 edges in one of the cycles that the fifth window counts, 45 to 48. Cycle 44,
 # in which the window sets cap 6, is not counted, since the gate opens half a cycle later.
 @pytest.mark.parametrize("glitch_at,glitch_edges,verdict", [
-    (47, 5, "PASS"), (50, 5, "PASS"), (46, 5, "FAIL"), (51, 5, "FAIL"), (-1, 5, "FAIL"),
-    (47, 4, "PASS"), (47, 3, "FAIL"),
+    (45, 5, "PASS"), (48, 5, "PASS"), (44, 5, "FAIL"), (49, 5, "FAIL"), (-1, 5, "FAIL"),
+    (45, 4, "PASS"), (45, 3, "FAIL"),
 ])
 def test_the_bench_places_the_glitch(tmp_path, glitch_at, glitch_edges, verdict):
     lines = (VECTORS / "recount_above_farther.vec").read_text().splitlines()
-    assert lines[0] == "241 2 -1 90 47 5"
+    assert lines[0] == "241 2 -1 90 45 5"
     moved = tmp_path / "moved.vec"
     moved.write_text("\n".join([f"241 2 -1 90 {glitch_at} {glitch_edges}"] + lines[1:]) + "\n")
     assert calrun.icarus([moved])["moved"]["verdict"] == verdict

@@ -93,11 +93,11 @@ def test_a_header_at_the_limits_is_read(tmp_path, glitch_at, glitch_edges):
 
 def test_the_glitch_adds_its_edges_in_its_cycle():
     vector = cosim.read_vector(cosim.VECTORS / "recount_above_farther.vec")
-    assert (vector.tank.glitch_at, vector.tank.glitch_edges) == (47, 5)
+    assert (vector.tank.glitch_at, vector.tank.glitch_edges) == (45, 5)
     times = cosim.div_edges(vector)
     per_cycle = [sum(n * cosim.PERIOD_PS <= t < (n + 1) * cosim.PERIOD_PS for t in times)
-                 for n in (45, 46, 47, 48)]
-    # cap 5 (61), then cap 6 (60) from cycle 46, with the glitch's 5 in cycle 47
+                 for n in (43, 44, 45, 46)]
+    # cap 5 (61), then cap 6 (60) from cycle 44, with the glitch's 5 in cycle 45
     assert per_cycle == [61, 60, 65, 60]
 
 

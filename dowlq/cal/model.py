@@ -74,8 +74,8 @@ class Machine:
 
     @staticmethod
     def _window(edges, cycles, state):
-        """A window that counts for cycles REF cycles, opening on this edge; it is read one cycle
-        after its count stops, so it takes cycles + 1."""
+        """A window that counts for cycles REF cycles, opening on this edge. The count starts and
+        stops half a cycle late, so the window is read after cycles + 1."""
         return dict(mark=edges, count_en=True, timer=cycles, state=state)
 
     def _failed(self, new):
@@ -99,29 +99,25 @@ class Machine:
                            bit_index=2, tail=0, state=QUENCH)
 
         elif self.state in (DETECT_W, STARTUP, COUNT, NEIGHBOUR) and self.timer != 0:
-            # A window runs to its end; in its last cycle the count stops, and a threshold trial
-            # quenches the tank
+            # A window runs to its end; the count stops in its last cycle
             new.update(timer=self.timer - 1)
             if self.timer == 1:
                 new.update(count_en=False)
-                if self.state == DETECT_W:
-                    new.update(tail=0)
 
         elif self.state == QUENCH:
             trial = self.sar | (1 << self.bit_index)
-            new.update(trial=trial, tail=trial, **self._window(edges, WD, DETECT_W))
+            new.update(trial=trial, tail=trial, **self._window(edges, WD - 1, DETECT_W))
 
         elif self.state == DETECT_W:
-            sar = self.sar if oscillates else self.trial
-            new.update(sar=sar)
+            if not oscillates:
+                new.update(sar=self.trial)
+            new.update(tail=0)
             if self.bit_index != 0:
-                trial = sar | (1 << (self.bit_index - 1))
-                new.update(bit_index=self.bit_index - 1, trial=trial, tail=trial,
-                           **self._window(edges, WD, DETECT_W))
+                new.update(bit_index=self.bit_index - 1, state=QUENCH)
             elif not oscillates and self.trial == 15:
                 self._failed(new)
             elif not self.second:
-                new.update(tail=min(threshold + MARGIN, 15), **self._window(edges, WD, STARTUP))
+                new.update(tail=min(threshold + MARGIN, 15), **self._window(edges, WD - 1, STARTUP))
             elif threshold < BACKOFF:
                 self._failed(new)
             else:
@@ -256,8 +252,8 @@ CASES = [
          about="2 codes lower"),
     Case("moves_by_3", Tank(moving(3), EDGES), 240, expect=(6, 2, 1, 0),
          about="3 codes lower"),
-    # The tank goes quiet as step 2 begins (cycle 20): its start-up window sees no edges
-    Case("quiet_at_step_2", Tank(FLAT8, EDGES, quiet_from=20), 240, expect=(8, 0, 1, 1),
+    # The tank goes quiet as step 2 begins (cycle 19): its start-up window sees no edges
+    Case("quiet_at_step_2", Tank(FLAT8, EDGES, quiet_from=19), 240, expect=(8, 0, 1, 1),
          about="a tank quiet from the start of step 2"),
     # 200 is under code 15's 204 and 270 over code 0's 264: each end, with fail
     Case("target_below_code_15", Tank(FLAT8, EDGES), 200, expect=(15, 0, 1, 1),
@@ -282,14 +278,14 @@ CASES = [
     Case("target_tie", Tank(FLAT8, EDGES), 242, expect=(5, 3, 1, 0),
          about="target 242, halfway between codes 5 and 6: the result 5 is kept"),
     # The same pair at target 241, with code 6 recounted past the target. The fifth window sets
-    # cap 6 at cycle 46 (start in cycle 1, a quench, 3 (WD + 1) of step 1, WD + 1 of start-up and
-    # 4 (W + 1) of search) and counts cycles 47 to 50, so a glitch in cycle 47 lands in it.
+    # cap 6 at cycle 44 (start in cycle 1, 3 (WD + 1) of step 1, WD of start-up and 4 (W + 1) of
+    # search) and counts cycles 45 to 48, so a glitch in cycle 45 lands in it.
     # 240 + 2 = 242 is 1 above the target and nearer than code 5's 3, so 6 is kept; 240 + 5 = 245
     # is 4 above, and 5 is kept
-    Case("recount_above_nearer", Tank(FLAT8, EDGES, glitch_at=47, glitch_edges=2), 241,
+    Case("recount_above_nearer", Tank(FLAT8, EDGES, glitch_at=45, glitch_edges=2), 241,
          expect=(6, 3, 1, 0),
          about="target 241, code 6 recounted at 242, 1 above and nearer than code 5's 244"),
-    Case("recount_above_farther", Tank(FLAT8, EDGES, glitch_at=47, glitch_edges=5), 241,
+    Case("recount_above_farther", Tank(FLAT8, EDGES, glitch_at=45, glitch_edges=5), 241,
          expect=(5, 3, 1, 0),
          about="target 241, code 6 recounted at 245, 4 above and farther than code 5's 244"),
     # Between codes 6 (240) and 7 (236): the last trial, 7, is not kept, so its count is the
@@ -318,7 +314,7 @@ CASES = [
     Case("reset_in_step_3", Tank(FLAT8, EDGES), 240, cycles=140, resets=[0, 60], starts=[1, 62],
          expect=(6, 3, 1, 0),
          about="reset in step 3, then a new start"),
-    Case("reset_in_step_4", Tank(FLAT8, EDGES), 240, cycles=160, resets=[0, 76], starts=[1, 84],
+    Case("reset_in_step_4", Tank(FLAT8, EDGES), 240, cycles=160, resets=[0, 73], starts=[1, 81],
          expect=(6, 3, 1, 0),
          about="reset in step 4, then a new start"),
     # Start again while busy (cycles 2 and 30) is not taken; after done (cycle 90) it is

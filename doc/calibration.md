@@ -202,7 +202,7 @@ reaches. Each planted fault, applied to a copy of the RTL with `make cal-check` 
 
 Lint (verilator --lint-only -Wall): clean.
 
-Coverage of the RTL over the vectors (a Verilator build of the same bench): branch 48 of 50, expr 50 of 50, line 27 of 28, toggle 482 of 516.
+Coverage of the RTL over the vectors (a Verilator build of the same bench): branch 46 of 48, expr 50 of 50, line 27 of 28, toggle 481 of 516.
 <!-- end of the vectors section -->
 
 ## The d_cosim build
