@@ -330,6 +330,6 @@ hold has none.
    * - CR14. The calibration read free-running ripple counters on REF while DIV rippled them,
        so a read could be tens of edges low and move the cap code.
      - high
-     - A gate stops the count half a REF cycle before each read (commit e667dea).
+     - A gate stops the count half a REF cycle before each read (commits e667dea, d257dbd).
      - ``make count-read`` (``data/count_read.txt``); ``cal_count_free`` in
        ``tests/test_cal.py``.

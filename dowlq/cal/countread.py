@@ -19,8 +19,9 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from dowlq import ROOT, atomic, kit, ngspice, wrdata
+from dowlq import ROOT, atomic, kit, ngspice, units, wrdata
 from dowlq.qbpf import benches as qbpf_benches
+from dowlq.qbpf import presc
 from dowlq.qbpf import sizing as sizing_rules
 from dowlq.qbpf import tuning
 from dowlq.qbpf.response import peak
@@ -47,6 +48,9 @@ GAP = 1                     # REF cycles from the count's end to the read
 FIRST = 1                   # REF rising edge that opens the first window
 WINDOWS = 3
 FREE_STOP = 200e-9
+# A window of the gated run costs about 700 CPU seconds; the free run needs 100 DIV periods
+WINDOWS_SERVED = (1, 100)
+STOP_SERVED = (100e-9, 2e-6)
 READS = 20000
 SEED = 35
 TIME_LIMIT_S = 4 * 3600
@@ -407,12 +411,35 @@ def record(found, cpu, free_stop, reuse=False):
     return "\n".join(lines) + "\n"
 
 
+def windows_served(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a count of windows: {text}") from None
+    if not WINDOWS_SERVED[0] <= value <= WINDOWS_SERVED[1]:
+        raise argparse.ArgumentTypeError(
+            f"{value} windows is outside {WINDOWS_SERVED[0]} to {WINDOWS_SERVED[1]}")
+    return value
+
+
+def stop_served(text):
+    try:
+        value = units.parse(text)
+    except ValueError as e:
+        raise argparse.ArgumentTypeError(str(e)) from None
+    if not STOP_SERVED[0] <= value <= STOP_SERVED[1]:
+        raise argparse.ArgumentTypeError(
+            f"{text} is outside {STOP_SERVED[0] * 1e9:g} ns to {STOP_SERVED[1] * 1e6:g} us; give "
+            "the unit, 200n")
+    return value
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m dowlq.cal.countread", description=__doc__)
+    parser = presc.Parser(prog="python -m dowlq.cal.countread", description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build" / "count_read"))
     parser.add_argument("--record", default=str(RECORD))
-    parser.add_argument("--windows", type=int, default=WINDOWS)
-    parser.add_argument("--free-stop", type=float, default=FREE_STOP)
+    parser.add_argument("--windows", type=windows_served, default=WINDOWS)
+    parser.add_argument("--free-stop", type=stop_served, default=FREE_STOP)
     parser.add_argument("--reuse", action="store_true",
                         help="measure the runs already in --out instead of running them")
     args = parser.parse_args(argv)

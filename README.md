@@ -25,8 +25,8 @@ and fails if the whole run takes over the specification's 60 minutes.
 ## What the project needs on the machine
 
 - The IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`).
-- ngspice 45 (with its vlnggen script), Magic, KLayout, Icarus Verilog, Verilator 5, g++ and GNU
-  Make on PATH; Python 3.11 or newer.
+- ngspice 45 (with its vlnggen script), Magic, KLayout, Icarus Verilog, Verilator 5, Yosys, g++ and
+  GNU Make on PATH; Python 3.11 or newer.
 - `signoff`, the project's sign-off command. `make signoff` runs `signoff run signoff/spiral.toml`
   and `signoff run signoff/qbpf.toml`.
   Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
@@ -207,15 +207,17 @@ an amplitude outside 1 mV to 0.6 V or an unknown corner with one line and exit 2
 
 ## The calibration state machine
 
-`rtl/qbpf_cal.v` (with `rtl/ripple10.v`) calibrates the core's tail and cap codes against a count
-target; `dowlq/cal/model.py` is the same machine cycle by cycle with a tank to drive it, and writes
-the vectors in `tests/cases/cal` (`make cal-vectors`). `make cal` runs the RTL against every vector
-under Icarus, comparing every output of every cycle, lints it with Verilator and prints its
-coverage; `make cal-doc` writes the vector list into `doc/calibration.md`. `make cosim` builds the
-same RTL with ngspice's vlnggen script (Verilator and g++) into `build/cosim/qbpf_cal.so` for
-ngspice's d_cosim, and `python -m dowlq.cal.cosim VECTOR...` runs vectors through it, comparing every
-output of every cycle. Icarus and Verilator are on PATH for the tests, and `.ci/run` installs them
-where they are missing.
+`rtl/qbpf_cal.v` (with `rtl/div_count.v` and `rtl/ripple10.v`) calibrates the core's tail and cap
+codes against a count target; `dowlq/cal/model.py` is the same machine cycle by cycle with a tank to
+drive it, and writes the vectors in `tests/cases/cal` (`make cal-vectors`). `make cal` runs the RTL
+against every vector under Icarus, comparing every output of every cycle, lints it with Verilator
+and prints its coverage; `make cal-doc` writes the vector list into `doc/calibration.md`. `make
+cosim` builds the same RTL with ngspice's vlnggen script (Verilator and g++) into
+`build/cosim/qbpf_cal.so` for ngspice's d_cosim, and `python -m dowlq.cal.cosim VECTOR...` runs
+vectors through it, comparing every output of every cycle. Icarus and Verilator are on PATH for the
+tests, and `.ci/run` installs them where they are missing. `make count-read` synthesizes the edge
+count to the kit's standard cells with Yosys, runs it as transistors at tt and slow_hot and writes
+`data/count_read.txt` (about an hour on two cores; no test reruns it).
 
 ## The filter benches
 

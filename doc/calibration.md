@@ -23,7 +23,7 @@ counters stand still (The edge count, below).
 
 | parameter | default | meaning |
 | --- | --- | --- |
-| WD | 5 | detection window: REF cycles at the trial tail, and of counting |
+| WD | 5 | detection window: REF cycles at the trial tail, of which WD - 1 are counted |
 | W | 4 | count window: REF cycles of counting |
 | BACKOFF | 5 | tail codes below the threshold at the end |
 | MARGIN | 2 | tail codes above the threshold during the cap search |
@@ -32,10 +32,10 @@ counters stand still (The edge count, below).
 ## The steps
 
 1. Cap 8 and cal_en high. A successive approximation of the tail over the upper three bits, with
-   tail 8 taken as quiet, each trial a detection window after a cycle at tail 0 that quenches the
-   tank. A quiet trial raises the result, so the threshold is one above the highest quiet code.
-   Quiet at 15 fails. A tank that already oscillates at tail 8 reads 9, so the cap search runs
-   further above its threshold than MARGIN, never below it.
+   tail 8 taken as quiet, each trial a quench of one cycle at tail 0 and a detection window. A
+   quiet trial raises the result, so the threshold is one above the highest quiet code. Quiet at
+   15 fails. A tank that already oscillates at tail 8 reads 9, so the cap search runs further
+   above its threshold than MARGIN, never below it.
 2. Tail at the threshold + MARGIN, saturated at 15, and one detection window of start-up, which
    must see the tank oscillate or fail. Then a successive approximation of the cap code over four
    bits, one count window each, where a count above the target keeps the bit (the frequency is
@@ -48,8 +48,7 @@ counters stand still (The edge count, below).
    Tail 0 is a legal result.
 
 On a fail the outputs are tail 0, the last cap code, cal_en low, done and fail high. A calibration
-takes 1 + 3 (WD + 1) + (WD + 1) + 5 (W + 1) + 1 + 4 (WD + 1) = 75 REF cycles, 1.875 us, where each
-1 is the quench before a search's first trial.
+takes 3 (WD + 1) + WD + 5 (W + 1) + 4 (WD + 1) = 72 REF cycles, 1.8 us.
 
 ## The edge count
 
@@ -57,9 +56,9 @@ takes 1 + 3 (WD + 1) + (WD + 1) + 5 (W + 1) + 1 + 4 (WD + 1) = 75 REF cycles, 1.
 counter's clock passes through a latch that is open only while that clock is idle, as in a clock
 gate, so opening or shutting the gate never cuts an edge of DIV short. A window sets count_en on the
 REF edge at which its codes change. The count starts half a cycle later, when the tank has had 12.5
-ns at the new codes, runs for the window's cycles and stops half a cycle before the edge that reads
-it, so a window takes one cycle more than it counts. A threshold trial's tail falls to 0 in that
-last cycle, which is the quench before the next trial.
+ns at the new codes, and stops half a cycle before the edge that reads it, before any code changes.
+A count window counts W cycles and is read one cycle later. A detection window holds its trial
+tail for WD cycles and counts the WD - 1 between, so no count spans a change of the tail.
 
 `make count-read` synthesizes the counting to the kit's standard cells (benches/count_read) and runs
 it as transistors at tt and slow_hot, DIV at 1.203 GHz (data/count_read.txt, 2026-12-27):
@@ -73,9 +72,12 @@ it as transistors at tt and slow_hot, DIV at 1.203 GHz (data/count_read.txt, 202
 
 The free-running reads are low, since the upper bits lag the lower ones. The gated outputs settled
 0.90 ns (tt) and 2.39 ns (slow_hot) after the gate shut, against the 12.5 ns before the read. The
-draws give each window's count the read errors found, on the core's small-signal peaks at the
-calibrated tail plus the pull. The gated runs cover three windows a corner, since a transistor
-window costs about 700 CPU seconds.
+draws give each window's count the read errors found, on the core's small-signal peaks at tail 6
+(tt) and 8 (slow_hot) plus the pull. The gated runs cover three windows a corner, since a transistor
+window costs about 700 CPU seconds. The longest carry was run on its own at slow_hot: the gate shut
+0.2 ns after the rise that carries the rising counter from 511 to 512, and the sum settled at 1023,
+the 512 rises and 511 falls counted, 4.0 ns after the gate shut (a hand run of the count-read deck
+with DIV at 1.2032 GHz, 3155 CPU seconds, 2026-12-27).
 
 Step 1 only sets the tail of the cap search. The thresholds at cap 8 are 11, 14 and 9 at tt,
 slow_hot and fast_cold (the tuning bench's transients, make tuning, data/tuning.csv), so trial 8
@@ -123,7 +125,7 @@ neighbour's distance as the 10-bit difference target - high_now, which wrapped t
 code 3, 6 edges off, instead of code 4, 1 edge off, and the calibrated centre landed at
 2.468 GHz, outside the centre row's 2.435 GHz. The RTL now takes each distance as the larger of
 count and target less the smaller, which holds on either side of the target. The two vectors
-put target 241 between codes 5 (244) and 6 (240) and add a glitch in cycle 47, the first of the
+put target 241 between codes 5 (244) and 6 (240) and add a glitch in cycle 45, the first of the
 four cycles that the fifth window counts at code 6. A glitch of 2 edges lifts that count to 242,
 1 above the target and nearer than code 5, and a glitch of 5 lifts it to 245, 4 above and
 farther. The wrapping comparison keeps code 5 in both, and recount_above_nearer is the vector
@@ -155,7 +157,7 @@ above the target.
 the coverage of a Verilator build of the same bench; the list here is from its run of 2026-12-27.
 The one line the vectors leave unrun is the `default` arm of the state's case, which no state
 reaches. Each planted fault, applied to a copy of the RTL with `make cal-check` run there
-(2026-12-27, at the schedule of 75 cycles), failed these vectors:
+(2026-12-27, at the schedule of 72 cycles), failed these vectors:
 
 | planted fault | vectors that fail |
 | --- | --- |
@@ -230,17 +232,17 @@ both. Every output of every cycle is read 1 ns after REF rises and must equal th
 also requires a garbled or short vector, a missing or unloadable library, an unread line of
 ngspice's output and one altered output of a vector to fail.
 
-With the gated count (commit e667dea) we built the library (`make cosim`) and ran all 30 vectors
-(`python -m dowlq.cal.cosim --jobs 6`, 2026-12-27). Verilator took the two latches as they are
-written, and every vector matched on every cycle with 0.1 to 2.3 s of ngspice each. The planted
-faults were not built for d_cosim in that run.
+With the gated count and the schedule of 72 cycles (commit d257dbd) we built the library and ran
+all 30 vectors (`python -m dowlq.cal.cosim --jobs 6`, 2026-12-27). Verilator took the two latches
+as they are written, and every vector matched on every cycle with 0.1 to 2.2 s of ngspice each.
+The planted faults were not built for d_cosim in that run.
 
 ## In the filter benches
 
 `benches/filter.sp` and `benches/caltone.sp` (written by `python -m dowlq.qbpf.benches` from
 `benches/qbpf.sp.j2`) close the loop: the library drives the core's code pins on its schematic, and
 the prescaler's DIV drives the library. Reset is released at 5 ns and start is high from 6 to 30 ns,
-so the first REF edge, at 12.5 ns, takes it and done rises at 1.8875 us. The tank starts from noise
+so the first REF edge, at 12.5 ns, takes it and done rises at 1.8125 us. The tank starts from noise
 at its thermal level, as silicon does: two seeded Gaussians held for 1 ns (trrandom) on a 2.4 GHz
 carrier, in phase and in quadrature, so that a breakpoint falls only every nanosecond. Once the
 calibration is done the code pins are moved from the state machine to sources holding the codes

@@ -257,7 +257,7 @@ less a single run says.
 
 The sign-off runs the filter bench 33 times (three corners and 30 samples at tt) and caltone three
 times, each on one thread; a caltone run calibrates twice. A filter run is a calibration transient
-of 2.12 us at a 14 ps maximum step, at least 151,429 points, then the op, the ac sweeps, the noise
+of 2.04 us at a 14 ps maximum step, at least 145,715 points, then the op, the ac sweeps, the noise
 and the two tones. Measured on 2 cores (`taskset -c 0,1`, `.ci/run` on clean clones with an empty
 HOME, each with the machine's other cores busy with other runs). Both ended at the sign-off's FAIL
 of a fault that a later commit mended, after every run of the spec check:
@@ -312,11 +312,11 @@ af9a300 and 4866eee took 186.4 and 208.0 CPU seconds side by side on one core ea
 173.3 against 193.0 s, 144,014 against 149,692 points, 445,134 against 483,805 Newton iterations,
 2026-12-26). Four more PSP instances make about 5% of it, and the rest is the iterations.
 
-The gated edge count (commit e667dea, doc/calibration.md) adds a cycle to every window that is
-read, so the calibration takes 75 REF cycles, done rises at 1.8875 us, the filter's transient ends
-at 2.12 us and each of caltone's two at 1.9 us. The tt decks of 94da625 and e667dea took 315.0 and
-358.0 CPU seconds side by side on one core each, on a machine loaded with two sign-offs (2026-12-27),
-so 13.6% more, with the same codes (cap 7, tail 6).
+The gated edge count (commit d257dbd, doc/calibration.md) stops each count half a REF cycle before
+its read, which adds a cycle to every count window, so the calibration takes 72 REF cycles, done
+rises at 1.8125 us, the filter's transient ends at 2.04 us and each of caltone's two at 1.82 us. The
+tt decks of 94da625 and d257dbd took 295.7 and 311.3 CPU seconds side by side on one core each, with
+a sign-off on the machine (2026-12-27), so 5.3% more, with the same codes (cap 7, tail 6).
 
 The maximum step was measured again on the tt deck over its first 0.8 us, where the start-up window
 at cap 8 gives the oscillation's frequency over 80 periods (hand runs side by side, 2026-12-26):
