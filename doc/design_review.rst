@@ -300,9 +300,10 @@ hold has none.
    * - CR11. The second tone's sin offset was 0 V, so after calibration the input pair sat
        at 0 V and IIP3 read the fit's floor, +5.09 dBm at tt.
      - medium
-     - Each source's offset is the common mode (commit 94da625); IIP3 is -12.41 dBm at worst.
+     - Each source's offset is the common mode (commit 94da625); IIP3 is -15.15 dBm at worst
+       (fast_cold, at d257dbd).
      - ``tests/test_benches.py::test_inputs_sit_at_the_common_mode_in_a_transient``;
-       ``signoff run signoff/qbpf.toml`` at 94da625; ``dowlq:qbpf-stretch``.
+       ``signoff run signoff/qbpf.toml`` at d257dbd; ``dowlq:qbpf-stretch``.
    * - CR12. One npn13G2 of eight emitters in the PTAT core. The kit draws each HBT's area with
        a 10% sigma whatever its emitters, so the wide device varied the reference 2.8 times as
        much as eight in parallel, and the 30 samples spread over tail codes 4 to 9, with gain's
@@ -332,4 +333,4 @@ hold has none.
      - high
      - A gate stops the count half a REF cycle before each read (commits e667dea, d257dbd).
      - ``make count-read`` (``data/count_read.txt``); ``cal_count_free`` in
-       ``tests/test_cal.py``.
+       ``tests/test_cal.py``; the gain row it moved, ``qbpf:spec:gain_mismatch/schematic``.

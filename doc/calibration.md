@@ -283,5 +283,10 @@ signoff/qbpf.toml` at commit aa2939f, 2026-12-26):
 | tt, aa2939f | 7 | 6 | 11 | 7, 6 |
 | slow_hot, aa2939f | 4 | 8 | 13 | 4, 8 |
 | fast_cold, aa2939f | 9 | 4 | 9 | 9, 4 |
+| tt, d257dbd | 7 | 6 | 11 | 7, 6 |
+| slow_hot, d257dbd | 5 | 9 | 14 | 5, 8 |
+| fast_cold, d257dbd | 10 | 5 | 10 | 10, 5 |
 
 At 2b01398 the tone moved both codes at slow_hot; doc/datasheet-qbpf.md says what changed since.
+At d257dbd (`signoff run signoff/qbpf.toml`, 2026-12-27), with the gated edge count, slow_hot's
+tail ended at 9 in the quiet calibration and at 8 with the tone, a decision at a window's edge.

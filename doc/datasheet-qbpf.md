@@ -162,42 +162,47 @@ threshold + MARGIN (-0.68 MHz), which left the centre 3.9, 21.1 and 27.9 MHz ove
 fast_cold the count then put code 9 nearer the target than code 10, whose centre lies 3.9 MHz
 under 2.4 GHz. Until the core has a layout these figures are the schematic's, and every row stays
 open in `signoff/pending`. The figures below are from `signoff run signoff/qbpf.toml` at commit
-94da625, 2026-12-27 (8 cores, 27.5 minutes), whose cells are the committed ones, with the
-prescaler's gain stage (The prescaler's dead zone, below); the run at af9a300, before it, is in
-the last column for slow_hot, where the two differ most. Before 94da625 the inputs sat at 0 V in
-every transient after the calibration, so that column gives no quiet or IIP3.
+d257dbd, 2026-12-27 (8 cores, 34.7 minutes), whose cells and RTL are the committed ones; the run at
+af9a300, before the prescaler's gain stage (The prescaler's dead zone, below), is in the last column
+for slow_hot. Before 94da625 the inputs sat at 0 V in every transient after the calibration, so
+that column gives no quiet or IIP3.
 
 | row | limit | tt | slow_hot | fast_cold | slow_hot at af9a300 |
 | --- | --- | --- | --- | --- | --- |
-| calibrated cap, tail | | 7, 6 | 5, 8 | 10, 4 | 5, 9 |
-| tuning_low (fmin) | at most 2.3 GHz | 2.1630 | 2.0764 | 2.2596 | 2.0744 |
-| tuning_high (fmax) | at least 2.5 GHz | 2.6833 | 2.5988 | 2.7733 | 2.5957 |
-| tuning_step | at most 50 MHz | 47.41 | 47.50 | 46.88 | 47.17 |
-| centre (f0) | 2.365 to 2.435 GHz | 2.4040 | 2.3869 | 2.3951 | 2.3843 |
-| bandwidth | 60 to 160 MHz | 97.8 | 95.2 | 115.2 | 72.1 |
-| gain | 9 to 15 dB | 11.53 | 10.74 | 10.73 | 13.15 |
-| supply | at most 5 mA | 2.123 | 2.064 | 2.373 | 2.078 |
-| quiet | at most 1 mV | 0.161 | 0.166 | 0.148 | |
-| noise figure (stretch) | at most 15 dB | 12.04 | 13.17 | 10.88 | 13.26 |
-| IIP3 (stretch) | at least -15 dBm | -12.30 | -11.33 | -12.41 | |
-| codes moved by a -20 dBm tone (caltone) | 0 | 0 | 0 | 0 | 0 |
+| calibrated cap, tail | | 7, 6 | 5, 9 | 10, 5 | 5, 9 |
+| tuning_low (fmin) | at most 2.3 GHz | 2.1630 | 2.0752 | 2.2584 | 2.0744 |
+| tuning_high (fmax) | at least 2.5 GHz | 2.6833 | 2.5970 | 2.7713 | 2.5957 |
+| tuning_step | at most 50 MHz | 47.41 | 47.43 | 46.80 | 47.17 |
+| centre (f0) | 2.365 to 2.435 GHz | 2.4040 | 2.3853 | 2.3936 | 2.3843 |
+| bandwidth | 60 to 160 MHz | 97.8 | 71.3 | 87.3 | 72.1 |
+| gain | 9 to 15 dB | 11.53 | 13.25 | 13.13 | 13.15 |
+| supply | at most 5 mA | 2.123 | 2.128 | 2.425 | 2.078 |
+| quiet | at most 1 mV | 0.214 | 0.253 | 0.227 | |
+| noise figure (stretch) | at most 15 dB | 12.04 | 13.25 | 10.99 | 13.26 |
+| IIP3 (stretch) | at least -15 dBm | -12.30 | -14.00 | -15.15, missed | |
+| codes moved by a -20 dBm tone (caltone) | 0 | 0 | 1 (tail 9, then 8), missed | 0 | 0 |
 
 Over 30 mismatch samples at tt, each calibrating its own sample:
 
 | figure | mean | sigma | least | greatest | row |
 | --- | --- | --- | --- | --- | --- |
-| bandwidth | 99.7 MHz | 10.2 MHz | 82.1 MHz | 121.8 MHz | mean - 3 sigma 69.2 MHz, mean + 3 sigma 130.3 MHz, met |
-| gain | 11.27 dB | 0.73 dB | 9.73 dB | 12.77 dB | mean - 3 sigma 9.09 dB, mean + 3 sigma 13.44 dB, met |
-| quiet | 0.274 mV | 0.056 mV | 0.174 mV | 0.366 mV | every sample met |
-| f0 | 2.4044 GHz | 0.5 MHz | 2.4032 GHz | 2.4053 GHz | |
+| bandwidth | 97.2 MHz | 11.2 MHz | 71.4 MHz | 118.0 MHz | mean - 3 sigma 63.6 MHz, mean + 3 sigma 130.9 MHz, met |
+| gain | 11.50 dB | 0.86 dB | 10.13 dB | 13.53 dB | mean - 3 sigma 8.91 dB, mean + 3 sigma 14.09 dB, missed |
+| quiet | 0.242 mV | 0.043 mV | 0.155 mV | 0.348 mV | every sample met |
+| f0 | 2.4043 GHz | 0.6 MHz | 2.4027 GHz | 2.4053 GHz | |
 
-Every sample calibrated without fail, 17 of them to cap 7 and tail 6, eight to tail 7 and five to
-tail 5. The gain's mean - 3 sigma is 0.09 dB over the row's floor. At af9a300, before the gain
-stage, the same 30 samples split 20, six and four, with bandwidth 98.8 +- 8.6 MHz and gain
-11.33 +- 0.66 dB (mean - 3 sigma 9.35 dB). Between the two runs the prescaler changed and one
-bit of the bank moved by 0.01 um, nothing else. A draw of 30 samples with a seed that sign-off
-does not use (`signoff sim signoff/qbpf.toml filter --schematic --corner tt --samples 30 --seed 7`,
-2026-12-26) calibrated every sample at each commit it was run on:
+Every sample calibrated without fail, 17 of them to cap 7 and tail 6, eight to tail 7, four to tail
+5 and one to tail 8. The gain's mean - 3 sigma is 0.09 dB under the row's floor: one tail code is
+about 1 dB of gain, and which code a sample ends at near its threshold depends on the tank noise
+that each detection window sees. At 94da625, whose calibration counted the free-running counters,
+the same samples split 17, eight and five over tails 6, 7 and 5, with the gain's mean - 3 sigma at
+9.09 dB, and at e667dea, whose detection windows counted into the quench, 17, nine, three and one at
+tail 4, with 8.71 dB (both `signoff run signoff/qbpf.toml`, 2026-12-27). At af9a300, before the gain
+stage, the same 30 samples split 20, six and four, with bandwidth 98.8 +- 8.6 MHz and gain 11.33 +-
+0.66 dB (mean - 3 sigma 9.35 dB). Between af9a300 and 4866eee the prescaler changed and one bit of
+the bank moved by 0.01 um, nothing else. A draw of 30 samples with a seed that sign-off does not use
+(`signoff sim signoff/qbpf.toml filter --schematic --corner tt --samples 30 --seed 7`, 2026-12-26)
+calibrated every sample at each commit it was run on:
 
 | commit | tail 5, 6, 7 (all at cap 7) | bandwidth | gain |
 | --- | --- | --- | --- |
@@ -513,18 +518,23 @@ row of the filter bench for it, which CI's time doesn't allow yet.
   divide the tank's oscillation, so step 1 ends quiet at tail 15. The other crossings are not run.
 - The sign-off's cost on 2 cores: all of CI took 62.8 minutes at 347ec96, over the
   specification's 60, and the qbpf stage 56.9 against the plan's 30 (Cost, above). The
-  calibration's schedule took 11% off a filter run and the prescaler's gain stage added 11.6%.
-  What is left is the count of PSP instances at each point and the 1.9 us that the windows and the
-  quiet row's 200 ns set, since the step cannot grow.
-- The gain's mean - 3 sigma over the 30 samples is 0.09 dB over the row's floor (0.35 dB before
-  the gain stage), and 0.05 dB in the seed-7 draw. The sizing's detector delay (DETECT) was not
-  measured again with the new prescaler.
+  calibration's schedule took 11% off a filter run, the prescaler's gain stage added 11.6% and the
+  gated edge count 5.3%. What is left is the count of PSP instances at each point and the 2.0 us
+  that the windows and the quiet row's 200 ns set, since the step cannot grow.
+- The gain's mean - 3 sigma over the 30 samples is 8.91 dB, 0.09 dB under the row's floor, and
+  which tail code a sample near its threshold ends at moves with the tank noise that its detection
+  windows see; the row has less margin than one code's gain. The sizing's detector delay (DETECT)
+  was not measured again with the new prescaler.
+- At slow_hot the -20 dBm tone moved the tail from 9 to 8, so the caltone row is missed there, and
+  IIP3 at fast_cold is -15.15 dBm, under the stretch row's -15.
+- The gated edge count's reads were run as transistors for three windows a corner and the longest
+  carry once, at slow_hot.
 - The calibration at the slow and fast corners sits near decisions at a window's edge, and
   ngspice's d_cosim reads uninitialised memory (above).
 - One code's step is 25.0, 21.1 and 29.3 MHz at tt, slow_hot and fast_cold on the tuning bench,
   +-16% round their mean, not the +-10% aimed at: the unit rises 1.29 times from fast_cold to
   slow_hot, and the fixed loss and the rppd's corner leave the rest.
-- The largest cap step, 47.5 MHz at slow_hot, leaves 2.5 MHz to the tuning_step row.
+- The largest cap step, 47.4 MHz at slow_hot, leaves 2.6 MHz to the tuning_step row.
 - The doubled tail has no [[fault]] entry, and the quiet row can't catch it (0.104 mV at tt with the
   fault, against 1 mV).
 - The prescaler at slow_hot divides from 63.4 mV at worst over 30 mismatch samples, 0.9 dB under
