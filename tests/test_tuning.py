@@ -144,3 +144,18 @@ def test_the_committed_record_is_of_the_committed_sizing_and_agrees_with_it():
                                                  abs=0.006)
         assert int(tail) == sizing["corners"][name]["tail_cal"]["value"]
     assert tuning.against_sizing(text) == []
+
+
+@pytest.mark.parametrize("jobs", [1, 2, 3, 6])
+def test_few_jobs_still_run(monkeypatch, jobs):
+    # Each corner's coordinator waits on runs that it puts in the pool; with the coordinators in
+    # the pool as well, -j 3 or fewer held every thread waiting and no run started.
+    def small_signal(corner, sizing, cells, pool, work):
+        runs = [pool.submit(lambda k=k: k) for k in range(2)]
+        return {"done": [r.result(timeout=20) for r in runs], "threshold_tran": 9, "predicted": 9.0}
+
+    monkeypatch.setattr(tuning, "small_signal", small_signal)
+    monkeypatch.setattr(tuning, "cost", lambda *args: "cost")
+    results = tuning.characterise({}, None, jobs)
+    assert set(results) == {"tt", "slow_hot", "fast_cold"}
+    assert all(r["done"] == [0, 1] and r["cost"] == "cost" for r in results.values())

@@ -206,9 +206,13 @@ def cost(corner, sizing, cells, threshold, ac_result, workdir):
 
 def characterise(sizing, cells, jobs, cost_corners=("tt", "slow_hot", "fast_cold")):
     corners, _ = sizing_rules.read_limits()
+    # Each corner's coordinator waits on its runs, so the coordinators have threads of their own
+    # and the pool's -j threads run ngspice alone; in one pool, -j 3 or fewer held every thread
+    # in a coordinator and no run started.
     with tempfile.TemporaryDirectory(prefix="tuning.") as work, \
-            concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: pool.submit(small_signal, c, sizing, cells, pool, work)
+            concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool, \
+            concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as coordinators:
+        futures = {name: coordinators.submit(small_signal, c, sizing, cells, pool, work)
                    for name, c in corners.items()}
         results = {name: f.result() for name, f in futures.items()}
         costs = {}
