@@ -9,7 +9,7 @@ DOWLQ    := $(VENV)/bin/dowlq
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: qbpf venv test lock models spiral-layout check-spiral extract datasheet signoff signoff-spiral signoff-qbpf check-model test-model test-search check-deembed deembed-cases deembed-doc gmid gmid-doc cells presc-load presc-margin tuning qbpf-doc cal-vectors cal cal-check cal-doc count-read benches cosim study clean
+.PHONY: qbpf venv test lock models spiral-layout check-spiral extract datasheet signoff signoff-spiral signoff-qbpf check-model test-model test-search check-deembed deembed-cases deembed-doc gmid gmid-doc cells presc-load presc-margin tuning startup qbpf-doc cal-vectors cal cal-check cal-doc count-read benches cosim study clean
 
 qbpf: signoff
 
@@ -80,6 +80,12 @@ cells: venv
 
 tuning: venv
 	$(PY) -m dowlq.qbpf.tuning --record data/tuning.csv
+
+# The PTAT reference from a supply with no initial condition: cgbias alone after a step and a ramp
+# of VDD at the corners and the crossings, and the core calibrated 1 us after VDD steps up against
+# the same calibration from an operating point. Writes data/startup.txt, which a test reads.
+startup: venv
+	$(PY) -m dowlq.qbpf.startup
 
 # The prescaler's input admittance at 2.4 GHz and the three corners, on OUTP (CAL_EN high and low)
 # and OUTN. The sizing reads data/presc_load.txt, which only this target writes; a test holds it

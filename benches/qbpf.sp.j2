@@ -1,7 +1,7 @@
-{%- macro calibrate(stop, suffix="") -%}
+{%- macro calibrate(stop, suffix="", uic=False, saves="") -%}
 save v(outp) v(outn) v(div) v(done) v(fail) v(fsm_c3) v(fsm_c2) v(fsm_c1) v(fsm_c0)
-+ v(fsm_q3) v(fsm_q2) v(fsm_q1) v(fsm_q0)
-tran 14p {{ stop }} 0 14p
++ v(fsm_q3) v(fsm_q2) v(fsm_q1) v(fsm_q0){{ saves }}
+tran 14p {{ stop }} 0 14p{{ " uic" if uic }}
 let okay = (v(done) gt 0.6) * (v(fail) lt 0.6)
 meas tran done_at when v(done)=0.6 rise=1
 meas tran ok_at when okay=0.5 rise=1
@@ -54,7 +54,7 @@ alter @vhq{{ bit }}[dc] = $hq{{ bit }}
 {% endfor %}
 * SUPPLY AND INPUTS
 * Each input is driven through 50 Ohm at the sizing's common mode ({{ vcm }} V).
-VDD vdd 0 {vdd}
+VDD vdd 0 {{ supply }}
 {{ inputs }}
 RSP sp inp 50
 RSN sn inn 50
@@ -77,8 +77,8 @@ XDUT vdd 0 inp inn outp outn cap3 cap2 cap1 cap0 tail3 tail2 tail1 tail0 cal_en 
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 VREF ref_clk 0 pulse(0 {vdd} 12.49n 20p 20p 12.48n 25n)
-VRST rst_n 0 pwl(0 0 4.99n 0 5.01n {vdd})
-VSTART start 0 pwl(0 0 5.99n 0 6.01n {vdd} 29.99n {vdd} 30.01n 0)
+VRST rst_n 0 pwl(0 0 {{ "%gn" % (start_ns + 4.99) }} 0 {{ "%gn" % (start_ns + 5.01) }} {vdd})
+VSTART start 0 pwl(0 0 {{ "%gn" % (start_ns + 5.99) }} 0 {{ "%gn" % (start_ns + 6.01) }} {vdd} {{ "%gn" % (start_ns + 29.99) }} {vdd} {{ "%gn" % (start_ns + 30.01) }} 0)
 VT9 target9 0 {vdd*(floor(target/512)-2*floor(target/1024))}
 {% for bit in range(8, 0, -1) -%}
 VT{{ bit }} target{{ bit }} 0 {vdd*(floor(target/{{ 2 ** bit }})-2*floor(target/{{ 2 ** (bit + 1) }}))}
@@ -165,6 +165,17 @@ save v(outp) v(outn)
 tran 14p 150n 0 14p
 let vd = v(outp) - v(outn)
 wrdata tone.txt vd
+{% elif bench == "startup" %}
+* FROM AN OPERATING POINT
+{{ calibrate(stop, "_op") }}
+
+* FROM VDD STEPPED UP FROM 0 V, NO INITIAL CONDITION
+* The tank noise repeats after the reset, so both runs see the same noise.
+alterparam vdd_from=0
+reset
+delete all
+{{ calibrate(stop, "", uic=True, saves=" v(xdut.nb) v(vdd)") }}
+wrdata supply.txt v(xdut.nb) v(vdd)
 {% else %}
 * QUIET CALIBRATION
 {{ calibrate("1.82u", "_quiet") }}

@@ -2,11 +2,11 @@ Design review table
 ===================
 
 We keep one row for each finding of the plan's design review (DR1 to DR11), of its review of the
-revised budget and calibration (BR1 to BR5), for each case of the second review (S1 to S4), and
-for each finding of the review of the calibrated core on the schematic (CR1 to CR9) and of its
-sign-off runs since (CR10 to CR14). The last column names the test or run that covers the row. Where that part is not built
-yet, it names the row of ``signoff/pending`` that holds it, and the finding stays open until that
-row is dropped.
+revised budget and calibration (BR1 to BR5), for each case of the second review (S1 to S4), and for
+each finding of the review of the calibrated core on the schematic (CR1 to CR9) and of its sign-off
+runs since (CR10 to CR15). The last column names the test or run that covers the row. Where that
+part is not built yet, it names the row of ``signoff/pending`` that holds it, and the finding stays
+open until that row is dropped.
 
 Severity is high where a binding row of the specification could be missed, or passed unseen, or
 where CI could not finish in its 60 minutes. It is medium where a test or a stretch row breaks and
@@ -334,3 +334,8 @@ hold has none.
      - A gate stops the count half a REF cycle before each read (commits e667dea, d257dbd).
      - ``make count-read`` (``data/count_read.txt``); ``cal_count_free`` in
        ``tests/test_cal.py``; the gain row it moved, ``qbpf:spec:gain_mismatch/schematic``.
+   * - CR15. The PTAT start-up sensed A, which leakage holds above XMSN's threshold while the
+       loop is off, so from a supply with no initial condition the reference waited on leakage.
+     - high
+     - XMSN senses NB.
+     - ``make startup`` (``data/startup.txt``) and ``tests/test_startup.py``.

@@ -23,6 +23,7 @@ PULL = -8.46e6
 TONES = (2.395e9, 2.405e9)
 TONE_VOLTS = 0.01           # each tone, differential, -30 dBm referred to 50 Ohm
 CALTONE_VOLTS = 0.0316      # -20 dBm referred to 50 Ohm
+START_NS = 1000             # the calibration's reset released this long after VDD starts
 
 # TANK NOISE
 BOLTZMANN = 1.380649e-23
@@ -74,7 +75,7 @@ def decks(sizing):
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     template = env.get_template(TEMPLATE.name)
     vcm = f"{sizing['cgbias']['vcm']['value']:.4f}"
-    common = {"target": target(), "vcm": vcm, "noise": tank_noise()}
+    common = {"target": target(), "vcm": vcm, "noise": tank_noise(), "supply": "{vdd}", "start_ns": 0}
     benches = {
         "filter": {"title": "the qbpf core calibrated to 2.4 GHz through d_cosim, then measured at "
                             "the codes found, two tones 10 MHz apart last",
@@ -84,6 +85,11 @@ def decks(sizing):
                              "input; the codes must not move",
                     "params": [("tone", 0), ("noise", 1)], "tone": CALTONE_VOLTS,
                     "inputs": sources(vcm, F0)},
+        "startup": {"title": "the calibration started 1 us after VDD, from an operating point and "
+                             "from VDD stepped up from 0 V with no initial condition",
+                    "params": [("tone", 0), ("noise", 1), ("vdd_from", "{vdd}")],
+                    "supply": "pwl(0 {vdd_from} 1n {vdd})", "start_ns": START_NS,
+                    "stop": f"{(START_NS + 1820) / 1000:g}u", "inputs": sources(vcm, F0)},
     }
     out = {}
     for name, values in benches.items():

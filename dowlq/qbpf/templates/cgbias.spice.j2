@@ -23,10 +23,11 @@ XMF PG B VSS VSS sg13_lv_nmos w={{ w_follower }} l={{ l_mirror }}
 XCB B VSS cap_cmim w={{ c_loop_side }} l={{ c_loop_side }}
 
 * START-UP
-* A weak PMOS holds SU high while A is low, so XMSK pulls PG down until the loop conducts; then
-* XMSN takes SU low and XMSK turns off.
+* A weak PMOS holds SU high while NB is low, so XMSK pulls PG down until the loop conducts; then
+* XMSN takes SU low and XMSK turns off. XMSN senses NB and not A, since with the loop off the
+* HBTs' leakage holds A above XMSN's threshold.
 XMSP SU VSS VDD VDD sg13_lv_pmos w=0.15u l={{ l_startup }}
-XMSN SU A VSS VSS sg13_lv_nmos w=4u l=0.13u
+XMSN SU NB VSS VSS sg13_lv_nmos w=4u l=0.13u
 XMSK PG SU VSS VSS sg13_lv_nmos w=0.5u l=2u
 
 * UNIT

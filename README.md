@@ -205,6 +205,12 @@ minutes and jobs. No test reruns it, and a test holds the file's rows to each ot
 `python -m dowlq.qbpf.presc point AMP [--corner NAME] [--seed N]` runs one amplitude. Both refuse
 an amplitude outside 1 mV to 0.6 V or an unknown corner with one line and exit 2.
 
+`make startup` runs the PTAT reference from a supply with no initial condition: cgbias alone after
+a 1 ns step and a 100 us ramp of VDD at the three corners and five crossings, each against a run
+whose start is kicked, and the whole core calibrated 1 us after VDD steps up from 0 V
+(`benches/startup.sp`) at tt, slow_hot, fast_cold and tt at -40 C, against the same calibration
+from an operating point. It writes `data/startup.txt`, which a test reads; no test reruns it.
+
 ## The calibration state machine
 
 `rtl/qbpf_cal.v` (with `rtl/div_count.v` and `rtl/ripple10.v`) calibrates the core's tail and cap
@@ -221,13 +227,13 @@ count to the kit's standard cells with Yosys, runs it as transistors at tt and s
 
 ## The filter benches
 
-`benches/filter.sp` and `benches/caltone.sp` are written by `make benches` from
-`benches/qbpf.sp.j2`. Each calibrates the core to 2.4 GHz through the d_cosim build, the tank
-started from seeded noise. `filter` then holds the codes found and measures quiet, idd, the ac
-response, the noise, the sixteen cap codes and a two-tone transient without the tank noise;
-`dowlq/qbpf/filterpost.py` turns its files into the figures. `caltone` calibrates quiet and again
-with a -20 dBm tone at 2.4 GHz and prints how far the codes moved. While the core has no layout,
-its rows are judged on the schematic:
+`benches/filter.sp`, `benches/caltone.sp` and `benches/startup.sp` are written by `make benches`
+from `benches/qbpf.sp.j2`; sign-off runs the first two, and `make startup` the third. Each
+calibrates the core to 2.4 GHz through the d_cosim build, the tank started from seeded noise.
+`filter` then holds the codes found and measures quiet, idd, the ac response, the noise, the sixteen
+cap codes and a two-tone transient without the tank noise; `dowlq/qbpf/filterpost.py` turns its
+files into the figures. `caltone` calibrates quiet and again with a -20 dBm tone at 2.4 GHz and
+prints how far the codes moved. While the core has no layout, its rows are judged on the schematic:
 
     signoff sim signoff/qbpf.toml filter --schematic --samples 0
 

@@ -140,6 +140,34 @@ CAL_EN high, cap 8, tail at the transient threshold + MARGIN, 1 us of simulated 
 | fast_cold | 11 | 128 | 244 MiB | 71448 | 2.4462 GHz | 2.4462 GHz | 2.4485 GHz | -2.3 MHz | 2.4571 GHz | -10.8 MHz | 173 mV |
 <!-- end of the core section -->
 
+## Power-up
+
+The PTAT reference starts by itself from a supply with no initial condition. While the loop is off
+NB sits near 0 V, so XMSN leaves SU high and XMSK pulls PG down until the loop conducts, and once
+NB is up XMSN takes SU low. A calibration may start 1 us after VDD reaches its final value.
+
+`make startup` (`data/startup.txt`, 2026-12-27) raises VDD from 0 V with no initial condition, by a
+1 ns step and by a 100 us ramp, at the three corners and five crossings. It takes NB as settled once
+it stays within 2% of a start that is kicked by pulling 100 uA from PG for 20 ns.
+
+| condition | process, temperature, VDD | NB | settled after the step |
+| --- | --- | --- | --- |
+| tt | tt, 27 C, 1.2 V | 0.4142 V | 0.120 us |
+| slow_hot | ss, 85 C, 1.08 V | 0.4594 V | 0.196 us |
+| fast_cold | ff, -40 C, 1.32 V | 0.3721 V | 0.064 us |
+| tt_cold | tt, -40 C, 1.2 V | 0.4086 V | 0.084 us |
+| slow_cold | ss, -40 C, 1.08 V | 0.4484 V | 0.118 us |
+| slow_cold_high | ss, -40 C, 1.32 V | 0.4458 V | 0.086 us |
+| fast_cold_low | ff, -40 C, 1.08 V | 0.3749 V | 0.091 us |
+| fast_hot_low | ff, 85 C, 1.08 V | 0.3925 V | 0.150 us |
+
+During the 100 us ramp NB is settled before VDD reaches its value at every condition. The whole
+core, with VDD stepped up from 0 V and its calibration started 1 us later (`benches/startup.sp`),
+ends at the same codes as the same calibration from an operating point, without fail, at tt (cap 7,
+tail 6), slow_hot (5, 8), fast_cold (10, 4) and tt at -40 C (7, 6). Its NB settles 0.07 to 0.18 us
+after the step. At fast_cold the tail differs from the sign-off's 5, since a calibration that starts
+1 us later sees other tank noise at its decisions.
+
 ## Calibrated, on the schematic
 
 `benches/filter.sp` calibrates the core to 2.4 GHz through the state machine's d_cosim build
