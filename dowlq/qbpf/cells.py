@@ -70,6 +70,7 @@ def variables(sizing):
                     "tail": units(v("cgbias", "w_unit"), v("gmstage", "tail_units")),
                     "gate_n": device(devices.GATE_SWITCH[0]),
                     "gate_p": device(devices.GATE_SWITCH[1]),
+                    "gate_series": device(devices.SERIES_GATE),
                     "c_vbin_side": um(devices.C_VBIN_SIDE)},
         "capbank": {"mim_fix_side": um(v("capbank", "mim_fix_side")),
                     "mim_sides": [um(devices.snap(devices.mim_side(v("capbank", "c_unit") * 2 ** bit)))

@@ -21,9 +21,10 @@ from dowlq import ROOT, units
 from dowlq.cal.model import BACKOFF, MARGIN
 from dowlq.gmid import lookup, tables as gmid_tables
 from dowlq.qbpf import biassim, cells, presc
-from dowlq.qbpf.devices import (CASCODE_DENSITY, GATE_SWITCH, GM_ID_INPUT, GM_ID_MIRROR,
+from dowlq.qbpf.devices import (CASCODE_DENSITY, GM_ID_INPUT, GM_ID_MIRROR,
                                  GM_ID_PMIRROR, HBT_RATIO, HEADROOM, I_REF, L_CORE, L_INPUT,
-                                 L_MIRROR, L_PMIRROR, UT_TT, VDS_TABLE, mim_side, snap)
+                                 L_MIRROR, L_PMIRROR, SERIES_GATE, UT_TT, VDS_TABLE, mim_side,
+                                 snap)
 
 SPIRAL_MODEL = ROOT / "models" / "spiral.lib"
 LIMITS = ROOT / "signoff" / "qbpf.limits.toml"
@@ -225,13 +226,10 @@ def bank(f0, sp, c_fixed, f_low, f_high, table_slow, vdd_slow):
                                        "largest step")}
 
 
-def gate_resistance(nmos, pmos, vcm, vdd):
-    """The transmission gate from INP to the input pair's gate, on: the NMOS at VGS = vdd - vcm
-    and the PMOS at VSG = vcm, each at VDS 0.1 V, in parallel."""
-    def gds(table, vgs, width):
-        k = int(round(vgs / gmid_tables.VGS_STEP))
-        return float(table["gds"][_index(table, L_CORE), 0, k]) * width
-    return 1 / (gds(nmos, vdd - vcm, GATE_SWITCH[0]) + gds(pmos, vcm, GATE_SWITCH[1]))
+def gate_resistance(pmos, vcm):
+    """The series switch from INP to the input pair's gate, on: its PMOS at VSG = vcm, VDS 0.1 V."""
+    k = int(round(vcm / gmid_tables.VGS_STEP))
+    return 1 / (float(pmos["gds"][_index(pmos, L_CORE), 0, k]) * SERIES_GATE)
 
 
 def losses(f0, sp, corners, tables, c_fixed, b, w_pair, w_in, vcm=None, ptables=None,
@@ -260,7 +258,7 @@ def losses(f0, sp, corners, tables, c_fixed, b, w_pair, w_in, vcm=None, ptables=
         g_gate = 0.0
         if vcm is not None:
             at = lookup.lookup_in(t, L_INPUT, GM_ID_INPUT, VDS_TABLE)
-            r_gate = gate_resistance(t, ptables[name], vcm, c.vdd)
+            r_gate = gate_resistance(ptables[name], vcm)
             x = (w0 * r_gate * at["cgg"] * w_in) ** 2
             g_gate = at["gm"] * w_in * at["cgd"] / at["cgg"] * x / (1 + x)
         g_input += g_gate

@@ -205,11 +205,12 @@ minutes and jobs. No test reruns it, and a test holds the file's rows to each ot
 `python -m dowlq.qbpf.presc point AMP [--corner NAME] [--seed N]` runs one amplitude. Both refuse
 an amplitude outside 1 mV to 0.6 V or an unknown corner with one line and exit 2.
 
-`make startup` runs the PTAT reference from a supply with no initial condition: cgbias alone after
-a 1 ns step and a 100 us ramp of VDD at the three corners and five crossings, each against a run
-whose start is kicked, and the whole core calibrated 1 us after VDD steps up from 0 V
-(`benches/startup.sp`) at tt, slow_hot, fast_cold and tt at -40 C, against the same calibration
-from an operating point. It writes `data/startup.txt`, which a test reads; no test reruns it.
+`make startup` runs the PTAT reference from a supply with no initial condition: cgbias alone after a
+1 ns step and a 100 us ramp of VDD at the three corners and five crossings, each against a run whose
+start is kicked, and the whole core calibrated 1 us after VDD steps up from 0 V
+(`benches/startup.sp`) at tt, slow_hot, fast_cold and tt at -40 C, against the same calibration from
+an operating point. It writes `data/startup.txt` (about 13 minutes on 4 jobs), which a test reads;
+no test reruns it.
 
 ## The calibration state machine
 
