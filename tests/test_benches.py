@@ -13,7 +13,7 @@ def test_committed_decks_are_a_rerun():
 
 
 def test_count_target_by_hand():
-    # 2.4 GHz less tt's pull of 8.42 MHz, in 100 ns of tank periods: 2391.58 MHz x 100 ns = 239.16
+    # 2.4 GHz less tt's pull of 8.83 MHz, in 100 ns of tank periods: 2391.17 MHz x 100 ns = 239.12
     assert benches.target() == 239
 
 

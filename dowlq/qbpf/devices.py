@@ -18,7 +18,7 @@ VDS_TABLE = 0.6
 HEADROOM = 0.35         # V across the input pair's tail, above its VGS: the input common mode
 CASCODE_DENSITY = 10.0  # A/m: the DAC's cascode at 15 units
 GATE_SWITCH = (20e-6, 40e-6)  # NMOS and PMOS from VBIN to each input gate
-SERIES_GATE = 40e-6     # PMOS from each input to its gate
+SERIES_GATE = 45e-6     # PMOS from each input to its gate, and its dummy from the other input
 GRID = 0.01e-6
 
 # MIM
