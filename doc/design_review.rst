@@ -166,13 +166,13 @@ hold has none.
        at aa2939f, 2026-12-26).
    * - S2. An input tone during calibration is counted as oscillation.
      - high
-     - While CAL_EN is high the input pair's gates are cut from INP/INN and held at their bias,
-       VBIN held at RF by a 2.4 pF MIM.
-     - ``benches/caltone.sp`` and the row ``caltone_codes`` of ``signoff/qbpf.toml``. A -20 dBm
-       tone at 2.4 GHz moves no code at any corner (``signoff run signoff/qbpf.toml`` at
-       aa2939f, 2026-12-26). At 2b01398 it had moved slow_hot from cap 4 and tail 9 to cap 3 and
-       tail 8; the nearest-code choice of CR10 was mended and the tank noise changed between the
-       two runs. Open until the layout, as ``qbpf:spec:caltone_codes``.
+     - While CAL_EN is high each input reaches its gate only through an off series PMOS, whose
+       coupling an always-off copy from the other input cancels; the gates are held at VBIN, and
+       VBIN at RF by a 2.4 pF MIM.
+     - ``benches/caltone.sp`` and the row ``caltone_codes`` of ``signoff/qbpf.toml``. At 67cb45f
+       tt and fast_cold move no code, and slow_hot moves its tail from 9 to 8, a step-3 trial at a
+       window's edge (``signoff run signoff/qbpf.toml``, 2026-12-27). Open as
+       ``qbpf:spec:caltone_codes``.
    * - S3. The centre row measured the calibration's oscillation, not the filter.
      - high
      - f0_ghz is the peak of the ac response at the calibrated codes with CAL_EN low.
@@ -321,11 +321,11 @@ hold has none.
      - high
      - A second gain stage, AC-coupled and self-biased like the limiter, before a squaring
        inverter skewed so that CLK rests near VSS (commit 4866eee). Every sample is still at every
-       corner, and slow_hot divides from 63.4 mV at worst against 70.3 mV, 0.9 dB and not the 3 dB
+       corner, and slow_hot divides from 63.4 mV at worst against 70.2 mV, 0.9 dB and not the 3 dB
        aimed at. Sizes alone were tried first: over 48 sizings the amplitude that divides fell only
        as CLK's rest moved toward mid-supply, where a sample runs by itself. The stage costs four
        PSP instances and 11.6% of a filter run.
-     - ``make presc-margin`` (``data/presc_margin.txt``, 2026-12-26), ``tests/test_presc.py``
+     - ``make presc-margin`` (``data/presc_margin.txt``, 2026-12-27), ``tests/test_presc.py``
        and ``signoff run signoff/qbpf.toml`` at 4866eee (every row met on the schematic); the
        missing 2.1 dB stays open in ``dowlq:size-qbpf``.
    * - CR14. The calibration read free-running ripple counters on REF while DIV rippled them,
@@ -333,7 +333,7 @@ hold has none.
      - high
      - A gate stops the count half a REF cycle before each read (commits e667dea, d257dbd).
      - ``make count-read`` (``data/count_read.txt``); ``cal_count_free`` in
-       ``tests/test_cal.py``; the gain row it moved, ``qbpf:spec:gain_mismatch/schematic``.
+       ``tests/test_cal.py``; the caltone row, missed at slow_hot, ``qbpf:spec:caltone_codes``.
    * - CR15. The PTAT start-up sensed A, which leakage holds above XMSN's threshold while the
        loop is off, so from a supply with no initial condition the reference waited on leakage.
      - high

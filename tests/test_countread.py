@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from dowlq.cal import countread, model
+from dowlq.qbpf import benches
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 0.001
@@ -166,7 +167,7 @@ def test_pull_without_its_column_fails(tmp_path):
     path.write_text("# a record\ncorner,offset_mhz\ntt,0.13\n")
     with pytest.raises(countread.CountReadError):
         countread.read_pull(path)
-    assert countread.read_pull()["tt"] == pytest.approx(-8.46e6)
+    assert countread.read_pull()["tt"] == pytest.approx(benches.PULL)
 
 
 def test_synthesis_maps_both_latches(tmp_path):

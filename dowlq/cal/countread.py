@@ -46,7 +46,7 @@ ENABLE_DELAY = 100e-12      # count_en after REF's rising edge
 W = 4                       # count window, REF cycles of count
 GAP = 1                     # REF cycles from the count's end to the read
 FIRST = 1                   # REF rising edge that opens the first window
-WINDOWS = 3
+WINDOWS = 8
 FREE_STOP = 200e-9
 # A window of the gated run costs about 700 CPU seconds; the free run needs 100 DIV periods
 WINDOWS_SERVED = (1, 100)

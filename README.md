@@ -224,7 +224,7 @@ cosim` builds the same RTL with ngspice's vlnggen script (Verilator and g++) int
 vectors through it, comparing every output of every cycle. Icarus and Verilator are on PATH for the
 tests, and `.ci/run` installs them where they are missing. `make count-read` synthesizes the edge
 count to the kit's standard cells with Yosys, runs it as transistors at tt and slow_hot and writes
-`data/count_read.txt` (about an hour on two cores; no test reruns it).
+`data/count_read.txt` (about two hours on two cores; no test reruns it).
 
 ## The filter benches
 

@@ -67,17 +67,17 @@ it as transistors at tt and slow_hot, DIV at 1.203 GHz (data/count_read.txt, 202
 | --- | --- | --- | --- | --- |
 | free-running, read at random instants, tt | 20,000 | 25.7% | 5.5% | 54.0% |
 | free-running, slow_hot | 20,000 | 45.6% | 8.4% | 40.2% |
-| gated, read at the REF edge after each window, tt | 3 | none | none | none |
-| gated, slow_hot | 3 | none | none | none |
+| gated, read at the REF edge after each window, tt | 8 | none | none | none |
+| gated, slow_hot | 8 | none | none | none |
 
 The free-running reads are low, since the upper bits lag the lower ones. The gated outputs settled
-0.90 ns (tt) and 2.39 ns (slow_hot) after the gate shut, against the 12.5 ns before the read. The
+0.91 ns (tt) and 2.39 ns (slow_hot) after the gate shut, against the 12.5 ns before the read. The
 draws give each window's count the read errors found, on the core's small-signal peaks at tail 6
-(tt) and 8 (slow_hot) plus the pull. The gated runs cover three windows a corner, since a transistor
-window costs about 700 CPU seconds. The longest carry was run on its own at slow_hot: the gate shut
-0.2 ns after the rise that carries the rising counter from 511 to 512, and the sum settled at 1023,
-the 512 rises and 511 falls counted, 4.0 ns after the gate shut (a hand run of the count-read deck
-with DIV at 1.2032 GHz, 3155 CPU seconds, 2026-12-27).
+(tt) and 8 (slow_hot) plus the pull. The gated runs cover eight windows a corner, at about 560 CPU
+seconds a window. The longest carry was run on its own at slow_hot: the gate shut 0.2 ns after the
+rise that carries the rising counter from 511 to 512, and the sum settled at 1023, the 512 rises and
+511 falls counted, 4.0 ns after the gate shut (a hand run of the count-read deck with DIV at 1.2032
+GHz, 3155 CPU seconds, 2026-12-27).
 
 Step 1 only sets the tail of the cap search. The thresholds at cap 8 are 11, 14 and 9 at tt,
 slow_hot and fast_cold (the tuning bench's transients, make tuning, data/tuning.csv), so trial 8

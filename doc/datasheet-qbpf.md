@@ -190,7 +190,7 @@ threshold + MARGIN (-0.68 MHz), which left the centre 3.9, 21.1 and 27.9 MHz ove
 fast_cold the count then put code 9 nearer the target than code 10, whose centre lies 3.9 MHz
 under 2.4 GHz. Until the core has a layout these figures are the schematic's, and every row stays
 open in `signoff/pending`. The figures below are from `signoff run signoff/qbpf.toml` at commit
-d257dbd, 2026-12-27 (8 cores, 34.7 minutes), whose cells and RTL are the committed ones; the run at
+67cb45f, 2026-12-27 (8 cores beside other runs, 41.1 minutes), whose cells and RTL are the committed ones; the run at
 af9a300, before the prescaler's gain stage (The prescaler's dead zone, below), is in the last column
 for slow_hot. Before 94da625 the inputs sat at 0 V in every transient after the calibration, so
 that column gives no quiet or IIP3.
@@ -198,37 +198,43 @@ that column gives no quiet or IIP3.
 | row | limit | tt | slow_hot | fast_cold | slow_hot at af9a300 |
 | --- | --- | --- | --- | --- | --- |
 | calibrated cap, tail | | 7, 6 | 5, 9 | 10, 5 | 5, 9 |
-| tuning_low (fmin) | at most 2.3 GHz | 2.1630 | 2.0752 | 2.2584 | 2.0744 |
-| tuning_high (fmax) | at least 2.5 GHz | 2.6833 | 2.5970 | 2.7713 | 2.5957 |
-| tuning_step | at most 50 MHz | 47.41 | 47.43 | 46.80 | 47.17 |
-| centre (f0) | 2.365 to 2.435 GHz | 2.4040 | 2.3853 | 2.3936 | 2.3843 |
-| bandwidth | 60 to 160 MHz | 97.8 | 71.3 | 87.3 | 72.1 |
-| gain | 9 to 15 dB | 11.53 | 13.25 | 13.13 | 13.15 |
+| tuning_low (fmin) | at most 2.3 GHz | 2.1633 | 2.0755 | 2.2585 | 2.0744 |
+| tuning_high (fmax) | at least 2.5 GHz | 2.6838 | 2.5975 | 2.7715 | 2.5957 |
+| tuning_step | at most 50 MHz | 47.43 | 47.45 | 46.81 | 47.17 |
+| centre (f0) | 2.365 to 2.435 GHz | 2.4044 | 2.3857 | 2.3938 | 2.3843 |
+| bandwidth | 60 to 160 MHz | 97.4 | 70.8 | 87.3 | 72.1 |
+| gain | 9 to 15 dB | 11.55 | 13.30 | 13.10 | 13.15 |
 | supply | at most 5 mA | 2.123 | 2.128 | 2.425 | 2.078 |
 | quiet | at most 1 mV | 0.214 | 0.253 | 0.227 | |
-| noise figure (stretch) | at most 15 dB | 12.04 | 13.25 | 10.99 | 13.26 |
-| IIP3 (stretch) | at least -15 dBm | -12.30 | -14.00 | -15.15, missed | |
+| noise figure (stretch) | at most 15 dB | 11.92 | 13.14 | 11.01 | 13.26 |
+| IIP3 (stretch) | at least -15 dBm | -12.33 | -14.10 | -15.14, missed | |
 | codes moved by a -20 dBm tone (caltone) | 0 | 0 | 1 (tail 9, then 8), missed | 0 | 0 |
 
 Over 30 mismatch samples at tt, each calibrating its own sample:
 
 | figure | mean | sigma | least | greatest | row |
 | --- | --- | --- | --- | --- | --- |
-| bandwidth | 97.2 MHz | 11.2 MHz | 71.4 MHz | 118.0 MHz | mean - 3 sigma 63.6 MHz, mean + 3 sigma 130.9 MHz, met |
-| gain | 11.50 dB | 0.86 dB | 10.13 dB | 13.53 dB | mean - 3 sigma 8.91 dB, mean + 3 sigma 14.09 dB, missed |
-| quiet | 0.242 mV | 0.043 mV | 0.155 mV | 0.348 mV | every sample met |
-| f0 | 2.4043 GHz | 0.6 MHz | 2.4027 GHz | 2.4053 GHz | |
+| bandwidth | 97.7 MHz | 10.5 MHz | 70.8 MHz | 117.4 MHz | mean - 3 sigma 66.1 MHz, mean + 3 sigma 129.3 MHz, met |
+| gain | 11.44 dB | 0.79 dB | 10.15 dB | 13.64 dB | mean - 3 sigma 9.08 dB, mean + 3 sigma 13.80 dB, met |
+| quiet | 0.241 mV | 0.042 mV | 0.155 mV | 0.348 mV | every sample met |
+| f0 | 2.4047 GHz | 0.6 MHz | 2.4035 GHz | 2.4057 GHz | |
 
-Every sample calibrated without fail, 17 of them to cap 7 and tail 6, eight to tail 7, four to tail
-5 and one to tail 8. The gain's mean - 3 sigma is 0.09 dB under the row's floor: one tail code is
-about 1 dB of gain, and which code a sample ends at near its threshold depends on the tank noise
-that each detection window sees. At 94da625, whose calibration counted the free-running counters,
-the same samples split 17, eight and five over tails 6, 7 and 5, with the gain's mean - 3 sigma at
-9.09 dB, and at e667dea, whose detection windows counted into the quench, 17, nine, three and one at
-tail 4, with 8.71 dB (both `signoff run signoff/qbpf.toml`, 2026-12-27). At af9a300, before the gain
-stage, the same 30 samples split 20, six and four, with bandwidth 98.8 +- 8.6 MHz and gain 11.33 +-
-0.66 dB (mean - 3 sigma 9.35 dB). Between af9a300 and 4866eee the prescaler changed and one bit of
-the bank moved by 0.01 um, nothing else. A draw of 30 samples with a seed that sign-off does not use
+Every sample calibrated without fail, all to cap 7: 18 to tail 6, seven to tail 7, four to tail 5
+and one to tail 8. The gain's mean - 3 sigma is 0.08 dB over the row's floor, less than one tail
+code's gain of about 1 dB. Most of the spread is the backoff's step: a sample's tail sits BACKOFF
+codes under the lowest code that oscillates, so its distance from its own threshold varies by up to
+one code, about 1.7 dB of gain at tt, and which code a sample near its threshold ends at moves with
+the tank noise that its windows see. Over the same samples the row read 8.91 dB at d257dbd and 9.35
+dB at 9ace5b8, whose input gates had no copies (`signoff run signoff/qbpf.toml`, 2026-12-27). A core
+sized for 13 dB at 95 MHz (`dowlq size qbpf --f0 2.4G --bw 95M --gain 13`) gave 9.69 dB over the
+same samples, with gain 12.10 +- 0.80 dB and bandwidth 97.9 +- 10.8 MHz, but IIP3 at slow_hot fell
+to -15.43 dBm, under the stretch row, and the tank at slow_hot oscillated at 61 mV a side at
+threshold + MARGIN, under the 63.4 mV from which the prescaler's worst sample divides; so the core
+keeps the 12 dB sizing (`signoff sim signoff/qbpf.toml filter caltone --schematic`, and with
+`--corner tt --samples 30`, on branch i35-gain95, 2026-12-27). At af9a300, before the gain stage,
+the same 30 samples split 20, six and four, with bandwidth 98.8 +- 8.6 MHz and gain 11.33 +- 0.66 dB
+(mean - 3 sigma 9.35 dB). Between af9a300 and 4866eee the prescaler changed and one bit of the bank
+moved by 0.01 um, nothing else. A draw of 30 samples with a seed that sign-off does not use
 (`signoff sim signoff/qbpf.toml filter --schematic --corner tt --samples 30 --seed 7`, 2026-12-26)
 calibrated every sample at each commit it was run on:
 
@@ -253,17 +259,17 @@ no product fit 58 dB or more under them; with the tank noise on, IIP3 reads -12.
 dBm, and at tail 0 +4.0 dBm (hand runs of the filter deck's tone part, cap 7 and tail 6,
 2026-12-27).
 
-While CAL_EN is high a tone at the input reaches the tank only through the off series PMOS of the
-input gates. In an ac of the core at slow_hot, cap 5 and tail 12, just under the threshold, a
-differential tone reaches the tank 79.6 dB under its EMF, against 39.4 dB over it at the same codes
-in operation (hand runs, 2026-12-27). An off series NMOS passed about 23 dB more, at -56.7 dB, and
-the caltone bench's -20 dBm tone, about 46 uV at the tank against some 250 uV rms of its noise,
-then moved slow_hot's tail by one. With the kit's RF model card (rfmode=1) on the switches the off
-devices pass far more: the series PMOS alone gives -21.5 dB at the tank. A copy of each series
-PMOS from the other input, always off, cancels that down to the copies' mismatch (18 dB better
-than without at 10% mismatch under the RF card, 44 dB under the standard one, with 50 um
-switches). The core does not have it yet, since a series switch of 50 um changes the plan that the
-sizing keeps. Sign-off's decks use the standard card.
+While CAL_EN is high each input reaches its gate only through an off series PMOS, and an always-off
+copy of that PMOS from the other input cancels what it passes. In the schematic the cancellation is
+exact: in an ac of the core at slow_hot, cap 5 and tail 12, just under the threshold, a
+differential tone at the inputs reaches the tank 428 dB under its EMF, against 39.4 dB over it at
+the same codes in operation. On silicon the copies' mismatch sets it. In hand ac runs with 50 um
+switches and copies 10% off, the isolation was 44 dB better than with the switch alone (-79.6 dB),
+and 18 dB better with the kit's RF model card on the switches, under which the off devices pass far
+more (-21.5 dB at the tank for the switch alone). An off series NMOS passed about 23 dB more than
+the PMOS and is left out. A seed at the tank some 40 dB under its noise was still enough to move
+slow_hot's tail by one, since that corner's step-3 trial at tail 13 sits at a window's edge (hand
+runs and the sign-off at commit 9ace5b8, 2026-12-27). Sign-off's decks use the standard card.
 
 A single npn13G2 of eight emitters in place of the PTAT core's eight devices (commit ba36e87) saved
 3% of the tuning bench's transient (make tuning, 2026-12-26), but the kit draws each HBT's area with
@@ -423,12 +429,12 @@ is 23 to 28 uV rms with the tank open.
 
 The prescaler of commit 4866eee has a second gain stage, AC-coupled and biased at its own trip
 point like the limiter, and a squaring inverter skewed hard enough that CLK rests at 0.07 to
-0.21 V over every sample (the run of 2026-12-26, 18.6 minutes on 2 cores):
+0.21 V over every sample (make presc-margin, run of 2026-12-27, 3.6 minutes on 8 jobs):
 
 | corner | divides from, nominal | worst (seed) | tank on OUTP | margin | still up to, nominal | worst (seed) | noise on OUTP | margin |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 11.62 mV | 13.99 mV (24016) | 93.9 mV | +16.5 dB | 11.14 mV | 6.24 mV (24003) | 90.9 uV rms | 36.7 dB |
-| slow_hot | 49.46 mV | 63.40 mV (24014) | 70.3 mV | +0.9 dB | 43.68 mV | 23.48 mV (24003) | 92.1 uV rms | 48.1 dB |
+| tt | 11.62 mV | 13.99 mV (24016) | 93.8 mV | +16.5 dB | 11.14 mV | 6.24 mV (24003) | 90.9 uV rms | 36.7 dB |
+| slow_hot | 49.46 mV | 63.40 mV (24014) | 70.2 mV | +0.9 dB | 43.68 mV | 23.48 mV (24003) | 92.1 uV rms | 48.1 dB |
 | fast_cold | 5.75 mV | 6.92 mV (24013) | 86.3 mV | +21.9 dB | 5.51 mV | 3.29 mV (24005) | 90.8 uV rms | 31.2 dB |
 
 Every sample is still on a quiet tank and every slow_hot sample divides under the tank's amplitude,
@@ -551,15 +557,15 @@ row of the filter bench for it, which CI's time doesn't allow yet.
   calibration's schedule took 11% off a filter run, the prescaler's gain stage added 11.6% and the
   gated edge count 5.3%. What is left is the count of PSP instances at each point and the 2.0 us
   that the windows and the quiet row's 200 ns set, since the step cannot grow.
-- The gain's mean - 3 sigma over the 30 samples is 8.91 dB, 0.09 dB under the row's floor, and
-  which tail code a sample near its threshold ends at moves with the tank noise that its detection
-  windows see; the row has less margin than one code's gain. The sizing's detector delay (DETECT)
-  was not measured again with the new prescaler.
+- The gain's mean - 3 sigma over the 30 samples is 9.08 dB, 0.08 dB over the row's floor, less
+  than one code's gain, and it has read 8.91 to 9.35 dB over small changes of the core. The
+  sizing's detector delay (DETECT) was not measured again with the new prescaler.
+- At slow_hot the -20 dBm tone moves the tail from 9 to 8, so the caltone row is missed there,
+  though the tone reaches the pair's gates only through the copies' mismatch.
 - IIP3 at fast_cold is under the stretch row's -15 dBm.
-- With the kit's RF model card on the input gates, a tone at the input reaches the tank 58 dB more
-  than with the standard card while CAL_EN is high; the cancelling copies of the series PMOS above
-  are not in the core.
-- The gated edge count's reads were run as transistors for three windows a corner and the longest
+- While CAL_EN is high a tone at the input is kept from the tank by the match of the series PMOS
+  and its copy, which only the layout will show.
+- The gated edge count's reads were run as transistors for eight windows a corner and the longest
   carry once, at slow_hot.
 - The calibration at the slow and fast corners sits near decisions at a window's edge, and
   ngspice's d_cosim reads uninitialised memory (above).
@@ -570,5 +576,5 @@ row of the filter bench for it, which CI's time doesn't allow yet.
 - The doubled tail has no [[fault]] entry, and the quiet row can't catch it (0.104 mV at tt with the
   fault, against 1 mV).
 - The prescaler at slow_hot divides from 63.4 mV at worst over 30 mismatch samples, 0.9 dB under
-  the tank's 70.3 mV at threshold + MARGIN, not the 3 dB aimed at (the prescaler's margins
+  the tank's 70.2 mV at threshold + MARGIN, not the 3 dB aimed at (the prescaler's margins
   above).
