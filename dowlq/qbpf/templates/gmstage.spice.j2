@@ -1,6 +1,7 @@
 * {{ header }}
 * Input pair on the tank. While CAL_EN is high its gates leave INP and INN for VBIN, so a signal at
-* the input can't be taken for the tank's oscillation; its bias, and so the tank's load, stays.
+* the input can't be taken for the tank's oscillation. Its tail current stays, so the tank's load
+* moves little, though VBIN sits above the inputs' common mode (0.95 against 0.82 V at tt).
 .subckt gmstage OUTP OUTN INP INN VBIN NB CAL_EN VDD VSS
 
 * CAL_EN INVERTED

@@ -261,15 +261,17 @@ dBm, and at tail 0 +4.0 dBm (hand runs of the filter deck's tone part, cap 7 and
 
 While CAL_EN is high each input reaches its gate only through an off series PMOS, and an always-off
 copy of that PMOS from the other input cancels what it passes. In the schematic the cancellation is
-exact: in an ac of the core at slow_hot, cap 5 and tail 12, just under the threshold, a
-differential tone at the inputs reaches the tank 428 dB under its EMF, against 39.4 dB over it at
-the same codes in operation. On silicon the copies' mismatch sets it. In hand ac runs with 50 um
-switches and copies 10% off, the isolation was 44 dB better than with the switch alone (-79.6 dB),
-and 18 dB better with the kit's RF model card on the switches, under which the off devices pass far
-more (-21.5 dB at the tank for the switch alone). An off series NMOS passed about 23 dB more than
-the PMOS and is left out. A seed at the tank some 40 dB under its noise was still enough to move
-slow_hot's tail by one, since that corner's step-3 trial at tail 13 sits at a window's edge (hand
-runs and the sign-off at commit 9ace5b8, 2026-12-27). Sign-off's decks use the standard card.
+exact: in an ac of the core at slow_hot, cap 5 and tail 12, just under the threshold, a differential
+tone at the inputs reaches the tank 428 dB under its EMF, against 39.4 dB over it at the same codes
+in operation. On silicon the copies' mismatch sets it. In hand ac runs with 50 um switches and
+copies 10% off, the isolation was 44 dB better than with the switch alone (-79.6 dB), and 18 dB
+better with the kit's RF model card on the switches, under which the off devices pass far more
+(-21.5 dB at the tank for the switch alone). An off series NMOS passed about 23 dB more than the
+PMOS and is left out. Even so, the -20 dBm tone moves slow_hot's tail from 9 to 8, and a -90 dBm
+tone does not (single calibrations of the sign-off's slow_hot deck at commit 67cb45f, hand runs,
+2026-12-27). So the tone reaches that corner's step-3 trial at tail 13, which sits at a window's
+edge, by some path that the ac does not show, and that path is not found yet. Sign-off's decks use
+the standard card.
 
 A single npn13G2 of eight emitters in place of the PTAT core's eight devices (commit ba36e87) saved
 3% of the tuning bench's transient (make tuning, 2026-12-26), but the kit draws each HBT's area with
