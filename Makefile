@@ -9,7 +9,7 @@ DOWLQ    := $(VENV)/bin/dowlq
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: qbpf venv test lock models spiral-layout check-spiral extract datasheet signoff signoff-spiral signoff-qbpf check-model test-model test-search check-deembed deembed-cases deembed-doc gmid gmid-doc cells presc-load presc-margin tuning startup qbpf-doc cal-vectors cal cal-check cal-doc count-read benches cosim study clean
+.PHONY: qbpf venv test lock models spiral-layout check-spiral extract datasheet signoff signoff-spiral signoff-qbpf check-model test-model test-search check-deembed deembed-cases deembed-doc gmid gmid-doc cells presc-load presc-margin tuning startup slow-hot-mismatch qbpf-doc cal-vectors cal cal-check cal-doc count-read benches cosim study clean
 
 qbpf: signoff
 
@@ -86,6 +86,13 @@ tuning: venv
 # the same calibration from an operating point. Writes data/startup.txt, which a test reads.
 startup: venv
 	$(PY) -m dowlq.qbpf.startup
+
+# The calibration at slow_hot over 30 of the kit's mismatch samples and without mismatch: each
+# sample's threshold at cap 8 from an ac over the tail codes, and its whole calibration on
+# transistors with the bandwidth and gain at the codes found. Writes data/mismatch_slow_hot.txt,
+# which a test reads; about 40 minutes on 7 jobs, and no test reruns it.
+slow-hot-mismatch: build/cosim/qbpf_cal.so | $(VENV)/.done
+	$(PY) -m dowlq.qbpf.mismatch
 
 # The prescaler's input admittance at 2.4 GHz and the three corners, on OUTP (CAL_EN high and low)
 # and OUTN. The sizing reads data/presc_load.txt, which only this target writes; a test holds it

@@ -165,6 +165,33 @@ save v(outp) v(outn)
 tran 14p 150n 0 14p
 let vd = v(outp) - v(outn)
 wrdata tone.txt vd
+{% elif bench == "mismatch" %}
+* CALIBRATION
+{{ calibrate("2.04u") }}
+
+* AT THE CODES FOUND, CAL_EN LOW
+{{ keep() }}
+{{ hold() }}
+op
+let supply = v(vdd)
+set supply = $&supply
+ac lin 801 2.0g 2.8g
+let hm = mag(v(outp) - v(outn))
+wrdata calibrated.txt hm
+
+* THE SIXTEEN TAIL CODES AT CAP 8, CAL_EN LOW
+{% for bit in range(3, -1, -1) %}alter @vhc{{ bit }}[dc] = {{ "$supply" if bit == 3 else 0 }}
+{% endfor -%}
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let level3 = $supply*floor($code/8)
+  let level2 = $supply*(floor($code/4) - 2*floor($code/8))
+  let level1 = $supply*(floor($code/2) - 2*floor($code/4))
+  let level0 = $supply*($code - 2*floor($code/2))
+{% for bit in range(3, -1, -1) %}  alter @vhq{{ bit }}[dc] = $&level{{ bit }}
+{% endfor %}  ac lin 801 1.6g 3.2g
+  let hm = mag(v(outp) - v(outn))
+  wrdata tail{$code}.txt hm
+end
 {% elif bench == "startup" %}
 * FROM AN OPERATING POINT
 {{ calibrate(stop, "_op") }}

@@ -15,8 +15,8 @@ SIZING = ROOT / "cells" / "qbpf.json"
 
 F0 = 2.4e9
 COUNT_WINDOW = 100e-9       # W = 4 REF cycles; both DIV edges, so one count a tank period
-# The pull at tt: the oscillation that the state machine counts (cap 8, threshold + MARGIN,
-# CAL_EN high) against the small-signal peak where the filter then operates (the calibrated tail,
+# The pull at tt: the oscillation that the state machine counts (cap 8, the tail that step 2 counts
+# at, CAL_EN high) against the small-signal peak where the filter then operates (the calibrated tail,
 # CAL_EN low), from data/tuning.csv (make tuning). The target aims the count there, so that the
 # operating centre lands on F0.
 PULL = -8.83e6
@@ -85,6 +85,9 @@ def decks(sizing):
                              "input; the codes must not move",
                     "params": [("tone", 0), ("noise", 1)], "tone": CALTONE_VOLTS,
                     "inputs": sources(vcm, F0)},
+        "mismatch": {"title": "the qbpf core calibrated to 2.4 GHz through d_cosim, its response at "
+                              "the codes found and at cap 8 over the sixteen tail codes, CAL_EN low",
+                     "params": [("tone", 0), ("noise", 1)], "inputs": sources(vcm, F0, ac=True)},
         "startup": {"title": "the calibration started 1 us after VDD, from an operating point and "
                              "from VDD stepped up from 0 V with no initial condition",
                     "params": [("tone", 0), ("noise", 1), ("vdd_from", "{vdd}")],
