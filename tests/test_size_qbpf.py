@@ -152,7 +152,8 @@ def test_dac_unit_matches_the_reference(committed, tmp_path, name):
     found = re.findall(r"^code (\d+) at ([\d.]+): (\S+) (\S+)$", log, re.M)
     assert len(found) == 6, log[-2000:]
     for code, vt, current, ref in found:
-        ratio = float(current) / (int(code) * float(ref))
+        # code n draws n units and the base's TAIL_BASE
+        ratio = float(current) / ((int(code) + qbpf.TAIL_BASE) * float(ref))
         print(f"{name}: code {code}, tail node at {vt} V: {ratio:.4f} of the reference")
         assert ratio == pytest.approx(1.0, abs=DAC_MATCH), (code, vt)
 
@@ -160,11 +161,14 @@ def test_dac_unit_matches_the_reference(committed, tmp_path, name):
 # A PLAN'S BOUNDS: each just met and just missed, the least or greatest at either corner
 
 def corner(threshold, band=(80e6, 120e6), gain=(10.0, 14.0), gm_id=15.0):
-    return {"threshold": threshold, "left": threshold - qbpf.BACKOFF, "band": band,
-            "gain_band": gain, "gm_id": gm_id}
+    return {"threshold": threshold, "left": threshold - qbpf.BACKOFF + qbpf.TAIL_BASE,
+            "code_left": threshold - qbpf.BACKOFF, "band": band, "gain_band": gain, "gm_id": gm_id}
 
 
-def plan(t_fast=7.5, t_slow=11.5, t_tt=9.0, **bands):
+SLOW_MOST = 15 - qbpf.MARGIN - qbpf.TOP_HEADROOM
+
+
+def plan(t_fast=6.5, t_slow=8.5, t_tt=7.0, **bands):
     return {"tt": corner(t_tt, **bands.get("tt", {})),
             "slow_hot": corner(t_slow, **bands.get("slow_hot", {})),
             "fast_cold": corner(t_fast, **bands.get("fast_cold", {}))}
@@ -172,12 +176,12 @@ def plan(t_fast=7.5, t_slow=11.5, t_tt=9.0, **bands):
 
 @pytest.mark.parametrize("case,says", [
     (plan(), None),
-    (plan(t_fast=qbpf.BACKOFF + qbpf.LEFT_LEAST), None),
-    (plan(t_fast=qbpf.BACKOFF + qbpf.LEFT_LEAST - 0.01), "fast_cold's pair keeps 1.99 units"),
-    (plan(t_fast=7.0, t_tt=qbpf.BACKOFF + qbpf.LEFT_LEAST - 0.01), "tt's pair keeps 1.99 units"),
-    (plan(t_slow=15 - qbpf.MARGIN), None),
-    (plan(t_slow=15 - qbpf.MARGIN + 0.01), "slow_hot's threshold 13.01 + MARGIN is over 15"),
-    (plan(t_slow=10.0, t_tt=15 - qbpf.MARGIN + 0.01), "tt's threshold 13.01 + MARGIN is over 15"),
+    (plan(t_fast=qbpf.BACKOFF + qbpf.CODE_LEAST), None),
+    (plan(t_fast=qbpf.BACKOFF + qbpf.CODE_LEAST - 0.01), "fast_cold's threshold code 5.49 is less"),
+    (plan(t_fast=7.0, t_tt=qbpf.BACKOFF + qbpf.CODE_LEAST - 0.01), "tt's threshold code 5.49 is less"),
+    (plan(t_slow=SLOW_MOST), None),
+    (plan(t_slow=SLOW_MOST + 0.01), "slow_hot's threshold 10.01 + MARGIN + TOP_HEADROOM is over 15"),
+    (plan(t_slow=9.0, t_tt=SLOW_MOST + 0.01), "tt's threshold 10.01 + MARGIN + TOP_HEADROOM is over 15"),
     (plan(tt={"gm_id": qbpf.GM_ID_PAIR_MOST}), None),
     (plan(tt={"gm_id": qbpf.GM_ID_PAIR_MOST + 0.01}), "gm/ID 16.0 at tt's threshold, over 16"),
 ])

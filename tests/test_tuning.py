@@ -75,6 +75,15 @@ def test_calibrated_code():
     assert tuning.calibrated_tail(2.0) == 0
 
 
+# Step 1 reads no threshold under STEP1_QUIET + 1, and the count's tail saturates at 15
+@pytest.mark.parametrize("threshold,tail", [(qbpf.STEP1_QUIET, qbpf.STEP1_QUIET + 1 + qbpf.MARGIN),
+                                            (qbpf.STEP1_QUIET + 1, qbpf.STEP1_QUIET + 1 + qbpf.MARGIN),
+                                            (qbpf.STEP1_QUIET + 2, qbpf.STEP1_QUIET + 2 + qbpf.MARGIN),
+                                            (15 - qbpf.MARGIN, 15), (15 - qbpf.MARGIN + 1, 15)])
+def test_the_tail_that_step_2_counts_at(threshold, tail):
+    assert tuning.count_tail(threshold) == tail
+
+
 def test_one_ac_run_on_the_committed_schematic(tmp_path):
     sizing = json.loads((ROOT / "cells" / "qbpf.json").read_text())
     corners, _ = qbpf.read_limits()

@@ -18,6 +18,7 @@ BACKOFF = 5
 MARGIN = 2
 DETECT = 16
 NEVER = 16  # a threshold no tail code reaches
+STEP1_QUIET = 8  # step 1 takes this tail code as quiet at cap 8 and searches the bits above it
 
 IDLE, QUENCH, DETECT_W, STARTUP, COUNT, NEIGHBOUR = range(6)
 
@@ -95,7 +96,7 @@ class Machine:
         if self.state == IDLE:
             if start:
                 # Step 1 over the upper three bits: tail 8 is taken as quiet at cap 8
-                new.update(cap=8, cal_en=True, done=False, fail=False, second=False, sar=8,
+                new.update(cap=8, cal_en=True, done=False, fail=False, second=False, sar=STEP1_QUIET,
                            bit_index=2, tail=0, state=QUENCH)
 
         elif self.state in (DETECT_W, STARTUP, COUNT, NEIGHBOUR) and self.timer != 0:

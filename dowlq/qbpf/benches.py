@@ -19,7 +19,7 @@ COUNT_WINDOW = 100e-9       # W = 4 REF cycles; both DIV edges, so one count a t
 # at, CAL_EN high) against the small-signal peak where the filter then operates (the calibrated tail,
 # CAL_EN low), from data/tuning.csv (make tuning). The target aims the count there, so that the
 # operating centre lands on F0.
-PULL = -8.83e6
+PULL = -7.35e6
 TONES = (2.395e9, 2.405e9)
 TONE_VOLTS = 0.01           # each tone, differential, -30 dBm referred to 50 Ohm
 CALTONE_VOLTS = 0.0316      # -20 dBm referred to 50 Ohm

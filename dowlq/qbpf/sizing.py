@@ -4,7 +4,9 @@ Each figure is kept with the equation that made it. The tank's loss, the cross-c
 against the tail code and the bias current are worked out at each corner of the specification, so
 that the threshold code expected at each corner can be checked against the calibration's bounds
 (design review, BR1 and CR1): at least two units of pair current left after backoff at the fast
-corner, and the slow corner's threshold + MARGIN at 15 or below.
+corner, a threshold code there at least CODE_LEAST over BACKOFF, and the slow corner's threshold +
+MARGIN + TOP_HEADROOM at 15 or below. A code counts TAIL_BASE units more than its binary value,
+since TAIL_BASE units under the DAC are always on.
 """
 import functools
 import itertools
@@ -18,7 +20,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from dowlq import ROOT, units
-from dowlq.cal.model import BACKOFF, MARGIN
+from dowlq.cal.model import BACKOFF, MARGIN, STEP1_QUIET
 from dowlq.gmid import lookup, tables as gmid_tables
 from dowlq.qbpf import biassim, cells, presc
 from dowlq.qbpf.devices import (CASCODE_DENSITY, GM_ID_INPUT, GM_ID_MIRROR,
@@ -32,6 +34,19 @@ LIMITS = ROOT / "signoff" / "qbpf.limits.toml"
 # CALIBRATION
 CODES = 16
 LEFT_LEAST = 2.0             # units of pair current after backoff at the lowest threshold
+# Units always on under the DAC's four bits, so that the sixteen codes reach the slow corner's
+# threshold with room to spare. Step 1 finds a threshold 0.8 to 1.4 codes over the small-signal one
+# at slow_hot, since the tank must grow from noise to the prescaler's reach within one window, and
+# the kit's mismatch spreads the threshold at cap 8 over 12.4 to more than 15 codes there (30
+# samples, make slow-hot-mismatch on the cells before the base). Without a base, the samples over
+# about 14.2 codes left step 1 quiet at code 15 and the calibration failed. Four units would leave
+# fast_cold's threshold code under BACKOFF, where step 3 fails.
+TAIL_BASE = 3
+CODE_LEAST = 0.5             # the lowest threshold code less BACKOFF; under 0, step 3 fails
+# Codes kept free over the slow corner's threshold + MARGIN: the sizing's threshold at slow_hot lies
+# 1.95 codes under the tuning bench's transient one, step 1 finds it higher again, and mismatch
+# spreads it by more than a code (make tuning, make slow-hot-mismatch).
+TOP_HEADROOM = TAIL_BASE
 # The bandwidth below zero at which the detection window finds the oscillation. Growth from the
 # tank's noise (70 uV) to 50 mV within Wd would take 16.7 MHz, but the filter bench found codes
 # whose small-signal bandwidth was 3 to 4 MHz below zero and missed one at 1 MHz (tt and
@@ -323,18 +338,19 @@ def bias_currents(bias, corners):
 def corner_plan(probe, loss, w_pair, i_unit, detected, gm_in, gm_id):
     """One corner's threshold code, calibrated code, bandwidth there and the bands of bandwidth
     and gain over a threshold anywhere within its code; gm_id is the pair's at the threshold."""
-    def bw(units):
-        return (loss["g_total"] - pair_gm(probe, w_pair, units * i_unit)) / (2 * math.pi
-                                                                              * loss["c_side"])
+    def bw(code):
+        return (loss["g_total"] - pair_gm(probe, w_pair, (code + TAIL_BASE) * i_unit)) / (
+            2 * math.pi * loss["c_side"])
 
     def gain(width):
         if width <= 0:
             return math.inf
         return 20 * math.log10(gm_in / (2 * math.pi * loss["c_side"] * width))
-    threshold = detected / i_unit
+    threshold = detected / i_unit - TAIL_BASE
     tail_cal = max(math.ceil(threshold) - BACKOFF, 0)
     band = (bw(threshold + 1 - BACKOFF), bw(max(threshold - BACKOFF, 0)))
-    return {"threshold": threshold, "tail_cal": tail_cal, "left": threshold - BACKOFF,
+    return {"threshold": threshold, "tail_cal": tail_cal, "left": threshold - BACKOFF + TAIL_BASE,
+            "code_left": threshold - BACKOFF,
             "gm_id": gm_id,
             "bw_cal": bw(tail_cal), "band": band, "gain_band": (gain(band[1]), gain(band[0])),
             "step": bw(tail_cal) - bw(tail_cal + 1)}
@@ -342,16 +358,22 @@ def corner_plan(probe, loss, w_pair, i_unit, detected, gm_in, gm_id):
 
 def plan_fails(plan):
     """Why a plan breaks a bound of the calibration, or None: the pair's current left after
-    backoff, and the slow corner's threshold + MARGIN within the codes."""
+    backoff, the lowest threshold code over BACKOFF, and the slow corner's threshold + MARGIN +
+    TOP_HEADROOM within the codes."""
     least = min(plan, key=lambda name: plan[name]["left"])
     if plan[least]["left"] < LEFT_LEAST:
         return (f"{least}'s pair keeps {plan[least]['left']:.2f} units after backoff, under "
                 f"{LEFT_LEAST:g}")
+    least = min(plan, key=lambda name: plan[name]["code_left"])
+    if plan[least]["code_left"] < CODE_LEAST:
+        return (f"{least}'s threshold code {plan[least]['threshold']:.2f} is less than "
+                f"{CODE_LEAST:g} over BACKOFF")
     if plan["tt"]["gm_id"] > GM_ID_PAIR_MOST:
         return f"the pair sits at gm/ID {plan['tt']['gm_id']:.1f} at tt's threshold, over {GM_ID_PAIR_MOST:g}"
     most = max(plan, key=lambda name: plan[name]["threshold"])
-    if math.ceil(plan[most]["threshold"]) + MARGIN > CODES - 1:
-        return f"{most}'s threshold {plan[most]['threshold']:.2f} + MARGIN is over {CODES - 1}"
+    if math.ceil(plan[most]["threshold"]) + MARGIN + TOP_HEADROOM > CODES - 1:
+        return (f"{most}'s threshold {plan[most]['threshold']:.2f} + MARGIN + TOP_HEADROOM is over "
+                f"{CODES - 1}")
     return None
 
 
@@ -448,7 +470,8 @@ def size(f0, bw, gain_db=12.0, spiral_path=SPIRAL_MODEL, limits_path=LIMITS, tab
         return {"w_unit": snap(i_unit / at_ref["id"]), "l_mirror": L_MIRROR,
                 "w_pmirror": snap(i_unit / at_p["id"]), "hbt_ratio": HBT_RATIO, "r_w": r_w,
                 "r_l": snap(UT_TT * math.log(HBT_RATIO) / i_unit / RPPD_TYP * r_w),
-                "w_cas_slice": snap(i_unit * (CODES - 1) / (CASCODE_MIDDLE * CASCODE_DENSITY)),
+                "w_cas_slice": snap(i_unit * (CODES - 1 + TAIL_BASE)
+                                    / ((CASCODE_MIDDLE + TAIL_BASE) * CASCODE_DENSITY)),
                 "w_vbin": snap(w_in * i_unit / (n_input * i_unit / 2)),
                 "r_vbin_l": snap(HEADROOM / i_unit / RPPD_TYP * r_w)}
     first = {name: value[0] for name, value in
@@ -503,7 +526,7 @@ def size(f0, bw, gain_db=12.0, spiral_path=SPIRAL_MODEL, limits_path=LIMITS, tab
         raise SizingError(f"the bank's largest step, {min(steps) / 1e6:.0f} MHz at the least, is "
                           f"over the tuning_step row's {step_max / 1e6:g} MHz")
     supply_max = specs["supply"]["max"] * 1e-3
-    least = 2 * i_in + UNIT_RANGE[0] * UNIT_STEP * (4 + CODES - 1) + prescaler_current
+    least = 2 * i_in + UNIT_RANGE[0] * UNIT_STEP * (4 + CODES - 1 + TAIL_BASE) + prescaler_current
     if least > supply_max:
         raise SizingError(f"the core's current, at least {least * 1e3:.2f} mA at code 15 and tt, is "
                           f"over the supply row's {supply_max * 1e3:g} mA")
@@ -571,9 +594,9 @@ def size(f0, bw, gain_db=12.0, spiral_path=SPIRAL_MODEL, limits_path=LIMITS, tab
     plan = plan_for(w_pair, loss, detected, gm_ids(w_pair, detected), i_ref, n_input)
     vcm = at_in["vgs"] + HEADROOM
     w_unit = bias["w_unit"]
-    w_cascode = snap((CODES - 1) * i_unit / CASCODE_DENSITY)
+    w_cascode = snap((CODES - 1 + TAIL_BASE) * i_unit / CASCODE_DENSITY)
 
-    supply = i_unit * (4 + n_input + CODES - 1) + prescaler_current
+    supply = i_unit * (4 + n_input + CODES - 1 + TAIL_BASE) + prescaler_current
     if supply > supply_max:
         raise SizingError(f"the core's current, {supply * 1e3:.2f} mA at code 15 and tt, is over the "
                           f"supply row's {supply_max * 1e3:g} mA")
@@ -590,7 +613,8 @@ def size(f0, bw, gain_db=12.0, spiral_path=SPIRAL_MODEL, limits_path=LIMITS, tab
         "l_unit": figure(L_MIRROR, "m", "current sources"),
         "w_switch": figure(w_unit, "m", "one unit width at L 0.13 um a unit: at VGS = VDD its drop "
                                         "is a few mV"),
-        "w_cascode": figure(w_cascode, "m", "15 i_unit / CASCODE_DENSITY, L 0.13 um")}
+        "w_cascode": figure(w_cascode, "m", "(15 + TAIL_BASE) i_unit / CASCODE_DENSITY, L 0.13 um"),
+        "base_units": figure(TAIL_BASE, "", "units always on under the four bits")}
     out["cgbias"] = {
         "w_unit": figure(w_unit, "m", "the DAC's unit: the reference's first NMOS"),
         "i_aim": figure(i_unit, "A", "the reference's aim at tt: one unit"),
@@ -600,9 +624,10 @@ def size(f0, bw, gain_db=12.0, spiral_path=SPIRAL_MODEL, limits_path=LIMITS, tab
         "w_pmirror": figure(bias["w_pmirror"], "m", f"i_unit / (ID/W of sg13_lv_pmos at gm/ID "
                                                     f"{GM_ID_PMIRROR:g}, L {L_PMIRROR * 1e6:g} um, "
                                                     "tt)"),
-        "w_cas_slice": figure(bias["w_cas_slice"], "m", "the cascode's width over CASCODE_MIDDLE: "
-                                                        "VCAS is a unit's VGS and the cascode's "
-                                                        "at code 8"),
+        "w_cas_slice": figure(bias["w_cas_slice"], "m", "the cascode's width over its units at "
+                                                        "code 8, CASCODE_MIDDLE + TAIL_BASE: VCAS "
+                                                        "is a unit's VGS and the cascode's at "
+                                                        "code 8"),
         "w_vbin": figure(bias["w_vbin"], "m", "w_in i_unit/(the input tail/2): the input pair's "
                                               "current density"),
         "r_vbin_l": figure(bias["r_vbin_l"], "m", "HEADROOM / i_unit / 260 Ohm/sq x r_w"),
@@ -640,9 +665,10 @@ def size(f0, bw, gain_db=12.0, spiral_path=SPIRAL_MODEL, limits_path=LIMITS, tab
         "i_ref": figure(i_ref[name], "A", "the reference's current, ngspice op of cgbias: one unit"),
         "i_detected": figure(detected[name], "A", "the tail current at which gm = g_total + 2 pi "
                                                   "c_side DETECT, tables"),
-        "threshold": figure(plan[name]["threshold"], "", "i_detected / i_ref, codes"),
+        "threshold": figure(plan[name]["threshold"], "", "i_detected / i_ref - TAIL_BASE, codes"),
         "tail_cal": figure(plan[name]["tail_cal"], "", "ceil(threshold) - BACKOFF"),
-        "bw_cal": figure(plan[name]["bw_cal"], "Hz", "(g_total - gm at tail_cal)/(2 pi c_side)"),
+        "bw_cal": figure(plan[name]["bw_cal"], "Hz", "(g_total - gm at tail_cal + TAIL_BASE "
+                                                     "units)/(2 pi c_side)"),
         "step": figure(plan[name]["step"], "Hz", "the bandwidth that one code removes at tail_cal"),
         "bw_low": figure(plan[name]["band"][0], "Hz", "the threshold at the top of its code"),
         "bw_high": figure(plan[name]["band"][1], "Hz", "the threshold at the bottom of its code"),
@@ -651,7 +677,7 @@ def size(f0, bw, gain_db=12.0, spiral_path=SPIRAL_MODEL, limits_path=LIMITS, tab
         "gain_high": figure(plan[name]["gain_band"][1], "dB", "gm_in/(2 pi c_side bw_low)")}
         for name in corners}
     out["supply"] = figure(supply, "A", "i_unit x (4 reference branches + the input tail's units "
-                                        "+ 15) + the prescaler, at tt")
+                                        "+ 15 + TAIL_BASE) + the prescaler, at tt")
     return out
 
 

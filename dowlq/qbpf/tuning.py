@@ -56,6 +56,12 @@ def render(corner, sizing, cells, runs, cal_en=False, kick=None):
         runs=runs, kick=kick, tran_step=TRAN_STEP, **AC)
 
 
+def count_tail(threshold):
+    """The tail code that step 2 counts at: step 1 takes STEP1_QUIET as quiet, so it reads a
+    threshold of STEP1_QUIET + 1 where the tank already oscillates lower."""
+    return min(max(threshold, sizing_rules.STEP1_QUIET + 1) + sizing_rules.MARGIN, 15)
+
+
 def calibrated_tail(threshold):
     """The tail code the calibration keeps: the lowest code that oscillates, less BACKOFF."""
     return max(math.ceil(threshold) - sizing_rules.BACKOFF, 0)
@@ -181,10 +187,12 @@ def small_signal(corner, sizing, cells, jobs_pool, workdir):
 
 
 def cost(corner, sizing, cells, threshold, ac_result, workdir):
-    """A transient of COST_STOP with CAL_EN high at threshold + MARGIN and cap 8: CPU seconds per
-    simulated us, peak memory, and the oscillation against the small-signal peak at that tail and
-    at the calibrated tail, threshold - BACKOFF, where the filter operates (the pull)."""
-    tail = min(threshold + sizing_rules.MARGIN, 15)
+    """A transient of COST_STOP with CAL_EN high and cap 8 at the tail that the state machine
+    counts at, threshold + MARGIN, where step 1 reads no threshold under STEP1_QUIET + 1: CPU
+    seconds per simulated us, peak memory, and the oscillation against the small-signal peak at
+    that tail and at the calibrated tail, threshold - BACKOFF, where the filter operates (the
+    pull)."""
+    tail = count_tail(threshold)
     folder = Path(workdir) / f"{corner.name}_cost"
     folder.mkdir()
     runs = [{"label": "cost", "kind": "tran", "cap": 8, "tail": tail, "stop": f"{COST_STOP * 1e9:g}n"}]
