@@ -78,12 +78,12 @@ set wr_vecnames
 set numdgt=10
 
 * CALIBRATION
+* A failed calibration is a result here, so ok_at, which it leaves without a value, is not measured.
 save v(outp) v(outn) v(div) v(done) v(fail) v(fsm_c3) v(fsm_c2) v(fsm_c1) v(fsm_c0)
 + v(fsm_q3) v(fsm_q2) v(fsm_q1) v(fsm_q0)
 tran 14p 2.04u 0 14p
 let okay = (v(done) gt 0.6) * (v(fail) lt 0.6)
 meas tran done_at when v(done)=0.6 rise=1
-meas tran ok_at when okay=0.5 rise=1
 let read_at = done_at + 2n
 meas tran f3 find v(fsm_c3) at=$&read_at
 meas tran f2 find v(fsm_c2) at=$&read_at

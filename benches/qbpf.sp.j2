@@ -1,10 +1,12 @@
-{%- macro calibrate(stop, suffix="", uic=False, saves="") -%}
+{%- macro calibrate(stop, suffix="", uic=False, saves="", ok=True) -%}
 save v(outp) v(outn) v(div) v(done) v(fail) v(fsm_c3) v(fsm_c2) v(fsm_c1) v(fsm_c0)
 + v(fsm_q3) v(fsm_q2) v(fsm_q1) v(fsm_q0){{ saves }}
 tran 14p {{ stop }} 0 14p{{ " uic" if uic }}
 let okay = (v(done) gt 0.6) * (v(fail) lt 0.6)
 meas tran done_at when v(done)=0.6 rise=1
+{% if ok -%}
 meas tran ok_at when okay=0.5 rise=1
+{% endif -%}
 let read_at = done_at + 2n
 {% for bit in range(3, -1, -1) -%}
 meas tran f{{ bit }} find v(fsm_c{{ bit }}) at=$&read_at
@@ -167,7 +169,8 @@ let vd = v(outp) - v(outn)
 wrdata tone.txt vd
 {% elif bench == "mismatch" %}
 * CALIBRATION
-{{ calibrate("2.04u") }}
+* A failed calibration is a result here, so ok_at, which it leaves without a value, is not measured.
+{{ calibrate("2.04u", ok=False) }}
 
 * AT THE CODES FOUND, CAL_EN LOW
 {{ keep() }}
