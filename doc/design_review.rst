@@ -4,7 +4,7 @@ Design review table
 We keep one row for each finding of the plan's design review (DR1 to DR11), of its review of the
 revised budget and calibration (BR1 to BR5), for each case of the second review (S1 to S4), and for
 each finding of the review of the calibrated core on the schematic (CR1 to CR9) and of its sign-off
-runs since (CR10 to CR15). The last column names the test or run that covers the row. Where that
+runs since (CR10 to CR16). The last column names the test or run that covers the row. Where that
 part is not built yet, it names the row of ``signoff/pending`` that holds it, and the finding stays
 open until that row is dropped.
 
@@ -113,13 +113,13 @@ hold has none.
      - About 24 MHz of bandwidth a code, BACKOFF 4, MARGIN 2, a constant-gm bias, and the
        thresholds placed inside the codes by the sizing.
      - ``cells/qbpf.json`` holds each corner's threshold code as the sizing predicts it, and
-       ``data/tuning.csv`` the tuning bench's (``make tuning``, 2026-12-26): fast_cold 9, tt 11,
-       slow_hot 14, held within a code of the sizing's calibrated tail by
-       ``tests/test_tuning.py``. The bleed and the constant-gm bias are gone (CR1): the
-       calibration backs off 5 codes and ends without fail at tail 6 (tt), 8 (slow_hot) and 4
-       (fast_cold) on the schematic, with 96.2, 90.8 and 115.3 MHz (``signoff run
-       signoff/qbpf.toml`` at aa2939f, 2026-12-26), pending under ``qbpf:spec:*`` until the
-       layout.
+       ``data/tuning.csv`` the tuning bench's (``make tuning``, 2026-12-27): fast_cold 6, tt 8,
+       slow_hot 11, with three units always on under the codes (CR16), held within a code of the
+       sizing's calibrated tail by ``tests/test_tuning.py``. The bleed and the constant-gm bias
+       are gone (CR1): the calibration backs off 5 codes and ends without fail at tail 3 (tt), 5
+       (slow_hot) and 1 (fast_cold) on the schematic, with 97.1, 94.4 and 115.0 MHz (``signoff
+       run signoff/qbpf.toml`` at 71b98ed, 2026-12-27), pending under ``qbpf:spec:*`` until the
+       layout; at slow_hot 30 mismatch samples calibrate (``make slow-hot-mismatch``).
    * - BR2. The first count of the cap search can start before the tank oscillates.
      - high
      - One detection window of start-up before the cap search, which must see DIV edges or fail.
@@ -169,10 +169,10 @@ hold has none.
      - While CAL_EN is high each input reaches its gate only through an off series PMOS, whose
        coupling an always-off copy from the other input cancels; the gates are held at VBIN, and
        VBIN at RF by a 2.4 pF MIM.
-     - ``benches/caltone.sp`` and the row ``caltone_codes`` of ``signoff/qbpf.toml``. At 67cb45f
-       tt and fast_cold move no code, and slow_hot moves its tail from 9 to 8, a step-3 trial at a
-       window's edge (``signoff run signoff/qbpf.toml``, 2026-12-27). Open as
-       ``qbpf:spec:caltone_codes``.
+     - ``benches/caltone.sp`` and the row ``caltone_codes`` of ``signoff/qbpf.toml``. At 71b98ed
+       no corner moves a code; at 67cb45f slow_hot moved its tail from 9 to 8, a step-3 trial at a
+       window's edge, by a path not found (``signoff run signoff/qbpf.toml``, 2026-12-27). Open as
+       ``qbpf:spec:caltone_codes`` until the layout.
    * - S3. The centre row measured the calibration's oscillation, not the filter.
      - high
      - f0_ghz is the peak of the ac response at the calibrated codes with CAL_EN low.
@@ -321,21 +321,29 @@ hold has none.
      - high
      - A second gain stage, AC-coupled and self-biased like the limiter, before a squaring
        inverter skewed so that CLK rests near VSS (commit 4866eee). Every sample is still at every
-       corner, and slow_hot divides from 63.4 mV at worst against 70.2 mV, 0.9 dB and not the 3 dB
-       aimed at. Sizes alone were tried first: over 48 sizings the amplitude that divides fell only
-       as CLK's rest moved toward mid-supply, where a sample runs by itself. The stage costs four
-       PSP instances and 11.6% of a filter run.
-     - ``make presc-margin`` (``data/presc_margin.txt``, 2026-12-27), ``tests/test_presc.py``
-       and ``signoff run signoff/qbpf.toml`` at 4866eee (every row met on the schematic); the
-       missing 2.1 dB stays open in ``dowlq:size-qbpf``.
+       corner, and slow_hot divides from 63.4 mV at worst against the tank's 91.7 mV, 3.2 dB, since
+       with the DAC's base (CR16) step 2 counts there at 16 units, where code 15 had held it to 15.
+       Sizes alone were tried first: over 48 sizings the amplitude that divides fell only as CLK's
+       rest moved toward mid-supply, where a sample runs by itself. The stage costs four PSP
+       instances and 11.6% of a filter run.
+     - ``make presc-margin`` (``data/presc_margin.txt``, 2026-12-27, on the cells of 71b98ed),
+       ``tests/test_presc.py`` and ``signoff run signoff/qbpf.toml`` at 71b98ed (every row met on
+       the schematic).
    * - CR14. The calibration read free-running ripple counters on REF while DIV rippled them,
        so a read could be tens of edges low and move the cap code.
      - high
      - A gate stops the count half a REF cycle before each read (commits e667dea, d257dbd).
      - ``make count-read`` (``data/count_read.txt``); ``cal_count_free`` in
-       ``tests/test_cal.py``; the caltone row, missed at slow_hot, ``qbpf:spec:caltone_codes``.
+       ``tests/test_cal.py``; the caltone row, met on the schematic at 71b98ed,
+       ``qbpf:spec:caltone_codes``.
    * - CR15. The PTAT start-up sensed A, which leakage holds above XMSN's threshold while the
        loop is off, so from a supply with no initial condition the reference waited on leakage.
      - high
      - XMSN senses NB.
      - ``make startup`` (``data/startup.txt``) and ``tests/test_startup.py``.
+   * - CR16. At slow_hot the threshold at cap 8 sat near code 15, so mismatch left step 1 quiet
+       and some samples failed.
+     - high
+     - Three DAC units always on; every code falls three.
+     - ``make slow-hot-mismatch`` (``data/mismatch_slow_hot.txt``),
+       ``tests/test_slow_hot_mismatch.py``.

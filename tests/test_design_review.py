@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "doc" / "design_review.rst"
 CASES = ROOT / "tests" / "cases" / "design_review"
 FINDINGS = ([f"DR{k}" for k in range(1, 12)] + [f"BR{k}" for k in range(1, 6)]
-            + [f"S{k}" for k in range(1, 5)] + [f"CR{k}" for k in range(1, 16)])
+            + [f"S{k}" for k in range(1, 5)] + [f"CR{k}" for k in range(1, 17)])
 SEVERITIES = {"high", "medium", "none"}
 KEY = re.compile(r"[\w*-]+:[\w*:/-]+")
 

@@ -1,7 +1,9 @@
-"""The doubled tail (tests/faults/tail_doubled.patch) against the bandwidth row: the tuning bench
-at tt on a patched copy of the cells, its threshold where the small-signal bandwidth reaches zero
-and its tail BACKOFF codes under that. The transients are not read, since their codes are chosen
-round the sizing's threshold, which the fault halves."""
+"""The doubled tail (tests/faults/tail_doubled.patch) against the calibration: the tuning bench at
+tt on a patched copy of the cells, its threshold where the small-signal bandwidth reaches zero. The
+fault halves the threshold in units, and with the DAC's base of three units that puts the lowest
+code that oscillates under BACKOFF, where step 3 of the state machine fails (rtl/qbpf_cal.v), which
+voids every row of the filter bench. The transients are not read, since their codes are chosen
+round the sizing's threshold, which the fault moves."""
 import concurrent.futures
 import json
 import math
@@ -15,20 +17,19 @@ ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "faults" / "tail_doubled.patch"
 
 
-def calibrated_at_tt(cells, work):
-    corners, specs = qbpf.read_limits()
+def threshold_at_tt(cells, work):
+    corners, _ = qbpf.read_limits()
     sizing = json.loads((cells / "qbpf.json").read_text())
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         result = tuning.small_signal(corners["tt"], sizing, cells, pool, work)
-    code = max(math.ceil(result["threshold_ac"]) - qbpf.BACKOFF, 0)
-    return code, result["tail"][code]["bw"], specs["bandwidth"]["max"] * 1e6
+    return result["threshold_ac"]
 
 
 def test_the_patch_says_it_is_a_test_bug():
     assert PATCH.read_text().startswith("Deliberate test bug:")
 
 
-def test_doubled_tail_leaves_the_bandwidth_row(tmp_path):
+def test_doubled_tail_fails_the_calibration(tmp_path):
     cells = tmp_path / "project" / "cells"
     shutil.copytree(ROOT / "cells", cells)
     p = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tmp_path / "project",
@@ -36,7 +37,7 @@ def test_doubled_tail_leaves_the_bandwidth_row(tmp_path):
     assert p.returncode == 0, p.stdout + p.stderr
     work = tmp_path / "work"
     work.mkdir()
-    code, bandwidth, most = calibrated_at_tt(cells, work)
-    print(f"doubled tail at tt: calibrated tail {code}, {bandwidth / 1e6:.1f} MHz")
-    assert bandwidth > most
+    threshold = threshold_at_tt(cells, work)
+    print(f"doubled tail at tt: threshold {threshold:.2f} codes")
+    assert threshold is not None and math.ceil(threshold) < qbpf.BACKOFF
 

@@ -139,6 +139,16 @@ def fmt(value, scale=1.0, digits=2):
     return "none" if value is None else f"{value / scale:.{digits}f}"
 
 
+def spread(values, digits=2):
+    """'least to greatest (mean +- sigma)' of values, or 'none'."""
+    if not values:
+        return "none"
+    mean = sum(values) / len(values)
+    sigma = (sum((v - mean) ** 2 for v in values) / (len(values) - 1)) ** 0.5 if len(values) > 1 else 0.0
+    return (f"{min(values):.{digits}f} to {max(values):.{digits}f} (mean {mean:.{digits}f} +- "
+            f"{sigma:.{digits}f})")
+
+
 def record(path, corner, found, rows, wall, reuse):
     """Writes the record; returns its miss lines."""
     bw_row, gain_row = rows
@@ -163,12 +173,14 @@ def record(path, corner, found, rows, wall, reuse):
     drawn = [s for seed, s in found.items() if seed is not None]
     known = [s["threshold"] for s in drawn if s["threshold"] is not None]
     failed = sum(s["fail"] > 0.5 for s in drawn)
+    calibrated = [s for s in drawn if s["fail"] <= 0.5 and s["bw"] is not None]
     lines += ["", "## summary",
               f"samples: {len(drawn)}; calibrations failed: {failed}; samples missing a row: "
               f"{sum(1 for seed in found if seed is not None and verdict(found[seed], bw_row, gain_row))}",
-              f"threshold at cap 8 over the samples: {fmt(min(known) if known else None)} to "
-              f"{fmt(max(known) if known else None)}, none by code 15 in "
-              f"{len(drawn) - len(known)}"]
+              f"threshold at cap 8 over the samples: {spread(known)}, none by code 15 in "
+              f"{len(drawn) - len(known)}",
+              f"over the {len(calibrated)} samples calibrated: bandwidth {spread([s['bw'] / 1e6 for s in calibrated], 1)} "
+              f"MHz, gain {spread([s['gain_db'] for s in calibrated])} dB"]
     lines += ["", "## misses"] + (misses or ["none"])
     atomic.write_all([(path, "\n".join(lines) + "\n")])
     return misses
@@ -185,7 +197,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="slow_hot")
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--out", default=str(ROOT / "build" / "mismatch"))
-    parser.add_argument("--record", default=str(ROOT / "data" / "mismatch_slow_hot.txt"))
+    parser.add_argument("--record", help="default data/mismatch_CORNER.txt")
     parser.add_argument("--reuse", action="store_true",
                         help="measure the runs already in --out instead of running them")
     args = parser.parse_args(argv)
@@ -200,6 +212,7 @@ def main(argv=None):
         print(f"python -m dowlq.qbpf.mismatch: {e}", file=sys.stderr)
         return 2
     corner = corners[args.corner]
+    args.record = args.record or str(ROOT / "data" / f"mismatch_{corner.name}.txt")
     try:
         sizing = json.loads((CELLS / "qbpf.json").read_text())
         names = [None] + seeds(args.samples)

@@ -21,7 +21,8 @@ SHOWN = {
     "capbank": [("c_fixed_side", 1e15, "fF"), ("c_fix", 1e15, "fF"), ("c_unit", 1e15, "fF"),
                 ("c_off", 1e15, "fF"), ("w_switch_unit", 1e6, "um"), ("step_top", 1e-6, "MHz")],
     "ccpair": [("w", 1e6, "um"), ("l", 1e6, "um"), ("gm_id_tt", 1, "/V")],
-    "taildac": [("i_unit", 1e6, "uA"), ("w_unit", 1e6, "um"), ("w_cascode", 1e6, "um")],
+    "taildac": [("i_unit", 1e6, "uA"), ("w_unit", 1e6, "um"), ("w_cascode", 1e6, "um"),
+                ("base_units", 1, "")],
     "cgbias": [("hbt_ratio", 1, ""), ("r_l", 1e6, "um"), ("vcm", 1, "V")],
     "load": [("g", 1e3, "mS"), ("r", 1e-3, "kOhm")],
     "gmstage": [("gm", 1e3, "mS"), ("r_loaded", 1, "Ohm"), ("w", 1e6, "um"), ("l", 1e6, "um"),
@@ -76,7 +77,7 @@ def section(sizing, results):
         threshold = r["threshold_tran"]
         at = tuning.calibrated(r)
         ac = "none" if r["threshold_ac"] is None else f"{r['threshold_ac']:.2f}"
-        left = "" if threshold is None else f"{threshold - rules.BACKOFF}"
+        left = "" if threshold is None else f"{threshold - rules.BACKOFF + rules.TAIL_BASE}"
         if at is None:
             cal = "| no growth |  |  |  |  |"
         else:
@@ -90,8 +91,9 @@ def section(sizing, results):
     costs = [(name, r["cost"]) for name, r in results["corners"].items() if "cost" in r]
     if costs:
         lines += ["", "### The calibration transient's cost", "",
-                  f"CAL_EN high, cap 8, tail at the transient threshold + MARGIN, 1 us of simulated "
-                  f"time at a 14 ps maximum step, {device_count()} PSP instances:", "",
+                  f"CAL_EN high, cap 8, at the tail that step 2 counts at (the transient threshold, "
+                  f"{rules.STEP1_QUIET + 1} at least, + MARGIN), 1 us of simulated time at a 14 ps "
+                  f"maximum step, {device_count()} PSP instances:", "",
                   "| corner | tail | CPU s per simulated us | peak memory | points | tank "
                   "frequency | 2 x DIV | small-signal peak | offset | peak at the calibrated "
                   "tail | pull | amplitude |",

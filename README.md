@@ -212,6 +212,14 @@ start is kicked, and the whole core calibrated 1 us after VDD steps up from 0 V
 an operating point. It writes `data/startup.txt` (about 13 minutes on 4 jobs), which a test reads;
 no test reruns it.
 
+`make slow-hot-mismatch` calibrates the core at slow_hot without mismatch and over 30 of the kit's
+mismatch samples (`benches/mismatch.sp`, seed 36000 + sample), and records for each its codes and
+fail, the bandwidth and gain at the codes found, and its threshold at cap 8 from an ac over the
+sixteen tail codes. It writes `data/mismatch_slow_hot.txt` (32.6 minutes on 7 jobs beside a
+sign-off), which a test reads; no test reruns it. `python -m dowlq.qbpf.mismatch --corner NAME
+--samples N` runs another corner or count into `data/mismatch_NAME.txt`, and refuses an unknown
+corner or a count outside 0 to 200 with one line and exit 2.
+
 ## The calibration state machine
 
 `rtl/qbpf_cal.v` (with `rtl/div_count.v` and `rtl/ripple10.v`) calibrates the core's tail and cap
@@ -228,8 +236,9 @@ count to the kit's standard cells with Yosys, runs it as transistors at tt and s
 
 ## The filter benches
 
-`benches/filter.sp`, `benches/caltone.sp` and `benches/startup.sp` are written by `make benches`
-from `benches/qbpf.sp.j2`; sign-off runs the first two, and `make startup` the third. Each
+`benches/filter.sp`, `benches/caltone.sp`, `benches/mismatch.sp` and `benches/startup.sp` are
+written by `make benches` from `benches/qbpf.sp.j2`; sign-off runs the first two, `make
+slow-hot-mismatch` the third and `make startup` the fourth. Each
 calibrates the core to 2.4 GHz through the d_cosim build, the tank started from seeded noise.
 `filter` then holds the codes found and measures quiet, idd, the ac response, the noise, the sixteen
 cap codes and a two-tone transient without the tank noise; `dowlq/qbpf/filterpost.py` turns its
