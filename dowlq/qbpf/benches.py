@@ -11,7 +11,9 @@ import jinja2
 from dowlq import ROOT
 
 TEMPLATE = ROOT / "benches" / "qbpf.sp.j2"
-SIZING = ROOT / "cells" / "qbpf.json"
+CELLS = ROOT / "cells"
+SIZING = CELLS / "qbpf.json"
+CORE_CELLS = ("capbank", "ccpair", "taildac", "cgbias", "gmstage", "presc", "prescload", "qbpf")
 
 F0 = 2.4e9
 COUNT_WINDOW = 100e-9       # W = 4 REF cycles; both DIV edges, so one count a tank period
@@ -68,6 +70,29 @@ def sources(vcm, first, second=None, ac=False):
             lines.append(f"VIN{side} {node} x{side.lower()} dc 0{drive} sin(0 {{tone/2}} {first:g} 0 0 {phase})")
             lines.append(f"VIN{side}2 x{side.lower()} 0 dc {vcm} sin({vcm} {{tone/2}} {second:g} 0 0 {phase})")
     return "\n".join(lines)
+
+
+def core_header(title, process, res, hbt, cap, temp, vdd, tm2, seed=None):
+    """The head of a deck of the whole core, for the project's own benches of it: a first line of
+    title, the kit's corner libraries (their mismatch libraries and that seed when seed is given),
+    temperature and supply, the spiral's model and cell, the core's cells, and then the corner's
+    tm2_rs_scale."""
+    drawn = "" if seed is None else "_mismatch"
+    cells = "\n".join((CELLS / f"{cell}.spice").read_text() for cell in CORE_CELLS)
+    return "\n".join([
+        f"* {title}",
+        f".lib cornerMOSlv.lib mos_{process}{drawn}",
+        f".lib cornerRES.lib res_{res}{drawn}",
+        f".lib cornerHBT.lib hbt_{hbt}{drawn}",
+        f".lib cornerCAP.lib cap_{cap}{drawn}",
+        f".option seed={1 if seed is None else seed}",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+        f".include {ROOT / 'models' / 'spiral.lib'}",
+        f".include {CELLS / 'spiral.spice'}",
+        cells,
+        "* The spiral's model sets tm2_rs_scale to 1; the corner's value must come after it.",
+        f".param tm2_rs_scale={tm2:g}", ""])
 
 
 def decks(sizing):

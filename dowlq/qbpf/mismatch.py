@@ -24,22 +24,6 @@ SEED_BASE = 36000
 SAMPLES = 30
 JOBS = 7
 TIME_LIMIT_S = 3600
-CORE_CELLS = ("capbank", "ccpair", "taildac", "cgbias", "gmstage", "presc", "prescload", "qbpf")
-
-HEADER = """* mismatch at {name}, {label}: written by python -m dowlq.qbpf.mismatch
-.lib cornerMOSlv.lib mos_{process}{drawn}
-.lib cornerRES.lib res_{res}{drawn}
-.lib cornerHBT.lib hbt_{hbt}{drawn}
-.lib cornerCAP.lib cap_{cap}{drawn}
-.option seed={seed}
-.temp {temp:g}
-.param vdd={vdd:g}
-.include {spiral_model}
-.include {spiral}
-{cells}
-* The spiral's model sets tm2_rs_scale to 1; the corner's value must come after it.
-.param tm2_rs_scale={tm2:g}
-"""
 
 
 class MismatchError(Exception):
@@ -52,12 +36,10 @@ def seeds(count):
 
 def deck(corner, sizing, seed=None):
     """The mismatch bench at corner; seed None is the corner without mismatch."""
-    cells = "\n".join((CELLS / f"{cell}.spice").read_text() for cell in CORE_CELLS)
-    header = HEADER.format(name=corner.name, label="nominal" if seed is None else f"seed {seed}",
-                           process=corner.process, res=corner.res, hbt=corner.hbt, cap=corner.cap,
-                           drawn="" if seed is None else "_mismatch", seed=seed or 1,
-                           temp=corner.temp, vdd=corner.vdd, spiral_model=ROOT / "models" / "spiral.lib",
-                           spiral=CELLS / "spiral.spice", cells=cells, tm2=corner.tm2_rs_scale)
+    label = "nominal" if seed is None else f"seed {seed}"
+    header = benches.core_header(f"mismatch at {corner.name}, {label}: written by python -m "
+                                 "dowlq.qbpf.mismatch", corner.process, corner.res, corner.hbt,
+                                 corner.cap, corner.temp, corner.vdd, corner.tm2_rs_scale, seed)
     return header + benches.decks(sizing)["mismatch"].replace("$ROOT", str(ROOT))
 
 

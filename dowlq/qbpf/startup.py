@@ -53,22 +53,6 @@ wrdata nb.txt v(nb) v(vdd)
 .end
 """
 
-CORE_HEADER = """* startup at {name}: written by python -m dowlq.qbpf.startup
-.lib cornerMOSlv.lib mos_{process}
-.lib cornerRES.lib res_{lib}
-.lib cornerHBT.lib hbt_{lib}
-.lib cornerCAP.lib cap_{lib}
-.option seed=1
-.temp {temp:g}
-.param vdd={vdd:g}
-.include {spiral_model}
-.include {spiral}
-{cells}
-* The spiral's model sets tm2_rs_scale to 1; the corner's value must come after it.
-.param tm2_rs_scale={tm2:g}
-"""
-
-
 class StartupError(Exception):
     """A run that failed, or a record or waveform that can't be read; one line."""
 
@@ -121,11 +105,9 @@ def bias_read(folder, rise, reference=None):
 
 def core_deck(name, condition, sizing):
     process, temp, vdd, tm2 = condition
-    cells = "\n".join((CELLS / f"{cell}.spice").read_text() for cell in
-                      ("capbank", "ccpair", "taildac", "cgbias", "gmstage", "presc", "prescload", "qbpf"))
-    header = CORE_HEADER.format(name=name, process=process, lib=LIBS[process], temp=temp, vdd=vdd,
-                                spiral_model=ROOT / "models" / "spiral.lib",
-                                spiral=CELLS / "spiral.spice", cells=cells, tm2=tm2)
+    lib = LIBS[process]
+    header = benches.core_header(f"startup at {name}: written by python -m dowlq.qbpf.startup",
+                                 process, lib, lib, lib, temp, vdd, tm2)
     body = benches.decks(sizing)["startup"].replace("$ROOT", str(ROOT))
     return header + body
 
