@@ -35,12 +35,12 @@ LIMITS = ROOT / "signoff" / "qbpf.limits.toml"
 CODES = 16
 LEFT_LEAST = 2.0             # units of pair current after backoff at the lowest threshold
 # Units always on under the DAC's four bits, so that the sixteen codes reach the slow corner's
-# threshold with room to spare. Step 1 finds a threshold 0.8 to 1.4 codes over the small-signal one
-# at slow_hot, since the tank must grow from noise to the prescaler's reach within one window, and
-# the kit's mismatch spreads the threshold at cap 8 over 12.4 to more than 15 codes there (30
-# samples, make slow-hot-mismatch on the cells before the base). Without a base, the samples over
-# about 14.2 codes left step 1 quiet at code 15 and the calibration failed. Four units would leave
-# fast_cold's threshold code under BACKOFF, where step 3 fails.
+# threshold with room to spare. A detection window finds the threshold over the small-signal one,
+# since the tank must grow from noise to the prescaler's reach within it (14 against 13.33 codes at
+# slow_hot on the tuning bench before the base), and the kit's mismatch spreads the threshold at
+# cap 8 over 12.1 to 14.4 codes there; without a base 3 of 30 samples left step 1 quiet at code 15
+# and failed (make slow-hot-mismatch on the cells of cd95cb6). Four units would leave fast_cold's
+# threshold code under BACKOFF, where step 3 fails.
 TAIL_BASE = 3
 CODE_LEAST = 0.5             # the lowest threshold code less BACKOFF; under 0, step 3 fails
 # Codes kept free over the slow corner's threshold + MARGIN: the sizing's threshold at slow_hot lies
