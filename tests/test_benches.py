@@ -1,5 +1,8 @@
 import json
+import math
 import re
+
+import pytest
 
 from dowlq import ngspice
 from dowlq.qbpf import benches
@@ -13,8 +16,20 @@ def test_committed_decks_are_a_rerun():
 
 
 def test_count_target_by_hand():
-    # 2.4 GHz less tt's pull of 8.83 MHz, in 100 ns of tank periods: 2391.17 MHz x 100 ns = 239.12
+    # 2.4 GHz less tt's pull of 7.35 MHz, in 100 ns of tank periods: 2392.65 MHz x 100 ns = 239.27
     assert benches.target() == 239
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: NOISE_OHMS is 802 Ohm, while the sizing's own "
+                   "tt figures give 2/(2 pi bw_open c_side) = 494 Ohm across the tank, so the "
+                   "benches' tank noise density is 2.1 dB low; found by reasoning and not changed, "
+                   "since every calibration's decisions would move with it (dowlq:qbpf-tank-noise)")
+def test_tank_noise_is_the_tanks_own_loss_at_tt():
+    # Each side's loss g to AC ground makes 4kTg; the differential part of the two is 4kT(g/2)
+    # between the outputs, so R = 2/g, and g = 2 pi bw_open c_side
+    tt = SIZING["corners"]["tt"]
+    loss_ohms = 2 / (2 * math.pi * tt["bw_open"]["value"] * tt["c_side"]["value"])
+    assert benches.NOISE_OHMS == pytest.approx(loss_ohms, rel=0.1)
 
 
 def test_pull_is_the_committed_records_at_tt():

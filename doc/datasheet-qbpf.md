@@ -603,3 +603,7 @@ time doesn't allow yet.
 - Mismatch at slow_hot is drawn by our own bench over 30 samples, not by sign-off, and at
   fast_cold by neither.
 - The doubled tail has no [[fault]] entry; its calibration fails at tt (above).
+- The benches' tank noise is 4kT/R with R 802 Ohm, but the sizing's loss at tt gives 494 Ohm
+  across the tank (2/(2 pi bw_open c_side)), so its density is 2.1 dB low, and the detection windows
+  may read thresholds a little high. It was found by reasoning and not changed, since every
+  calibration's decisions would move with it.
