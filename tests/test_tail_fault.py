@@ -2,8 +2,8 @@
 tt on a patched copy of the cells, its threshold where the small-signal bandwidth reaches zero. The
 fault halves the threshold in units, and with the DAC's base of three units that puts the lowest
 code that oscillates under BACKOFF, where step 3 of the state machine fails (rtl/qbpf_cal.v), which
-voids every row of the filter bench. The transients are not read, since their codes are chosen
-round the sizing's threshold, which the fault moves."""
+voids every row of the filter bench. The tuning bench's transients are not run, since their codes
+are chosen round the sizing's threshold, which the fault moves."""
 import concurrent.futures
 import json
 import math
@@ -21,7 +21,7 @@ def threshold_at_tt(cells, work):
     corners, _ = qbpf.read_limits()
     sizing = json.loads((cells / "qbpf.json").read_text())
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        result = tuning.small_signal(corners["tt"], sizing, cells, pool, work)
+        result = tuning.small_signal(corners["tt"], sizing, cells, pool, work, transients=False)
     return result["threshold_ac"]
 
 

@@ -143,7 +143,9 @@ def to_seconds(text):
 
 # ONE CORNER
 
-def small_signal(corner, sizing, cells, jobs_pool, workdir):
+def small_signal(corner, sizing, cells, jobs_pool, workdir, transients=True):
+    """One corner's ac runs at fixed codes and, with transients, the kicked transients round the
+    sizing's threshold."""
     predicted = sizing["corners"][corner.name]["threshold"]["value"]
     tail = calibrated_tail(predicted)
     ac_dir = Path(workdir) / f"{corner.name}_ac"
@@ -153,8 +155,9 @@ def small_signal(corner, sizing, cells, jobs_pool, workdir):
     ac_job = jobs_pool.submit(run_deck, render(corner, sizing, cells, ac_runs(tail)), ac_dir,
                               f"{corner.name} ac")
     tran = threshold_runs(predicted)
-    tran_job = jobs_pool.submit(run_deck, render(corner, sizing, cells, tran, kick=KICK), tran_dir,
-                                f"{corner.name} transients")
+    if transients:
+        tran_job = jobs_pool.submit(run_deck, render(corner, sizing, cells, tran, kick=KICK),
+                                    tran_dir, f"{corner.name} transients")
     out, _, _ = ac_job.result()
     found = re.search(r"^op idd (\S+)", out, re.M)
     if not found:
@@ -173,6 +176,8 @@ def small_signal(corner, sizing, cells, jobs_pool, workdir):
     result["fmin"], result["fmax"] = min(centres), max(centres)
     result["step_max"] = max(abs(a - b) for a, b in zip(centres, centres[1:]))
     result["threshold_ac"] = threshold_from_bandwidth([w for _, _, w in tails])
+    if not transients:
+        return result
     tran_job.result()
     ratios = {}
     for r in tran:

@@ -566,15 +566,15 @@ and tail 4. The sign-off's time on 2 cores was not measured.
 
 `tests/faults/tail_doubled.patch` doubles the widths of the DAC's units and of its base, so every
 tail code draws twice its current. `tests/test_tail_fault.py` applies it to a copy of the cells and
-runs the tuning bench at tt: the threshold where the small-signal bandwidth reaches zero falls
-under BACKOFF, where step 3 of the state machine fails. The filter bench itself,
-run at tt on a copy of commit 71b98ed with the patch applied (`signoff sim signoff/qbpf.toml filter
---schematic --corner tt --samples 0`, 2026-12-27), ends with fail at cap 7 and tail 0, and every row
-of the filter bench is left without a value, so sign-off fails. Before the DAC's base (commit
-af9a300, 2026-12-26) the same fault calibrated without fail to tail 1 and missed the bandwidth
-(225.8 MHz) and gain (4.26 dB) rows, while the quiet row read 0.104 mV, under its 1 mV. The fault
-has no [[fault]] entry, since signoff would rerun every row of the filter bench for it, which CI's
-time doesn't allow yet.
+runs the tuning bench's ac runs at tt: the threshold where the small-signal bandwidth reaches zero
+falls to 2.05 codes, under BACKOFF, where step 3 of the state machine fails (the test's run,
+2026-12-27). The filter bench itself, run at tt on a copy of commit 71b98ed with the patch applied
+(`signoff sim signoff/qbpf.toml filter --schematic --corner tt --samples 0`, 2026-12-27), ends with
+fail at cap 7 and tail 0, and every row of the filter bench is left without a value, so sign-off
+fails. Before the DAC's base (commit af9a300, 2026-12-26) the same fault calibrated without fail to
+tail 1 and missed the bandwidth (225.8 MHz) and gain (4.26 dB) rows, while the quiet row read 0.104
+mV, under its 1 mV. The fault has no [[fault]] entry, since signoff would rerun every row of the
+filter bench for it, which CI's time doesn't allow yet.
 
 ## What stays open
 
