@@ -90,7 +90,7 @@ startup: venv
 # The calibration at slow_hot over 30 of the kit's mismatch samples and without mismatch: each
 # sample's threshold at cap 8 from an ac over the tail codes, and its whole calibration on
 # transistors with the bandwidth and gain at the codes found. Writes data/mismatch_slow_hot.txt,
-# which a test reads; about 40 minutes on 7 jobs, and no test reruns it.
+# which a test reads; 32.6 minutes on 7 jobs beside a sign-off, and no test reruns it.
 slow-hot-mismatch: build/cosim/qbpf_cal.so | $(VENV)/.done
 	$(PY) -m dowlq.qbpf.mismatch
 

@@ -42,24 +42,24 @@ and its tail on a current source, so its source sits where the pair puts it. The
 and a junction a finger came out a quarter over that ac's capacitance, because ng fingers share
 their diffusions. The prescaler's load on each side is read from data/presc_load.txt.
 
-The calibration backs off BACKOFF = 5 codes from the lowest code that oscillates, so the
-calibrated bandwidth is about five codes' worth of bandwidth, less where the threshold falls
-within its code. With 4 codes the 30 mismatch samples at tt spread over a code's step around
-3.5 steps, a sigma of 14% of the mean (95.9 MHz, 13.6 MHz), so the bandwidth's mean - 3 sigma was
-54.5 MHz and the gain's 8.51 dB, under their rows (`signoff run signoff/qbpf.toml` on the
-schematic, 2026-12-26, at commit 5a09db9). Five codes of a smaller unit spread less in proportion.
-The sizing searches the pair's width, the fixed loss and the DAC's unit. For each
-plan it works out, at each corner, the threshold code, the calibrated code, and the bands of
-bandwidth and gain over a threshold anywhere within its code. It keeps the plan whose bands lie
-inside the bandwidth and gain rows with the widest margin and contain `--bw` at every corner. A
-plan must leave the pair at least two units after backoff, keep the lowest threshold code at
-least half a code over BACKOFF (under it step 3 fails), keep the slow corner's threshold + MARGIN
-at least three codes under 15, and keep the pair no deeper than gm/ID 16 at tt's threshold. Code
-n draws n + 3 units: at slow_hot step 1 finds the threshold at cap 8 about a code over the
-small-signal one and mismatch spreads it by more than a code, so without the base a share of the
-samples there had no oscillation by code 15 and failed (make slow-hot-mismatch, below). The input
-pair's gm is sized by the half circuit, Vod/Vid = gm R_L (design review, DR2), and its tail is a
-number of the DAC's units.
+The calibration backs off BACKOFF = 5 codes from the lowest code that oscillates, so the calibrated
+bandwidth is about five codes' worth of bandwidth, less where the threshold falls within its code.
+With 4 codes the 30 mismatch samples at tt spread over a code's step around 3.5 steps, a sigma of
+14% of the mean (95.9 MHz, 13.6 MHz), so the bandwidth's mean - 3 sigma was 54.5 MHz and the gain's
+8.51 dB, under their rows (`signoff run signoff/qbpf.toml` on the schematic, 2026-12-26, at commit
+5a09db9). Five codes of a smaller unit spread less in proportion. The sizing searches the pair's
+width, the fixed loss and the DAC's unit. For each plan it works out, at each corner, the threshold
+code, the calibrated code, and the bands of bandwidth and gain over a threshold anywhere within its
+code. It keeps the plan whose bands lie inside the bandwidth and gain rows with the widest margin
+and contain `--bw` at every corner. A plan must leave the pair at least two units after backoff,
+keep the lowest threshold code at least half a code over BACKOFF (under it step 3 fails), keep the
+slow corner's threshold + MARGIN at least three codes under 15, and keep the pair no deeper than
+gm/ID 16 at tt's threshold. Code n draws n + 3 units: at slow_hot a detection window finds the
+threshold over the small-signal one (14 against 13.33 codes, make tuning on the cells of 67cb45f)
+and mismatch spreads it over more than two codes (12.1 to 14.4 at cap 8 over 30 samples), so without
+the base 3 of 30 samples there had no oscillation by code 15 and failed (make slow-hot-mismatch on
+the cells of cd95cb6). The input pair's gm is sized by the half circuit, Vod/Vid = gm R_L (design
+review, DR2), and its tail is a number of the DAC's units.
 
 Three things shaped this design, each found on the benches:
 
@@ -199,8 +199,8 @@ signoff/qbpf.toml` at commit 71b98ed, 2026-12-27 (8 jobs beside a 7-job bench, 5
 cells and RTL are the committed ones. The last column is slow_hot at 67cb45f, the core before the
 DAC's base. With the base, slow_hot and fast_cold end one unit of tail current lower than they did
 there (8 and 4 units against 9 and 5; tt 6 in both), so their bandwidth is wider and their gain
-lower; the base also widened the DAC's cascode and moved VCAS, and which of these moved step 3's
-decision by a unit was not isolated.
+lower; the base also widened the DAC's cascode and narrowed the slice that sets VCAS, and which of
+these moved step 3's decision by a unit was not isolated.
 
 | row | limit | tt | slow_hot | fast_cold | slow_hot at 67cb45f |
 | --- | --- | --- | --- | --- | --- |
