@@ -23,7 +23,7 @@ def test_count_target_by_hand():
 @pytest.mark.xfail(strict=True, reason="listed miss: NOISE_OHMS is 802 Ohm, while the sizing's own "
                    "tt figures give 2/(2 pi bw_open c_side) = 494 Ohm across the tank, so the "
                    "benches' tank noise density is 2.1 dB low; found by reasoning and not changed, "
-                   "since every calibration's decisions would move with it (dowlq:qbpf-tank-noise)")
+                   "since every calibration's decisions would move with it (dowlq:size-qbpf)")
 def test_tank_noise_is_the_tanks_own_loss_at_tt():
     # Each side's loss g to AC ground makes 4kTg; the differential part of the two is 4kT(g/2)
     # between the outputs, so R = 2/g, and g = 2 pi bw_open c_side
