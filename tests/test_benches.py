@@ -132,3 +132,10 @@ def test_inputs_sit_at_the_common_mode_in_a_transient(tmp_path):
     old = old.replace(f"sin({vcm:.4f} ", "sin(0 ")
     levels = input_levels(tmp_path, old, "offset_zero")
     assert abs(levels["op"][0] - vcm) < 1e-4 and abs(levels["tran"][0]) < 1e-4
+
+
+def test_a_record_command_ends_with_its_path_its_misses_and_exit_1_on_a_miss(capsys):
+    assert benches.report("data/x.txt", []) == 0
+    assert capsys.readouterr().out == "written: data/x.txt\n"
+    assert benches.report("data/x.txt", ["tt: a", "slow_hot: b"]) == 1
+    assert capsys.readouterr().out == "written: data/x.txt\nmiss: tt: a\nmiss: slow_hot: b\n"

@@ -1,5 +1,6 @@
-"""The qbpf sign-off benches (filter and caltone) from benches/qbpf.sp.j2; a test holds the
-committed decks to a rerun."""
+"""The qbpf benches from benches/qbpf.sp.j2: filter and caltone for sign-off, mismatch for make
+slow-hot-mismatch and startup for make startup (a test holds the committed decks to a rerun); the
+head of the project's own decks of the whole core, and the end of their commands."""
 import argparse
 import json
 import math
@@ -93,6 +94,15 @@ def core_header(title, process, res, hbt, cap, temp, vdd, tm2, seed=None):
         cells,
         "* The spiral's model sets tm2_rs_scale to 1; the corner's value must come after it.",
         f".param tm2_rs_scale={tm2:g}", ""])
+
+
+def report(record, misses):
+    """The end of a command that writes a record: its path and each miss on stdout, and the exit
+    code, 1 when anything missed."""
+    print(f"written: {record}")
+    for line in misses:
+        print(f"miss: {line}")
+    return 1 if misses else 0
 
 
 def decks(sizing):

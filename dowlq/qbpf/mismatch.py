@@ -206,10 +206,7 @@ def main(argv=None):
     except (MismatchError, sizing_rules.SizingError, OSError, ValueError) as e:
         print(f"python -m dowlq.qbpf.mismatch: {e}".splitlines()[0], file=sys.stderr)
         return 1
-    print(f"written: {args.record}")
-    for line in misses:
-        print(f"miss: {line}")
-    return 1 if misses else 0
+    return benches.report(args.record, misses)
 
 
 if __name__ == "__main__":

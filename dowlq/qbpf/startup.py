@@ -243,10 +243,7 @@ def main(argv=None):
             ValueError) as e:
         print(f"python -m dowlq.qbpf.startup: {e}".splitlines()[0], file=sys.stderr)
         return 1
-    print(f"written: {args.record}")
-    for line in misses:
-        print(f"miss: {line}")
-    return 1 if misses else 0
+    return benches.report(args.record, misses)
 
 
 if __name__ == "__main__":

@@ -20,11 +20,10 @@ import jinja2
 import numpy as np
 
 from dowlq import ROOT, atomic, kit, ngspice, wrdata
-from dowlq.qbpf import sizing as sizing_rules
+from dowlq.qbpf import benches, sizing as sizing_rules
 from dowlq.qbpf.response import peak
 
 TEMPLATE = ROOT / "benches" / "tuning.sp.j2"
-CELLS = ("capbank", "ccpair", "taildac", "cgbias", "gmstage", "presc", "prescload", "qbpf")
 AC = {"ac_points": 801, "ac_start": "1.6G", "ac_stop": "3.2G"}
 TRAN_STEP = "14p"       # the plan's maximum step for the calibration transient
 THRESHOLD_STOP = "80n"
@@ -45,7 +44,7 @@ def render(corner, sizing, cells, runs, cal_en=False, kick=None):
     template = jinja2.Template(TEMPLATE.read_text(), undefined=jinja2.StrictUndefined,
                                keep_trailing_newline=True)
     includes = [ROOT / "models" / "spiral.lib", ROOT / "cells" / "spiral.spice"]
-    includes += [Path(cells) / f"{cell}.spice" for cell in CELLS]
+    includes += [Path(cells) / f"{cell}.spice" for cell in benches.CORE_CELLS]
     runs = [{**r, "cap_bits": [(r["cap"] >> k) & 1 for k in range(4)],
              "tail_bits": [(r["tail"] >> k) & 1 for k in range(4)]} for r in runs]
     return template.render(
