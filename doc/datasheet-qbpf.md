@@ -578,9 +578,12 @@ filter bench for it, which CI's time doesn't allow yet.
 
 ## What stays open
 
-- At the slow and cold crossing (ss, -40 C, 1.08 V) the calibration failed on the core before the
-  DAC's base: the prescaler did not divide the tank's oscillation, so step 1 ended quiet at tail 15.
-  It was not run again with the base, and the other crossings are not run.
+- At the slow and cold crossing (ss, -40 C, 1.08 V) the calibration fails, because the prescaler
+  does not divide the tank's oscillation, so step 1 ends quiet at tail 15. make startup's core deck,
+  run by hand at that crossing on commit 3290e0b (2026-12-27), ends with fail at cap 8 and tail 0
+  at 1.46 us from both starts. From the operating point, step 1 tried tails 12, 14 and 15; the tank
+  oscillated at 84, 105 and 115 mV on OUTP (half its swing), and DIV rose twice at tail 14, then
+  stayed high. The other crossings are not run.
 - The sign-off's cost on 2 cores: all of CI took 62.8 minutes at 347ec96, over the
   specification's 60, and the qbpf stage 56.9 against the plan's 30 (Cost, above). The
   calibration's schedule took 11% off a filter run, the prescaler's gain stage added 11.6% and the
